@@ -1,0 +1,22 @@
+* sim: whole DAC through its logic, a ramp across mid-scale and a step
+
+.include build/stim/sim.spice
+.include spice/source_array.spice
+.include spice/dac_core.spice
+.include spice/dac_analog.spice
+.include build/logic/dac_logic.spice
+.include spice/hunt_octal.spice
+.include benches/fixture.sp
+
+.options method=gear reltol=1e-4
+.save v(outp) v(outn)
+
+.control
+tran 5n $&tstop
+let vdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata sim.dat vdiff
+.endc
+
+.end

@@ -1,0 +1,78 @@
+# Full-scale trim search through one interactive ngspice session
+# usage: tclsh benches/trim.tcl [CIRCUIT]   (default benches/trim_circuit.sp)
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+set target 491.04e-3
+set untrimmed_code 16
+
+proc include_path {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    set path [file normalize $::env($name)]
+    if {![file isfile $path]} {
+        error "$name: no such file $path"
+    }
+    return $path
+}
+
+# Full scale at one trim code, from two operating points
+proc full_scale {trim_code} {
+    global session level measured
+    if {[dict exists $measured $trim_code]} {
+        return [dict get $measured $trim_code]
+    }
+    for {set b 0} {$b < 5} {incr b} {
+        set value [expr {($trim_code >> $b) & 1 ? $level : 0}]
+        measure::session_command session "alter vtrim$b dc = $value"
+    }
+    foreach code {1023 0} {
+        measure::session_command session "alter vcode dc = $code"
+        measure::session_command session "op"
+        set vdiff($code) [measure::session_value session "v(outp)-v(outn)"]
+    }
+    set span [expr {$vdiff(1023) - $vdiff(0)}]
+    dict set measured $trim_code $span
+    return $span
+}
+
+if {[catch {
+    set circuit [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : "benches/trim_circuit.sp"}]]
+    if {![file isfile $circuit]} {
+        error "no such file $circuit"
+    }
+    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set or is not a folder"
+    }
+    set folder $::env(SIGNOFF_DIR)
+
+    # The trim sources take a number in alter, so the value of vddd is read from a probe source.
+    set f [open [file join $folder trim.sp] w]
+    puts $f "* full-scale trim search"
+    puts $f ".include [include_path SIGNOFF_HEADER]"
+    puts $f ".include [include_path SIGNOFF_NETLIST]"
+    puts $f ".include $circuit"
+    puts $f ""
+    puts $f "vlevel_probe level_probe 0 {vddd}"
+    puts $f "rlevel_probe level_probe 0 1meg"
+    puts $f ".end"
+    close $f
+
+    set measured [dict create]
+    set session [measure::session_open trim.sp $folder]
+    set level [measure::session_value session "@vlevel_probe\[dc\]"]
+
+    lassign [measure::trim_search full_scale $target] trim_code trimmed
+    set untrimmed [full_scale $untrimmed_code]
+    measure::session_close session
+} message]} {
+    if {[info exists session]} {
+        measure::session_kill session
+    }
+    puts stderr "trim: $message"
+    exit 1
+}
+
+puts "fs_error_pct = [format %.6g [expr {100 * ($trimmed - $target) / $target}]]"
+puts "fs_error_untrimmed_pct = [format %.6g [expr {100 * ($untrimmed - $target) / $target}]]"
+puts "trim_code = $trim_code"

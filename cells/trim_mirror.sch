@@ -1,0 +1,89 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -200 -180 0 0 {name=p2 lab=VSSA}
+C {iopin.sym} -200 -160 0 0 {name=p3 lab=IREF}
+C {ipin.sym} -200 -140 0 0 {name=p4 lab=TRIM4}
+C {ipin.sym} -200 -120 0 0 {name=p5 lab=TRIM3}
+C {ipin.sym} -200 -100 0 0 {name=p6 lab=TRIM2}
+C {ipin.sym} -200 -80 0 0 {name=p7 lab=TRIM1}
+C {ipin.sym} -200 -60 0 0 {name=p8 lab=TRIM0}
+C {iopin.sym} -200 -40 0 0 {name=p9 lab=NBIAS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MD l=5u w=133u ng=133 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 30 0 1 {name=l1 lab=IREF}
+C {lab_pin.sym} 80 0 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 120 -30 0 1 {name=l3 lab=VDDA}
+C {lab_pin.sym} 120 0 0 1 {name=l4 lab=VDDA}
+T {7.5 nA a finger at 1 uA} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MF l=5u w=117u ng=117 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l5 lab=NBIAS}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IREF}
+C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDDA}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDDA}
+T {fixed 0.88 of IREF} 340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=ML0 l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 30 0 1 {name=l9 lab=leg0}
+C {lab_pin.sym} 680 0 0 0 {name=l10 lab=IREF}
+C {lab_pin.sym} 720 -30 0 1 {name=l11 lab=VDDA}
+C {lab_pin.sym} 720 0 0 1 {name=l12 lab=VDDA}
+T {1 x 0.75%} 640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MW0 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l13 lab=leg0}
+C {lab_pin.sym} 980 0 0 0 {name=l14 lab=TRIM0}
+C {lab_pin.sym} 1020 30 0 1 {name=l15 lab=NBIAS}
+C {lab_pin.sym} 1020 0 0 1 {name=l16 lab=VSSA}
+T {leg switch} 940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=ML1 l=5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 250 0 1 {name=l17 lab=leg1}
+C {lab_pin.sym} 80 220 0 0 {name=l18 lab=IREF}
+C {lab_pin.sym} 120 190 0 1 {name=l19 lab=VDDA}
+C {lab_pin.sym} 120 220 0 1 {name=l20 lab=VDDA}
+T {2 x 0.75%} 40 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 220 0 0 {name=MW1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 190 0 1 {name=l21 lab=leg1}
+C {lab_pin.sym} 380 220 0 0 {name=l22 lab=TRIM1}
+C {lab_pin.sym} 420 250 0 1 {name=l23 lab=NBIAS}
+C {lab_pin.sym} 420 220 0 1 {name=l24 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 220 0 0 {name=ML2 l=5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 250 0 1 {name=l25 lab=leg2}
+C {lab_pin.sym} 680 220 0 0 {name=l26 lab=IREF}
+C {lab_pin.sym} 720 190 0 1 {name=l27 lab=VDDA}
+C {lab_pin.sym} 720 220 0 1 {name=l28 lab=VDDA}
+T {4 x 0.75%} 640 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=MW2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 190 0 1 {name=l29 lab=leg2}
+C {lab_pin.sym} 980 220 0 0 {name=l30 lab=TRIM2}
+C {lab_pin.sym} 1020 250 0 1 {name=l31 lab=NBIAS}
+C {lab_pin.sym} 1020 220 0 1 {name=l32 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 440 0 0 {name=ML3 l=5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 470 0 1 {name=l33 lab=leg3}
+C {lab_pin.sym} 80 440 0 0 {name=l34 lab=IREF}
+C {lab_pin.sym} 120 410 0 1 {name=l35 lab=VDDA}
+C {lab_pin.sym} 120 440 0 1 {name=l36 lab=VDDA}
+T {8 x 0.75%} 40 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 440 0 0 {name=MW3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 410 0 1 {name=l37 lab=leg3}
+C {lab_pin.sym} 380 440 0 0 {name=l38 lab=TRIM3}
+C {lab_pin.sym} 420 470 0 1 {name=l39 lab=NBIAS}
+C {lab_pin.sym} 420 440 0 1 {name=l40 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 440 0 0 {name=ML4 l=5u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 470 0 1 {name=l41 lab=leg4}
+C {lab_pin.sym} 680 440 0 0 {name=l42 lab=IREF}
+C {lab_pin.sym} 720 410 0 1 {name=l43 lab=VDDA}
+C {lab_pin.sym} 720 440 0 1 {name=l44 lab=VDDA}
+T {16 x 0.75%} 640 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 440 0 0 {name=MW4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 410 0 1 {name=l45 lab=leg4}
+C {lab_pin.sym} 980 440 0 0 {name=l46 lab=TRIM4}
+C {lab_pin.sym} 1020 470 0 1 {name=l47 lab=NBIAS}
+C {lab_pin.sym} 1020 440 0 1 {name=l48 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 660 0 0 {name=MN l=8u w=7.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 630 0 1 {name=l49 lab=NBIAS}
+C {lab_pin.sym} 80 660 0 0 {name=l50 lab=NBIAS}
+C {lab_pin.sym} 120 690 0 1 {name=l51 lab=VSSA}
+C {lab_pin.sym} 120 660 0 1 {name=l52 lab=VSSA}
+T {sinks run 1.3 x this diode} 40 710 0 0 0.2 0.2 {}

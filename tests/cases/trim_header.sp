@@ -1,0 +1,2 @@
+* stand-in corner header
+.param vddd=1.2
