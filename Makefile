@@ -1,24 +1,63 @@
 # hunt-octal build and verification
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell
+CONFIG   := signoff/hunt_octal.toml
 
-CELLS := trim_mirror bias_dist bias_cell cell_unary cell_binary retime_latch latch_clock load_res
-CELL_NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
+CORNER ?= tt
+TEMP   ?= 27
+VDD    ?= 1.2
 
-.PHONY: all netlists clean
+CELLS    := trim_mirror bias_dist bias_cell cell_unary cell_binary retime_latch latch_clock load_res
+BENCHES  := sim settle kick power
+NETLISTS := $(CELLS:%=build/cells/%.spice) build/logic/dac_logic.spice
+STIMULUS := $(BENCHES:%=build/stim/%.spice)
 
-all: netlists
+.PHONY: all netlists stimulus test test-measure signoff sim clean
 
-netlists: $(CELL_NETLISTS)
+all: netlists stimulus
+
+netlists: $(NETLISTS)
+
+stimulus: $(STIMULUS)
 
 # xschem leaves the top cell's .subckt and .ends commented out
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
-	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line" >&2; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; exit 1; }
+
+build/logic/dac_logic.v: rtl/dac_logic.sv scripts/synth.tcl $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -c scripts/synth.tcl
+
+build/logic/dac_logic.spice: build/logic/dac_logic.v scripts/verilog_to_spice.tcl $(STDCELL)/spice/sg13g2_stdcell.spice
+	tclsh scripts/verilog_to_spice.tcl build/logic/dac_logic.v build/logic/dac_logic.spice
+
+build/stim/%.spice: scripts/stimulus.tcl scripts/measure.tcl
+	tclsh scripts/stimulus.tcl $* build/stim
+
+test-measure:
+	tclsh tests/measure_test.tcl
+
+# the whole sign-off, then what is still open
+signoff: all
+	signoff run $(CONFIG); status=$$?; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: all test-measure signoff
+
+# the main job at the typical corner through signoff, any other corner with the same deck
+sim: all
+	@if [ "$(CORNER)" = tt ] && [ "$(TEMP)" = 27 ] && [ "$(VDD)" = 1.2 ]; then \
+	  signoff sim $(CONFIG) sim --corner tt; \
+	else \
+	  tclsh scripts/run_bench.tcl sim $(CORNER) $(TEMP) $(VDD) benches/sim_post.tcl; \
+	fi
 
 clean:
 	rm -rf build

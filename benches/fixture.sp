@@ -6,6 +6,9 @@ rsupa supa vdda 2
 vsupd supd 0 {vddd}
 rsupd supd vddd 2
 
+* the bench's own pin drivers sit on a supply of their own
+vbuf vbuf 0 {vddd}
+
 * 1 uA reference sunk from IREF
 iref iref 0 1u
 rref iref 0 1G
@@ -19,23 +22,23 @@ vtrim1 stim_trim1 0 0
 vtrim0 stim_trim0 0 0
 
 * pins driven through kit buffers for real edges
-xbclk clk stim_clk vddd 0 sg13g2_buf_1
-xbrst rst_n stim_rst_n vddd 0 sg13g2_buf_1
-xbd9 d9 stim_d9 vddd 0 sg13g2_buf_1
-xbd8 d8 stim_d8 vddd 0 sg13g2_buf_1
-xbd7 d7 stim_d7 vddd 0 sg13g2_buf_1
-xbd6 d6 stim_d6 vddd 0 sg13g2_buf_1
-xbd5 d5 stim_d5 vddd 0 sg13g2_buf_1
-xbd4 d4 stim_d4 vddd 0 sg13g2_buf_1
-xbd3 d3 stim_d3 vddd 0 sg13g2_buf_1
-xbd2 d2 stim_d2 vddd 0 sg13g2_buf_1
-xbd1 d1 stim_d1 vddd 0 sg13g2_buf_1
-xbd0 d0 stim_d0 vddd 0 sg13g2_buf_1
-xbt4 trim4 stim_trim4 vddd 0 sg13g2_buf_1
-xbt3 trim3 stim_trim3 vddd 0 sg13g2_buf_1
-xbt2 trim2 stim_trim2 vddd 0 sg13g2_buf_1
-xbt1 trim1 stim_trim1 vddd 0 sg13g2_buf_1
-xbt0 trim0 stim_trim0 vddd 0 sg13g2_buf_1
+xbclk clk stim_clk vbuf 0 sg13g2_buf_1
+xbrst rst_n stim_rst_n vbuf 0 sg13g2_buf_1
+xbd9 d9 stim_d9 vbuf 0 sg13g2_buf_1
+xbd8 d8 stim_d8 vbuf 0 sg13g2_buf_1
+xbd7 d7 stim_d7 vbuf 0 sg13g2_buf_1
+xbd6 d6 stim_d6 vbuf 0 sg13g2_buf_1
+xbd5 d5 stim_d5 vbuf 0 sg13g2_buf_1
+xbd4 d4 stim_d4 vbuf 0 sg13g2_buf_1
+xbd3 d3 stim_d3 vbuf 0 sg13g2_buf_1
+xbd2 d2 stim_d2 vbuf 0 sg13g2_buf_1
+xbd1 d1 stim_d1 vbuf 0 sg13g2_buf_1
+xbd0 d0 stim_d0 vbuf 0 sg13g2_buf_1
+xbt4 trim4 stim_trim4 vbuf 0 sg13g2_buf_1
+xbt3 trim3 stim_trim3 vbuf 0 sg13g2_buf_1
+xbt2 trim2 stim_trim2 vbuf 0 sg13g2_buf_1
+xbt1 trim1 stim_trim1 vbuf 0 sg13g2_buf_1
+xbt0 trim0 stim_trim0 vbuf 0 sg13g2_buf_1
 
 xdut vdda 0 vddd 0 iref trim4 trim3 trim2 trim1 trim0 rst_n clk
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 outp outn hunt_octal

@@ -8,11 +8,10 @@
 .include spice/hunt_octal.spice
 .include benches/fixture.sp
 
-.options method=gear reltol=1e-4
 .save v(outp) v(outn)
 
 .control
-tran 5n $&tstop
+tran 50n $&tstop
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

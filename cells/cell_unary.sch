@@ -29,15 +29,15 @@ C {lab_pin.sym} 680 0 0 0 {name=l10 lab=VC}
 C {lab_pin.sym} 720 -30 0 1 {name=l11 lab=src}
 C {lab_pin.sym} 720 0 0 1 {name=l12 lab=VDDA}
 T {cascode, weak inversion for a low Vdsat} 640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l13 lab=OUTP}
 C {lab_pin.sym} 980 0 0 0 {name=l14 lab=SWP}
 C {lab_pin.sym} 1020 -30 0 1 {name=l15 lab=tail}
-C {lab_pin.sym} 1020 0 0 1 {name=l16 lab=tail}
-T {switch, own well on the tail} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=MN l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 0 0 1 {name=l16 lab=VDDA}
+T {switch, sized for Vsg above Vout + Vdsat} 940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=MN l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 250 0 1 {name=l17 lab=OUTN}
 C {lab_pin.sym} 80 220 0 0 {name=l18 lab=SWN}
 C {lab_pin.sym} 120 190 0 1 {name=l19 lab=tail}
-C {lab_pin.sym} 120 220 0 1 {name=l20 lab=tail}
-T {switch, own well on the tail} 40 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 220 0 1 {name=l20 lab=VDDA}
+T {switch, sized for Vsg above Vout + Vdsat} 40 270 0 0 0.2 0.2 {}

@@ -81,9 +81,9 @@ C {lab_pin.sym} 1020 410 0 1 {name=l45 lab=leg4}
 C {lab_pin.sym} 980 440 0 0 {name=l46 lab=TRIM4}
 C {lab_pin.sym} 1020 470 0 1 {name=l47 lab=NBIAS}
 C {lab_pin.sym} 1020 440 0 1 {name=l48 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 660 0 0 {name=MN l=8u w=7.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 660 0 0 {name=MN l=8u w=8.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 630 0 1 {name=l49 lab=NBIAS}
 C {lab_pin.sym} 80 660 0 0 {name=l50 lab=NBIAS}
 C {lab_pin.sym} 120 690 0 1 {name=l51 lab=VSSA}
 C {lab_pin.sym} 120 660 0 1 {name=l52 lab=VSSA}
-T {sinks run 1.3 x this diode} 40 710 0 0 0.2 0.2 {}
+T {sets the path gain to 1.015 at trim 16} 40 710 0 0 0.2 0.2 {}

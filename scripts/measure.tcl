@@ -472,6 +472,12 @@ proc measure::session_command {session_name command} {
         if {[string match "Circuit: *" $line]} {
             continue
         }
+
+        # The first Newton attempt of an operating point may warn of a singular matrix before
+        # gmin stepping solves it. An operating point that really fails is reported as an error.
+        if {[string match "Warning: singular matrix*" $line]} {
+            continue
+        }
         if {[regexp -nocase {error|abort|fail|no such|not available|singular|too small|iteration limit} $line]} {
             error "ngspice: \"$command\": $line"
         }
