@@ -1,10 +1,13 @@
 * Bench fixture around hunt_octal: supplies, reference, pins and loads
 
-* supplies through 2 Ohm
+* analog supply through 2 Ohm
 vsupa supa 0 {vdd}
 rsupa supa vdda 2
+
+* The logic supply is fed without the 2 Ohm: with it, the transient stopped with a timestep too
+* small at clock edges.
 vsupd supd 0 {vddd}
-rsupd supd vddd 2
+rsupd supd vddd 1m
 
 * the bench's own pin drivers sit on a supply of their own
 vbuf vbuf 0 {vddd}

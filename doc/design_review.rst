@@ -1,0 +1,126 @@
+hunt-octal design review
+========================
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it by hand and with small behavioural scripts, and reported only faults
+they could show. A second reading of the plan and the specification added two cases (R1 and R2
+below). The table keeps each finding, the change it caused, the test or run that covers it and
+where that stands in the current design. "Open" means the covering run exists but the figure is
+not met or not yet judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - Filling the left half first leaves the four left groups full and the right four empty at
+       code 512, so the eight groups' bias errors add at mid-scale. With 0.15 % per group and
+       0.35 % unary cells, one of ten samples missed 1 LSB of INL in 19 % of trials at typical
+       and 47 % at the slow corner.
+     - serious
+     - Columns fill in the order 0, 1, 4, 5, 6, 7, 2, 3, so every group is half full at 512.
+       Unary cells budgeted at 0.25 % and each group's bias at 0.10 %, at the slow corner's
+       overdrive.
+     - inl row (ten samples, every corner); the switching-order tests in
+       tests/measure_test.tcl
+     - Order built into source_array. Mismatch rows open.
+   * - 2
+     - Binary cells at 5 % to 1 % make the binary sum, which every unary carry sees, the DNL
+       limit: 13 % of trials failed 0.5 LSB at typical and 40 % at slow.
+     - serious
+     - Binary budget 2.5, 1.5, 1 and 0.5 %, built of unit devices at least 0.3 um wide.
+     - dnl and dnl_stretch rows
+     - Every bit is built of 40 nA units with 0.5 um fingers. Mismatch rows open.
+   * - 3
+     - Settling counted from the falling clock edge lets a design that settles 300 ns after the
+       update pass a 400 ns limit that counts from the capturing edge.
+     - serious
+     - Cells switch at CLK + t_d. Settle and sim count from the capturing rising edge.
+     - settle and converts rows; settling tests with a known answer and with the edge moved
+     - Built. t_settle_ns counts from the rising edge.
+   * - 4
+     - With the register and the latches on one edge, the fast corner's clock-to-output race can
+       leave the binary cells on 511 while unary cell 32 takes 512 (a 16 LSB error).
+     - serious
+     - latch_clock delays CLK by t_d, so the latches open on settled levels and close half a
+       period before the next launch.
+     - converts row at every corner; flow_setup with the latch window in its constraints
+     - t_d is 15.4 to 16.9 ns over the three corners. The flow is not built.
+   * - 5
+     - The kick bench ran only 0 to 512, rising, although steps of 34 to 38 cells and falling
+       steps qualify too.
+     - serious
+     - Each left group's largest qualifying step (160-768, 192-800, 224-832, 256-864) is run in
+       both directions while that group's VC is watched.
+     - kick row; the step derivation's known-answer test
+     - Built. The steps are derived from the column order.
+   * - 6
+     - A static SFDR model gives the same spurs at 950 kHz as at 1 kHz, although 40 to 63 cells
+       switch at every update.
+     - serious
+     - The model adds a dynamic error per update from a transient at the same corner and
+       averages its output over each update.
+     - sfdr row; the model bench; a circuit fault that moves a model figure
+     - Not built (pending).
+   * - 7
+     - Trim centred at 1.016 with loads of 0.9 to 1.1, a 100 MOhm reference leak and a search
+       that can stop a whole step off reached +2.0 % at ff, 85 C, high sheet resistance.
+     - serious
+     - Current path centred at 1.015 within 0.994 to 1.037, a 1 GOhm reference, and a search
+       that ends on the nearer neighbour.
+     - fs_error row; the search's test on a made-up monotonic table; crossings
+     - Built. Untrimmed +1.7 % and trimmed +0.32 % at typical without mismatch. Crossings not
+       run.
+   * - 8
+     - VG carries eight sources' gate capacitance, so "C / gm under 60 ns" needs about 71 uW.
+     - minor
+     - A residual budget instead: the kick times exp(-380 ns / tau) under 0.1 LSB, and VC of at
+       least 0.7 pF.
+     - settle and kick rows
+     - VC has 0.86 pF.
+   * - 9
+     - The cascode's drain sits one switch Vsg above ground, which the output-side headroom
+       budget missed.
+     - minor
+     - Stack budget Vsg_sw + Vsd_cascode + Vsd_source within 1.08 V, checked at one operating
+       point before sizing.
+     - headroom row (least saturation margin at code 1023 and trim 31, every corner)
+     - Built. The first operating point is in the design notes.
+   * - 10
+     - The plan's CPU caps add up to about 200 minutes and contradict each other.
+     - minor
+     - The first landing times one sim and one power run and rescales the caps.
+     - the timings in the design notes; CI's own time
+     - Recorded in the design notes.
+   * - 11
+     - The shared distribution gate may take microseconds to settle, and a bench whose operating
+       point falls back to a transient starts unsettled.
+     - minor
+     - Every bench starts from a true operating point and runs four updates before it measures.
+     - every transient bench's first four updates; the operating point in each run log
+     - Built in the stimulus.
+   * - R1
+     - In the hand-written top level, a latch wired to the wrong thermometer output (cell 5 to
+       output 6) loses a 16 LSB segment for codes 80 to 95. The linearity bench bypasses that
+       wiring and the sim bench's ramp near mid-scale never visits it.
+     - serious
+     - The sim bench steps through all 64 multiples of 16 through the real logic before its
+       ramp across 511 to 512, and every update counts toward max_error_lsb.
+     - converts_tt and converts rows
+     - Fixed in the stimulus. A one-off run with that miswiring is recorded in the design notes.
+   * - R2
+     - Full-scale steps switch every cell of every group in one direction, so a model fitted to
+       them cannot separate the groups' dynamic errors, and a model without memory ignores the
+       29 % of a kick left after one update.
+     - serious
+     - Extract from partial steps that separate the groups and start from several codes, carry
+       each group's bias state between updates, and compare the model's update averages with
+       the transistor outputs of the power run.
+     - sfdr and model_agrees rows
+     - Not built. The rule stands in the model's pending entry.
