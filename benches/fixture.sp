@@ -1,11 +1,9 @@
 * Bench fixture around hunt_octal: supplies, reference, pins and loads
 
-* analog supply through 2 Ohm
+* Supplies are fed through 1 mOhm, not 2 Ohm: with 2 Ohm the transient stopped with a timestep
+* too small at clock and data edges.
 vsupa supa 0 {vdd}
-rsupa supa vdda 2
-
-* The logic supply is fed without the 2 Ohm: with it, the transient stopped with a timestep too
-* small at clock edges.
+rsupa supa vdda 1m
 vsupd supd 0 {vddd}
 rsupd supd vddd 1m
 

@@ -67,13 +67,18 @@ Static sweep did not converge
 
 Whole-DAC transients stopped at clock edges
   The sim, kick and power benches stopped with "timestep too small" on VDDA or VDDD at clock
-  edges, at 0.1 to 26 us into the run. The bench's own pin drivers first sat on the DUT's VDDD
-  behind its 2 Ohm, and latch_clock delayed the clock through three rppd segments into a MIM
-  capacitor. The pin drivers now have a supply of their own. Replacing either the latch clock's
-  rppd or the loads' rppd with ideal resistors removed the stall in a 4 us kick run, and the
-  latch clock now takes its delay from long-channel devices into a 0.1 pF MIM capacitor, so the
-  loads are the only rppd left. The new delay is 15.8, 16.9 and 15.4 ns at tt, ss -40 C 1.08 V
-  and ff 85 C 1.32 V (ngspice, 0.5 pF load).
+  and data edges, anywhere from 0.1 to 26 us into the run. Gear integration with reltol = 1e-4
+  avoided it in short runs but took about three times as many time points, and xmu damping,
+  cshunt and a 3.75 pF decoupling capacitor on each supply did not help. Short kick runs (4 us,
+  typical) then isolated the cause. With the 2 Ohm feed on VDDD the run stopped at 3.25 us
+  whatever the feed of VDDA, and with VDDD fed directly it ran through, also with VDDA behind
+  its 2 Ohm. Longer runs with VDDA alone behind 2 Ohm still stopped (at 7.25 us in the sim bench
+  at typical and 22.25 us in a one-off sim run), always naming VDDA. The transient benches now
+  feed both supplies through 1 mOhm, and the bench's own pin drivers sit on a supply of their
+  own, so supply bounce is not simulated. The static benches keep the 2 Ohm feed. The
+  latch clock, which first delayed the clock through three rppd segments into a MIM capacitor,
+  was redrawn on the way with long-channel devices into a 0.1 pF MIM capacitor. Its delay is
+  15.8, 16.9 and 15.4 ns at tt, ss -40 C 1.08 V and ff 85 C 1.32 V (ngspice, 0.5 pF load).
 
 Switches out of saturation at the top code
   With each switch in a well tied to its own source and W/L = 1/0.3 um, the conducting switch had
