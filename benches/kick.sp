@@ -8,6 +8,8 @@
 .include spice/hunt_octal.spice
 .include benches/fixture.sp
 
+* a tight charge tolerance kept the kick and power runs past clock edges where they stopped
+.options chgtol=1e-16
 .save v(xdut.xanalog.vc00) v(xdut.xanalog.vc10) v(xdut.xanalog.vc20) v(xdut.xanalog.vc30)
 
 .control

@@ -8,6 +8,8 @@
 .include spice/hunt_octal.spice
 .include benches/fixture.sp
 
+* a tight charge tolerance kept the kick and power runs past clock edges where they stopped
+.options chgtol=1e-16
 .save v(outp) v(outn)
 
 .control

@@ -39,13 +39,13 @@ C {lab_pin.sym} 80 220 0 0 {name=l18 lab=VC}
 C {lab_pin.sym} 120 190 0 1 {name=l19 lab=src}
 C {lab_pin.sym} 120 220 0 1 {name=l20 lab=VDDA}
 T {cascode, same density as unary} 40 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 220 0 0 {name=MP l=5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 220 0 0 {name=MP l=1.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 250 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 380 220 0 0 {name=l22 lab=SWP}
 C {lab_pin.sym} 420 190 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 420 220 0 1 {name=l24 lab=VDDA}
 T {switch, sized for Vsg above Vout + Vdsat} 340 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 220 0 0 {name=MN l=5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 220 0 0 {name=MN l=1.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 250 0 1 {name=l25 lab=OUTN}
 C {lab_pin.sym} 680 220 0 0 {name=l26 lab=SWN}
 C {lab_pin.sym} 720 190 0 1 {name=l27 lab=tail}

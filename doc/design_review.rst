@@ -43,7 +43,7 @@ not met or not yet judged.
      - serious
      - Cells switch at CLK + t_d. Settle and sim count from the capturing rising edge.
      - settle and converts rows; settling tests with a known answer and with the edge moved
-     - Built. t_settle_ns counts from the rising edge.
+     - Built. t_settle_ns counts from the rising edge, 38.7 ns at typical. The sim bench is open.
    * - 4
      - With the register and the latches on one edge, the fast corner's clock-to-output race can
        leave the binary cells on 511 while unary cell 32 takes 512 (a 16 LSB error).
@@ -59,7 +59,8 @@ not met or not yet judged.
      - Each left group's largest qualifying step (160-768, 192-800, 224-832, 256-864) is run in
        both directions while that group's VC is watched.
      - kick row; the step derivation's known-answer test
-     - Built. The steps are derived from the column order.
+     - Built. The steps are derived from the column order. 0.023 mV at typical, the fast and
+       slow corners open.
    * - 6
      - A static SFDR model gives the same spurs at 950 kHz as at 1 kHz, although 40 to 63 cells
        switch at every update.
@@ -113,7 +114,8 @@ not met or not yet judged.
      - The sim bench steps through all 64 multiples of 16 through the real logic before its
        ramp across 511 to 512, and every update counts toward max_error_lsb.
      - converts_tt and converts rows
-     - Fixed in the stimulus. A one-off run with that miswiring is recorded in the design notes.
+     - Stimulus fixed. A short run with that miswiring gave 16 LSB (design notes). The full sim
+       bench does not run to its end yet, so the rows are open.
    * - R2
      - Full-scale steps switch every cell of every group in one direction, so a model fitted to
        them cannot separate the groups' dynamic errors, and a model without memory ignores the

@@ -49,23 +49,26 @@ retiming latches.
 ## Results
 
 All figures below are schematic simulations of the circuit as committed, at the typical corner
-(tt, 1.2 V, 27 C) without mismatch, each from the run named beside it. The slow and fast
-corners and the mismatch samples run in CI. Their figures are printed by `make test`, and the
-rows not met yet are listed in `signoff/pending`.
+(tt, 1.2 V, 27 C) without mismatch unless the line says otherwise, each from the run named
+beside it. The slow and fast corners and the mismatch samples run in CI, which prints their
+figures, and every row not met yet is listed with its reason in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Largest settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | RESULT_SIM | `signoff sim signoff/hunt_octal.toml sim --corner tt` |
-| INL, 1024 codes, endpoint line (`inl_lsb`) | 1.0 LSB | 0.069 LSB | `signoff sim signoff/hunt_octal.toml linearity --corner tt --samples 0` |
-| DNL (`dnl_lsb`) | 0.5 LSB | 0.073 LSB | same run |
+| Largest settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | not met: the transient stops at 12.5 us with "timestep too small" | `signoff sim signoff/hunt_octal.toml sim --corner tt` |
+| INL, 1024 codes, endpoint line (`inl_lsb`) | 1.0 LSB | RESULT_INL LSB | `signoff sim signoff/hunt_octal.toml linearity --corner tt --samples 0` |
+| DNL (`dnl_lsb`) | 0.5 LSB | RESULT_DNL LSB | same run |
 | Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | +0.32 % (code 14) | `signoff sim signoff/hunt_octal.toml trim --corner tt --samples 0` |
 | Full-scale error at trim code 16 (`fs_error_untrimmed_pct`) | reported | +1.69 % | same run |
-| Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 58.7 ns | `signoff sim signoff/hunt_octal.toml settle --corner tt` |
-| Peak move of a left group's VC during qualifying steps (`dv_casc_mv`) | 2 mV | RESULT_KICK | `signoff sim signoff/hunt_octal.toml kick --corner tt` |
-| Power, full-scale sine near 0.95 MHz (`p_uw`) | 140 uW | RESULT_POWER | `signoff sim signoff/hunt_octal.toml power --corner tt` |
-| Least saturation margin at code 1023, trim 31 (`margin_mv`) | 0 mV | 106 mV | `signoff sim signoff/hunt_octal.toml headroom --corner tt` |
+| Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 38.7 ns (fast corner 35.3 ns) | `scripts/run_bench.tcl` with the settle deck at tt and ff, 85 C, 1.32 V |
+| Peak move of a left group's VC during qualifying steps (`dv_casc_mv`) | 2 mV | 0.023 mV | `scripts/run_bench.tcl` with the kick deck at tt |
+| Power, full-scale sine near 0.95 MHz (`p_uw`) | 140 uW | RESULT_POWER | `scripts/run_bench.tcl` with the power deck at tt |
+| Least saturation margin at code 1023, trim 31 (`margin_mv`) | 0 mV | 86 mV (slow 88 mV, fast 3 mV) | `signoff sim signoff/hunt_octal.toml headroom --corner tt` (and `slow`, `fast`) |
 
-The SFDR model, the drawn core and the logic's own bench and flow are not built yet.
+With mismatch (ten samples at typical) the linearity is not met yet: one sample gave an INL of
+1.51 LSB and a DNL of 0.54 LSB. The whole-DAC transient is the main open item, because it stops
+at a clock edge before the end of its ramp. The SFDR model, the drawn core and the logic's own
+bench and flow are not built yet.
 
 ## Commands
 
