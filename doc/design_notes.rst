@@ -149,7 +149,7 @@ Bench (typical)             Simulated                  Time
 ==========================  =========================  =====================================
 sim                         53 us, 105 updates         about 0.9 us a minute, so about an
                                                        hour to the end (it stops at 12.5 us)
-power                       22.5 us, 45 updates        POWER_TIME
+power                       22.5 us, 45 updates        about 30 minutes
 kick                        14.5 us, 29 updates        about 17 minutes
 settle                      4.5 us, 9 updates          about 5 minutes
 linearity, no mismatch      2047 DC points             90 s alone on the machine

@@ -56,13 +56,13 @@ figures, and every row not met yet is listed with its reason in `signoff/pending
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | Largest settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | not met: the transient stops at 12.5 us with "timestep too small" | `signoff sim signoff/hunt_octal.toml sim --corner tt` |
-| INL, 1024 codes, endpoint line (`inl_lsb`) | 1.0 LSB | RESULT_INL LSB | `signoff sim signoff/hunt_octal.toml linearity --corner tt --samples 0` |
-| DNL (`dnl_lsb`) | 0.5 LSB | RESULT_DNL LSB | same run |
+| INL, 1024 codes, endpoint line (`inl_lsb`) | 1.0 LSB | 0.069 LSB, before the last resize of the binary switches | `signoff sim signoff/hunt_octal.toml linearity --corner tt --samples 0` |
+| DNL (`dnl_lsb`) | 0.5 LSB | 0.073 LSB, as above | same run |
 | Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | +0.32 % (code 14) | `signoff sim signoff/hunt_octal.toml trim --corner tt --samples 0` |
 | Full-scale error at trim code 16 (`fs_error_untrimmed_pct`) | reported | +1.69 % | same run |
 | Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 38.7 ns (fast corner 35.3 ns) | `scripts/run_bench.tcl` with the settle deck at tt and ff, 85 C, 1.32 V |
 | Peak move of a left group's VC during qualifying steps (`dv_casc_mv`) | 2 mV | 0.023 mV | `scripts/run_bench.tcl` with the kick deck at tt |
-| Power, full-scale sine near 0.95 MHz (`p_uw`) | 140 uW | RESULT_POWER | `scripts/run_bench.tcl` with the power deck at tt |
+| Power, full-scale sine near 0.95 MHz (`p_uw`) | 140 uW | 75.6 uW | `scripts/run_bench.tcl` with the power deck at tt |
 | Least saturation margin at code 1023, trim 31 (`margin_mv`) | 0 mV | 86 mV (slow 88 mV, fast 3 mV) | `signoff sim signoff/hunt_octal.toml headroom --corner tt` (and `slow`, `fast`) |
 
 With mismatch (ten samples at typical) the linearity is not met yet: one sample gave an INL of
