@@ -89,10 +89,19 @@ Whole-DAC transients stop at clock edges (open)
   5. A charge tolerance of 1e-16 (chgtol). It carried the kick bench at typical to its end and
      the power bench past the edge where it had stopped, and it is now set in every transient
      bench. The sim bench at typical still stops at 12.5 us with it (at 22.25 us without), the
-     kick bench at the fast corner at 0.25 us.
+     kick bench at the fast corner at 0.25 us. With the same tolerance, Gear integration at the
+     default reltol took the sim bench at typical past 12.5 us to 17.5 us, and the trapezoidal
+     rule took it at the fast corner to 28.5 us, before both runs were stopped for time.
 
   At the slow corner the whole DAC's operating point needs dynamic gmin stepping and takes 10 to
   over 15 minutes, longer than the settle bench's limit.
+
+Static sweep slowed down again (open)
+  After the binary units' switches were shortened to 0.3/1.2 um, the linearity sweep fell back to
+  gmin stepping at 74 of its first 75 points without mismatch (scripts/run_bench.tcl, typical),
+  and it no longer finishes within the bench's 8 minutes. The INL and DNL quoted in the README
+  are from the run before that resize. The sweep's continuation has to be reworked for the
+  current cell.
 
 Switches out of saturation at the top code
   With each switch in a well tied to its own source and W/L = 1/0.3 um, the conducting switch had

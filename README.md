@@ -65,9 +65,11 @@ figures, and every row not met yet is listed with its reason in `signoff/pending
 | Power, full-scale sine near 0.95 MHz (`p_uw`) | 140 uW | 75.6 uW | `scripts/run_bench.tcl` with the power deck at tt |
 | Least saturation margin at code 1023, trim 31 (`margin_mv`) | 0 mV | 86 mV (slow 88 mV, fast 3 mV) | `signoff sim signoff/hunt_octal.toml headroom --corner tt` (and `slow`, `fast`) |
 
-With mismatch (ten samples at typical) the linearity is not met yet: one sample gave an INL of
-1.51 LSB and a DNL of 0.54 LSB. The whole-DAC transient is the main open item, because it stops
-at a clock edge before the end of its ramp. The SFDR model, the drawn core and the logic's own
+Before the last resize of the binary switches, one of the ten mismatch samples at typical gave
+an INL of 1.51 LSB and a DNL of 0.54 LSB, so the matching is not closed. Since that resize the
+static sweep falls back to gmin stepping at nearly every point and no longer finishes within its
+time limit. The whole-DAC transient is the main open item, because it stops at a clock edge
+before the end of its ramp. The SFDR model, the drawn core and the logic's own
 bench and flow are not built yet.
 
 ## Commands
