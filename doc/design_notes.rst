@@ -62,8 +62,8 @@ Static sweep did not converge
   gates jump by a full supply, Newton failed at each point, and ngspice fell back to gmin
   stepping (about 450 iterations a point, over 30 minutes for 1024 codes). The gate sources now
   move linearly between one code's levels and the next, and the sweep stops half way, so no gate
-  moves more than half a supply in one point. Only the integer codes are read. The sweep takes
-  about 90 s at typical.
+  moves more than half a supply in one point. Only the integer codes are read. The sweep took
+  about 90 s at typical with the switches of that time.
 
 Whole-DAC transients stop at clock edges (open)
   The sim, kick, power and settle benches stop with "timestep too small" at a clock or data edge,
