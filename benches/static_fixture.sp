@@ -26,8 +26,8 @@ xbt2 trim2 stim_trim2 vddd 0 sg13g2_buf_1
 xbt1 trim1 stim_trim1 vddd 0 sg13g2_buf_1
 xbt0 trim0 stim_trim0 vddd 0 sg13g2_buf_1
 
-xtrim vdda 0 iref trim4 trim3 trim2 trim1 trim0 nbias trim_mirror
-xdist 0 nbias vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31 bias_dist
+xtrim vdda 0 iref trim4 trim3 trim2 trim1 trim0 nbias ncas trim_mirror
+xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31 bias_dist
 
 * switch gates at the levels of transparent latches, set from vcode
 * Between integer codes the gates move linearly to the next code's levels. The sweep stops half way

@@ -13,18 +13,19 @@ C {ipin.sym} -200 -100 0 0 {name=p6 lab=TRIM2}
 C {ipin.sym} -200 -80 0 0 {name=p7 lab=TRIM1}
 C {ipin.sym} -200 -60 0 0 {name=p8 lab=TRIM0}
 C {iopin.sym} -200 -40 0 0 {name=p9 lab=NBIAS}
+C {iopin.sym} -200 -20 0 0 {name=p10 lab=NCAS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MD l=5u w=133u ng=133 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 30 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 120 -30 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=VDDA}
 T {7.5 nA a finger at 1 uA} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MF l=5u w=117u ng=117 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MF l=5u w=120u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l5 lab=NBIAS}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDDA}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDDA}
-T {fixed 0.88 of IREF} 340 50 0 0 0.2 0.2 {}
+T {fixed leg, full scale 1.5 % high at code 16} 340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=ML0 l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 1 {name=l9 lab=leg0}
 C {lab_pin.sym} 680 0 0 0 {name=l10 lab=IREF}
@@ -81,9 +82,73 @@ C {lab_pin.sym} 1020 410 0 1 {name=l45 lab=leg4}
 C {lab_pin.sym} 980 440 0 0 {name=l46 lab=TRIM4}
 C {lab_pin.sym} 1020 470 0 1 {name=l47 lab=NBIAS}
 C {lab_pin.sym} 1020 440 0 1 {name=l48 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 660 0 0 {name=MN l=8u w=8.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 630 0 1 {name=l49 lab=NBIAS}
-C {lab_pin.sym} 80 660 0 0 {name=l50 lab=NBIAS}
-C {lab_pin.sym} 120 690 0 1 {name=l51 lab=VSSA}
-C {lab_pin.sym} 120 660 0 1 {name=l52 lab=VSSA}
-T {sets the path gain to 1.015 at trim 16} 40 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 660 0 0 {name=MK l=5u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 690 0 1 {name=l49 lab=NCAS}
+C {lab_pin.sym} 80 660 0 0 {name=l50 lab=IREF}
+C {lab_pin.sym} 120 630 0 1 {name=l51 lab=VDDA}
+C {lab_pin.sym} 120 660 0 1 {name=l52 lab=VDDA}
+T {0.3 uA for the cascode bias} 40 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 660 0 0 {name=MB1 l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 1 {name=l53 lab=NCAS}
+C {lab_pin.sym} 380 660 0 0 {name=l54 lab=NCAS}
+C {lab_pin.sym} 420 690 0 1 {name=l55 lab=mb1}
+C {lab_pin.sym} 420 660 0 1 {name=l56 lab=VSSA}
+T {cascode gate one stack Vdsat above the cascode Vgs} 340 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 660 0 0 {name=MB2 l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 630 0 1 {name=l57 lab=mb1}
+C {lab_pin.sym} 680 660 0 0 {name=l58 lab=NCAS}
+C {lab_pin.sym} 720 690 0 1 {name=l59 lab=mb2}
+C {lab_pin.sym} 720 660 0 1 {name=l60 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 660 0 0 {name=MB3 l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 630 0 1 {name=l61 lab=mb2}
+C {lab_pin.sym} 980 660 0 0 {name=l62 lab=NCAS}
+C {lab_pin.sym} 1020 690 0 1 {name=l63 lab=mb3}
+C {lab_pin.sym} 1020 660 0 1 {name=l64 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 880 0 0 {name=MB4 l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 850 0 1 {name=l65 lab=mb3}
+C {lab_pin.sym} 80 880 0 0 {name=l66 lab=NCAS}
+C {lab_pin.sym} 120 910 0 1 {name=l67 lab=mb4}
+C {lab_pin.sym} 120 880 0 1 {name=l68 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 880 0 0 {name=MB5 l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 850 0 1 {name=l69 lab=mb4}
+C {lab_pin.sym} 380 880 0 0 {name=l70 lab=NCAS}
+C {lab_pin.sym} 420 910 0 1 {name=l71 lab=mb5}
+C {lab_pin.sym} 420 880 0 1 {name=l72 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MB6 l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 850 0 1 {name=l73 lab=mb5}
+C {lab_pin.sym} 680 880 0 0 {name=l74 lab=NCAS}
+C {lab_pin.sym} 720 910 0 1 {name=l75 lab=VSSA}
+C {lab_pin.sym} 720 880 0 1 {name=l76 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=MN1 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 850 0 1 {name=l77 lab=ref}
+C {lab_pin.sym} 980 880 0 0 {name=l78 lab=NBIAS}
+C {lab_pin.sym} 1020 910 0 1 {name=l79 lab=mn1}
+C {lab_pin.sym} 1020 880 0 1 {name=l80 lab=VSSA}
+T {reference stack, ten fingers to the sinks 32} 940 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1100 0 0 {name=MN2 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1070 0 1 {name=l81 lab=mn1}
+C {lab_pin.sym} 80 1100 0 0 {name=l82 lab=NBIAS}
+C {lab_pin.sym} 120 1130 0 1 {name=l83 lab=mn2}
+C {lab_pin.sym} 120 1100 0 1 {name=l84 lab=VSSA}
+T {strong inversion, drain held as the sinks} 40 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MN3 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1070 0 1 {name=l85 lab=mn2}
+C {lab_pin.sym} 380 1100 0 0 {name=l86 lab=NBIAS}
+C {lab_pin.sym} 420 1130 0 1 {name=l87 lab=mn3}
+C {lab_pin.sym} 420 1100 0 1 {name=l88 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1100 0 0 {name=MN4 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1070 0 1 {name=l89 lab=mn3}
+C {lab_pin.sym} 680 1100 0 0 {name=l90 lab=NBIAS}
+C {lab_pin.sym} 720 1130 0 1 {name=l91 lab=mn4}
+C {lab_pin.sym} 720 1100 0 1 {name=l92 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1100 0 0 {name=MN5 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1070 0 1 {name=l93 lab=mn4}
+C {lab_pin.sym} 980 1100 0 0 {name=l94 lab=NBIAS}
+C {lab_pin.sym} 1020 1130 0 1 {name=l95 lab=VSSA}
+C {lab_pin.sym} 1020 1100 0 1 {name=l96 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1320 0 0 {name=MC l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1290 0 1 {name=l97 lab=NBIAS}
+C {lab_pin.sym} 80 1320 0 0 {name=l98 lab=NCAS}
+C {lab_pin.sym} 120 1350 0 1 {name=l99 lab=ref}
+C {lab_pin.sym} 120 1320 0 1 {name=l100 lab=VSSA}
+T {cascode at the sink cascode density} 40 1370 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@
 + U53 U54 U55 U56 U57 U58 U59 U60 U61 U62 B0 B1 B2 B3 OUTP OUTN
 
 * reference, trim and distribution
-xtrim VDDA VSSA IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 nbias trim_mirror
-xdist VSSA nbias VG00 VG01 VG10 VG11 VG20 VG21 VG30 VG31 VC00 VC01 VC10 VC11 VC20 VC21 VC30 VC31
+xtrim VDDA VSSA IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 nbias ncas trim_mirror
+xdist VSSA nbias ncas VG00 VG01 VG10 VG11 VG20 VG21 VG30 VG31 VC00 VC01 VC10 VC11 VC20 VC21 VC30 VC31
 + bias_dist
 
 xcore VDDA VSSA OUTP OUTN VG00 VG01 VG10 VG11 VG20 VG21 VG30 VG31 VC00 VC01 VC10 VC11 VC20 VC21
@@ -18,6 +18,16 @@ xcore VDDA VSSA OUTP OUTN VG00 VG01 VG10 VG11 VG20 VG21 VG30 VG31 VC00 VC01 VC10
 + sp39 sn39 sp40 sn40 sp41 sn41 sp42 sn42 sp43 sn43 sp44 sn44 sp45 sn45 sp46 sn46 sp47 sn47 sp48
 + sn48 sp49 sn49 sp50 sn50 sp51 sn51 sp52 sn52 sp53 sn53 sp54 sn54 sp55 sn55 sp56 sn56 sp57 sn57
 + sp58 sn58 sp59 sn59 sp60 sn60 sp61 sn61 sp62 sn62 bp0 bn0 bp1 bn1 bp2 bn2 bp3 bn3 dac_core
+
+* wire loads of the schematic core, dropped once the core is extracted
+xwires VDDA VSSA OUTP OUTN VG00 VG01 VG10 VG11 VG20 VG21 VG30 VG31 VC00 VC01 VC10 VC11 VC20 VC21
++ VC30 VC31 sp0 sn0 sp1 sn1 sp2 sn2 sp3 sn3 sp4 sn4 sp5 sn5 sp6 sn6 sp7 sn7 sp8 sn8 sp9 sn9 sp10
++ sn10 sp11 sn11 sp12 sn12 sp13 sn13 sp14 sn14 sp15 sn15 sp16 sn16 sp17 sn17 sp18 sn18 sp19 sn19
++ sp20 sn20 sp21 sn21 sp22 sn22 sp23 sn23 sp24 sn24 sp25 sn25 sp26 sn26 sp27 sn27 sp28 sn28 sp29
++ sn29 sp30 sn30 sp31 sn31 sp32 sn32 sp33 sn33 sp34 sn34 sp35 sn35 sp36 sn36 sp37 sn37 sp38 sn38
++ sp39 sn39 sp40 sn40 sp41 sn41 sp42 sn42 sp43 sn43 sp44 sn44 sp45 sn45 sp46 sn46 sp47 sn47 sp48
++ sn48 sp49 sn49 sp50 sn50 sp51 sn51 sp52 sn52 sp53 sn53 sp54 sn54 sp55 sn55 sp56 sn56 sp57 sn57
++ sp58 sn58 sp59 sn59 sp60 sn60 sp61 sn61 sp62 sn62 bp0 bn0 bp1 bn1 bp2 bn2 bp3 bn3 core_wires
 
 * latch clock and its estimated wire load
 xclock VDDD VSSD CLK clkd latch_clock
@@ -91,6 +101,77 @@ xlatchb0 VDDD VSSD B0 clkd bp0 bn0 retime_latch
 xlatchb1 VDDD VSSD B1 clkd bp1 bn1 retime_latch
 xlatchb2 VDDD VSSD B2 clkd bp2 bn2 retime_latch
 xlatchb3 VDDD VSSD B3 clkd bp3 bn3 retime_latch
+
+* estimated wire loads: decoder outputs to latches, shared bias line
+cwu0 U0 VSSD 20f
+cwu1 U1 VSSD 20f
+cwu2 U2 VSSD 20f
+cwu3 U3 VSSD 20f
+cwu4 U4 VSSD 20f
+cwu5 U5 VSSD 20f
+cwu6 U6 VSSD 20f
+cwu7 U7 VSSD 20f
+cwu8 U8 VSSD 20f
+cwu9 U9 VSSD 20f
+cwu10 U10 VSSD 20f
+cwu11 U11 VSSD 20f
+cwu12 U12 VSSD 20f
+cwu13 U13 VSSD 20f
+cwu14 U14 VSSD 20f
+cwu15 U15 VSSD 20f
+cwu16 U16 VSSD 20f
+cwu17 U17 VSSD 20f
+cwu18 U18 VSSD 20f
+cwu19 U19 VSSD 20f
+cwu20 U20 VSSD 20f
+cwu21 U21 VSSD 20f
+cwu22 U22 VSSD 20f
+cwu23 U23 VSSD 20f
+cwu24 U24 VSSD 20f
+cwu25 U25 VSSD 20f
+cwu26 U26 VSSD 20f
+cwu27 U27 VSSD 20f
+cwu28 U28 VSSD 20f
+cwu29 U29 VSSD 20f
+cwu30 U30 VSSD 20f
+cwu31 U31 VSSD 20f
+cwu32 U32 VSSD 20f
+cwu33 U33 VSSD 20f
+cwu34 U34 VSSD 20f
+cwu35 U35 VSSD 20f
+cwu36 U36 VSSD 20f
+cwu37 U37 VSSD 20f
+cwu38 U38 VSSD 20f
+cwu39 U39 VSSD 20f
+cwu40 U40 VSSD 20f
+cwu41 U41 VSSD 20f
+cwu42 U42 VSSD 20f
+cwu43 U43 VSSD 20f
+cwu44 U44 VSSD 20f
+cwu45 U45 VSSD 20f
+cwu46 U46 VSSD 20f
+cwu47 U47 VSSD 20f
+cwu48 U48 VSSD 20f
+cwu49 U49 VSSD 20f
+cwu50 U50 VSSD 20f
+cwu51 U51 VSSD 20f
+cwu52 U52 VSSD 20f
+cwu53 U53 VSSD 20f
+cwu54 U54 VSSD 20f
+cwu55 U55 VSSD 20f
+cwu56 U56 VSSD 20f
+cwu57 U57 VSSD 20f
+cwu58 U58 VSSD 20f
+cwu59 U59 VSSD 20f
+cwu60 U60 VSSD 20f
+cwu61 U61 VSSD 20f
+cwu62 U62 VSSD 20f
+cwb0 B0 VSSD 20f
+cwb1 B1 VSSD 20f
+cwb2 B2 VSSD 20f
+cwb3 B3 VSSD 20f
+cwnbias nbias VSSA 60f
+cwncas ncas VSSA 60f
 
 * loads, the two instances interleaved
 xloadp OUTP VSSA load_res
