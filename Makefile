@@ -12,11 +12,11 @@ TEMP   ?= 27
 VDD    ?= 1.2
 
 CELLS    := trim_mirror bias_dist bias_cell cell_unary cell_binary retime_latch latch_clock load_res
-BENCHES  := sim settle kick power
+BENCHES  := sim sim_full settle kick power
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/logic/dac_logic.spice
 STIMULUS := $(BENCHES:%=build/stim/%.spice)
 
-.PHONY: all netlists stimulus test test-measure signoff sim clean
+.PHONY: all netlists stimulus test test-measure test-wiring signoff sim clean
 
 all: netlists stimulus
 
@@ -44,20 +44,21 @@ build/stim/%.spice: scripts/stimulus.tcl scripts/measure.tcl
 test-measure:
 	tclsh tests/measure_test.tcl
 
+test-wiring: netlists
+	tclsh tests/wiring_test.tcl
+
 # the whole sign-off, then what is still open
 signoff: all
 	signoff run $(CONFIG); status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: all test-measure signoff
+test: all test-measure test-wiring signoff
 
-# the main job at the typical corner through signoff, any other corner with the same deck
+# the main job, about a hundred updates, at any corner (default typical)
+SIM_RUN := build/run/sim_full-$(CORNER)-$(TEMP)-$(VDD)
 sim: all
-	@if [ "$(CORNER)" = tt ] && [ "$(TEMP)" = 27 ] && [ "$(VDD)" = 1.2 ]; then \
-	  signoff sim $(CONFIG) sim --corner tt; \
-	else \
-	  tclsh scripts/run_bench.tcl sim $(CORNER) $(TEMP) $(VDD) benches/sim_post.tcl; \
-	fi
+	tclsh scripts/run_bench.tcl sim_full $(CORNER) $(TEMP) $(VDD)
+	SIGNOFF_DIR=$(SIM_RUN) tclsh benches/sim_post.tcl build/stim/sim_full.codes
 
 clean:
 	rm -rf build

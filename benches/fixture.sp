@@ -1,11 +1,21 @@
-* Bench fixture around hunt_octal: supplies, reference, pins and loads
+* Bench fixture around hunt_octal: levels, supplies, reference, pins and loads
 
-* Supplies are fed through 1 mOhm, not 2 Ohm: with 2 Ohm the transient stopped with a timestep
-* too small at clock and data edges.
+.include spice/source_array.spice
+.include spice/dac_core.spice
+.include spice/core_wires.spice
+.include spice/dac_analog.spice
+.include build/logic/dac_logic.spice
+.include spice/hunt_octal.spice
+
+* Gear with a tight reltol: the trapezoidal rule fails one Newton attempt at a switching edge,
+* and the OSDI devices are then retried from the failed iterate, so the run stops.
+* KLU solves the slow corner's operating point where Sparse stays in gmin stepping.
+.options klu method=gear reltol=1e-4
+
 vsupa supa 0 {vdd}
-rsupa supa vdda 1m
+rsupa supa vdda 2
 vsupd supd 0 {vddd}
-rsupd supd vddd 1m
+rsupd supd vddd 2
 
 * the bench's own pin drivers sit on a supply of their own
 vbuf vbuf 0 {vddd}

@@ -1,15 +1,7 @@
 * kick: cascode bias of each left group during steps that switch 38 cells outside it
 
 .include build/stim/kick.spice
-.include spice/source_array.spice
-.include spice/dac_core.spice
-.include spice/dac_analog.spice
-.include build/logic/dac_logic.spice
-.include spice/hunt_octal.spice
 .include benches/fixture.sp
-
-* a tight charge tolerance kept the kick and power runs past clock edges where they stopped
-.options chgtol=1e-16
 .save v(xdut.xanalog.vc00) v(xdut.xanalog.vc10) v(xdut.xanalog.vc20) v(xdut.xanalog.vc30)
 
 .control

@@ -1,15 +1,7 @@
-* sim: whole DAC through its logic, a ramp across mid-scale and a step
+* settle: whole DAC, the mid-scale step from 511 to 512
 
 .include build/stim/settle.spice
-.include spice/source_array.spice
-.include spice/dac_core.spice
-.include spice/dac_analog.spice
-.include build/logic/dac_logic.spice
-.include spice/hunt_octal.spice
 .include benches/fixture.sp
-
-* a tight charge tolerance kept the kick and power runs past clock edges where they stopped
-.options chgtol=1e-16
 .save v(outp) v(outn)
 
 .control

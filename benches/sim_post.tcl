@@ -9,7 +9,8 @@ if {[catch {
 
     # sample each update 400 ns after its capturing edge
     set pairs {}
-    foreach update [measure::read_codes build/stim/sim.codes] {
+    set codes [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/stim/sim.codes"}]
+    foreach update [measure::read_codes $codes] {
         lassign $update edge code
         lappend pairs [list $code [measure::value_at $times $vdiff [expr {$edge + 400e-9}]]]
     }

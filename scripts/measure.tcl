@@ -379,6 +379,62 @@ proc measure::kick_steps {} {
     return $steps
 }
 
+# True if going from code_a to code_b switches 32 or more unary cells, none of them in group
+proc measure::is_kick_step {code_a code_b group} {
+    set switched [unary_switched $code_a $code_b]
+    if {[llength $switched] < 32} {
+        return 0
+    }
+    foreach u $switched {
+        if {[cell_group $u] eq $group} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Largest move of the watched group's cascode node over the kick steps among the updates.
+# cascodes maps each group to its VC samples at times; updates is a list of {edge code group}.
+proc measure::kick_peak {times cascodes updates} {
+    set record_end [lindex $times end]
+    set worst 0.0
+    set steps 0
+    set previous_code {}
+    set previous_edge {}
+    set count [llength $updates]
+    for {set n 0} {$n < $count} {incr n} {
+        lassign [lindex $updates $n] edge code group
+        if {$group eq ""} {
+            error "kick_peak: update at $edge names no group"
+        }
+        if {$previous_edge ne "" && $edge <= $previous_edge} {
+            error "kick_peak: update at $edge does not follow the one at $previous_edge"
+        }
+
+        # The next update may switch cells inside the watched group, so the window of a step
+        # closes at the next capturing edge.
+        if {$previous_code ne "" && [is_kick_step $previous_code $code $group]} {
+            if {![dict exists $cascodes $group]} {
+                error "kick_peak: no cascode record for group $group"
+            }
+            if {$n + 1 < $count} {
+                set window_end [lindex $updates $n+1 0]
+            } else {
+                set window_end $record_end
+            }
+            set move [peak_deviation $times [dict get $cascodes $group] $edge $window_end]
+            set worst [expr {max($worst, $move)}]
+            incr steps
+        }
+        set previous_code $code
+        set previous_edge $edge
+    }
+    if {$steps == 0} {
+        error "kick_peak: no kick step among the updates"
+    }
+    return $worst
+}
+
 # Trim search
 
 # Successive approximation over the five trim bits against a target full scale.

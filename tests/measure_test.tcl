@@ -1,5 +1,5 @@
 # Known-answer tests of the measurement library, the stimulus generator and the post-scripts
-# usage: tclsh tests/measure_test.tcl
+# usage: tclsh tests/measure_test.tcl ?-verbose?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
@@ -8,9 +8,13 @@ source [file join $root scripts stimulus.tcl]
 
 set passed 0
 set failed 0
+set verbose [expr {"-verbose" in $argv}]
 
 proc pass {name} {
     incr ::passed
+    if {$::verbose} {
+        puts "ok $name"
+    }
 }
 
 proc fail {name message} {
@@ -204,6 +208,69 @@ check on_some {measure::unary_on 47} {0 1}
 check on_full {llength [measure::unary_on 1023]} 63
 check switched_down {measure::unary_switched 800 192} [lrange [measure::unary_on 800] 12 end]
 check kick_steps {measure::kick_steps} {{g00 160 768} {g10 192 800} {g20 224 832} {g30 256 864}}
+check kick_step_up {measure::is_kick_step 160 768 g00} 1
+check kick_step_down {measure::is_kick_step 768 160 g00} 1
+check kick_step_inside {measure::is_kick_step 160 768 g10} 0
+check kick_step_small {measure::is_kick_step 256 272 g00} 0
+check kick_step_32 {measure::is_kick_step 768 256 g00} 1
+
+# Kick steps on made-up cascode records: 0.5 V with 20 ns wide bumps, one update every 500 ns
+# from 1 us, the record ending one update after the last
+
+proc bumped_record {t_end bumps} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= round($t_end / 5e-9)} {incr i} {
+        set t [expr {$i * 5e-9}]
+        set v 0.5
+        foreach {centre height} $bumps {
+            set distance [expr {abs($t - $centre)}]
+            if {$distance < 10e-9} {
+                set v [expr {$v + $height * (1 - $distance / 10e-9)}]
+            }
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+proc kick_on {group codes bumps} {
+    set updates {}
+    foreach code $codes {
+        lappend updates [list [expr {1e-6 + 500e-9 * [llength $updates]}] $code $group]
+    }
+    lassign [bumped_record [expr {1e-6 + 500e-9 * [llength $codes]}] $bumps] times values
+    return [measure::kick_peak $times [dict create $group $values] $updates]
+}
+
+# rise at 1.5 us and fall at 2 us, or the reverse
+check kick_fall_larger_last {kick_on g00 {160 768 160 160} {1.52e-6 1e-3 2.02e-6 2e-3}} 2e-3 1e-9
+check kick_fall_larger_first {kick_on g00 {768 160 768 768} {1.52e-6 2e-3 2.02e-6 1e-3}} 2e-3 1e-9
+check kick_negative_rise_first {kick_on g00 {160 768 160 160} {1.52e-6 -2e-3 2.02e-6 1e-3}} 2e-3 1e-9
+check kick_negative_rise_last {kick_on g00 {768 160 768 768} {1.52e-6 1e-3 2.02e-6 -2e-3}} 2e-3 1e-9
+check kick_negative_fall_last {kick_on g00 {160 768 160 160} {1.52e-6 1e-3 2.02e-6 -2e-3}} 2e-3 1e-9
+check kick_negative_fall_first {kick_on g00 {768 160 768 768} {1.52e-6 -2e-3 2.02e-6 1e-3}} 2e-3 1e-9
+
+# the window closes at the next capturing edge, even when that update holds the code
+check kick_window_next_edge {kick_on g00 {160 768 768 160 160} {1.95e-6 1e-3 2.2e-6 3e-3 2.52e-6 0.5e-3}} 1e-3 1e-9
+check kick_window_record_end {kick_on g00 {160 160 768} {2.45e-6 -1.2e-3}} 1.2e-3 1e-9
+
+# steps through the watched group, or of fewer than 32 cells, do not count
+check kick_inside_group {kick_on g10 {192 800 160 768} {1.52e-6 1e-3 2.02e-6 2e-3 2.52e-6 3e-3}} 1e-3 1e-9
+check kick_small_step {kick_on g00 {160 768 256 272} {1.52e-6 1e-3 2.02e-6 0.5e-3 2.52e-6 3e-3}} 1e-3 1e-9
+
+check_error kick_no_step {kick_on g00 {160 176 160} {}} {*no kick step*}
+check_error kick_no_group {kick_on {} {160 768} {}} {*names no group*}
+check_error kick_no_record {
+    lassign [bumped_record 3e-6 {}] times values
+    measure::kick_peak $times [dict create g10 $values] {{1e-6 160 g00} {1.5e-6 768 g00}}
+} {*group g00*}
+check_error kick_time_order {
+    lassign [bumped_record 3e-6 {}] times values
+    measure::kick_peak $times [dict create g00 $values] {{1.5e-6 160 g00} {1e-6 768 g00}}
+} {*does not follow*}
+check_error kick_past_record {measure::kick_peak {0 1e-6} {g00 {0.5 0.5}} {{0.5e-6 160 g00} {1.5e-6 768 g00}}} *outside*
 
 # Trim search on a made-up table: full scale 0.9 + 0.01 * code
 
@@ -236,13 +303,13 @@ check_error trim_bad_value {measure::trim_search {apply {{code} {return oops}}} 
 # Stimulus generator
 
 set stim [file join $scratch build stim]
-foreach bench {sim settle kick power} {
+foreach bench {sim sim_full settle kick power} {
     check stimulus_$bench {stimulus::write $bench $stim; file exists $stim/$bench.spice} 1
 }
 set codes [measure::read_codes $stim/settle.codes]
-check settle_codes {lmap update $codes {lindex $update 1}} {512 512 512 512}
+check settle_codes {lmap update $codes {lindex $update 1}} {512 512}
 check settle_first_edge {lindex $codes 0 0} 2.5e-6 1e-15
-check settle_last_edge {lindex $codes end 0} 4.0e-6 1e-15
+check settle_last_edge {lindex $codes end 0} 3.0e-6 1e-15
 check settle_header {
     set f [open $stim/settle.codes]
     set line [gets $f]
@@ -250,24 +317,80 @@ check settle_header {
     string match "#*generated by scripts/stimulus.tcl*" $line
 } 1
 
-set codes [measure::read_codes $stim/sim.codes]
-check sim_count {llength $codes} 101
-check sim_first {lrange [lindex $codes 0] 0 1} {2.500000e-06 0}
-check sim_full_scale {lindex $codes 64 1} 1023
-check sim_middle {lindex $codes 65 1} 496
-check sim_last {lrange [lindex $codes end] 0 1} {5.250000e-05 512}
-check sim_tail {lmap update [lrange $codes end-3 end] {lindex $update 1}} {0 1023 511 512}
+proc edges_spaced {codes} {
+    set previous {}
+    foreach update $codes {
+        set edge [lindex $update 0]
+        if {$previous ne "" && abs($edge - $previous - 500e-9) > 1e-12} {
+            return "$edge after $previous"
+        }
+        set previous $edge
+    }
+    return ok
+}
 
+set codes [measure::read_codes $stim/sim.codes]
+set sim_codes [lmap update $codes {lindex $update 1}]
+check sim_first_edge {lindex $codes 0 0} 2.5e-6 1e-15
+check sim_spacing {edges_spaced $codes} ok
+set ramp {}
+for {set code 494} {$code <= 514} {incr code} {
+    lappend ramp $code
+}
+check sim_ramp {expr {[string first " $ramp " " $sim_codes "] >= 0}} 1
+check sim_tail {lrange $sim_codes end-3 end} {0 1023 511 512}
+check sim_ends {list [expr {0 in $sim_codes}] [expr {1023 in $sim_codes}]} {1 1}
+
+# the long run walks every multiple of 16 before the same ramp and tail
+set codes [measure::read_codes $stim/sim_full.codes]
+set full_codes [lmap update $codes {lindex $update 1}]
+check sim_full_spacing {edges_spaced $codes} ok
+set walk {}
+for {set code 0} {$code < 1024} {incr code 16} {
+    lappend walk $code
+}
+check sim_full_walk {lrange $full_codes 0 63} $walk
+set ramp {}
+for {set code 496} {$code <= 527} {incr code} {
+    lappend ramp $code
+}
+check sim_full_ramp {expr {[string first " $ramp " " $full_codes "] >= 0}} 1
+check sim_full_tail {lrange $full_codes end-3 end} {0 1023 511 512}
+
+# every left group's step both ways, nothing else counted, each update watching a group
 set codes [measure::read_codes $stim/kick.codes]
-check kick_count {llength $codes} 24
-check kick_first {lindex $codes 0} {2.500000e-06 160 g00}
-check kick_up {lindex $codes 2} {3.500000e-06 768 g00}
-check kick_down {lindex $codes 4} {4.500000e-06 160 g00}
-check kick_last {lindex $codes end} {1.400000e-05 256 g30}
+check kick_first_edge {lindex $codes 0 0} 2.0e-6 1e-15
+check kick_first_step {lindex $codes 1 0} 2.5e-6 1e-15
+check kick_spacing {edges_spaced $codes} ok
+check kick_watched {lsearch -all -exact [lmap update $codes {lindex $update 2}] {}} {}
+check kick_step_list {
+    set found {}
+    set previous {}
+    foreach update $codes {
+        lassign $update edge code group
+        if {$previous ne "" && [measure::is_kick_step $previous $code $group]} {
+            lappend found [list $group $previous $code]
+        }
+        set previous $code
+    }
+    lsort $found
+} [lsort [concat {*}[lmap step [measure::kick_steps] {
+    lassign $step group low high
+    list [list $group $low $high] [list $group $high $low]
+}]]]
 
 set codes [measure::read_codes $stim/power.codes]
-check power_count {llength $codes} 40
-check power_codes {lmap update [lrange $codes 0 4] {lindex $update 1}} {512 592 353 744 211}
+check power_count {llength $codes} 21
+check power_codes {lmap update [lrange $codes 0 4] {lindex $update 1}} {512 588 361 733 223}
+
+# 10 cycles over the 21 updates: the codes sum to 21 times mid-scale within rounding
+check power_coherent {
+    set sum 0
+    foreach update $codes {
+        incr sum [lindex $update 1]
+    }
+    expr {abs($sum - 21 * 511.5) < 6}
+} 1
 
 check stimulus_tstop {
     set f [open $stim/settle.spice]
@@ -275,7 +398,40 @@ check stimulus_tstop {
     close $f
     regexp -line {^\.param tstop=(\S+)$} $text -> tstop
     set tstop
-} 4500.0n
+} 3500.0n
+check stimulus_listed_start {
+    set f [open $stim/power.spice]
+    set text [read $f]
+    close $f
+    regexp -line {^\.csparam listed_start=(\S+)$} $text -> start
+    set start
+} 2500.0n
+
+# the settle step guard: breakpoints 1 ns apart from the step's edge for 450 ns
+proc guard_times {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp {vguard step_guard 0 pwl\(([^)]*)\)} $text -> body]} {
+        error "no step guard in $path"
+    }
+    set times {}
+    foreach {t v} [string map {+ " " n e-9} $body] {
+        lappend times $t
+    }
+    return $times
+}
+check settle_guard_start {lindex [guard_times $stim/settle.spice] 1} 2.5e-6 1e-15
+check settle_guard_end {lindex [guard_times $stim/settle.spice] end} 2.95e-6 1e-15
+check settle_guard_spacing {
+    set times [lrange [guard_times $stim/settle.spice] 1 end]
+    set worst 0
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        set worst [expr {max($worst, $b - $a)}]
+    }
+    set worst
+} 1e-9 1e-15
+check sim_no_guard {catch {guard_times $stim/sim.spice}} 1
 check stimulus_names {
     set f [open $stim/sim.spice]
     set names [regexp -all -inline -line {^v\w+ stim_\w+ 0 pwl\(} [read $f]]
@@ -339,22 +495,35 @@ lappend rows [list [stimulus::capture_time [llength $updates]] $level]
 write_dat $scratch/sim.dat {time vdiff} $rows
 check sim_post {figure [lindex [run_post sim] 1] max_error_lsb} 0.3 1e-6
 
-# kick: counted bumps of 1.5 mV and -0.8 mV; larger ones outside a counted step must not count
-set bumps {
-    vc_g10 5.5e-6 5.0e-3
-    vc_g10 6.5e-6 1.5e-3
-    vc_g00 6.5e-6 3.0e-3
-    vc_g30 13.5e-6 -0.8e-3
+# kick: counted bumps of 1 mV on g10's rise and -1.5 mV on g30's fall. The larger ones on g10
+# where its codes begin and on g00 during g10's rise must not count.
+set codes [measure::read_codes $stim/kick.codes]
+set previous {}
+foreach update $codes {
+    lassign $update edge code group
+    if {$group eq "g10" && ![info exists g10_entry]} {
+        set g10_entry $edge
+    }
+    if {$group eq "g10" && $previous == 192 && $code == 800 && ![info exists g10_rise]} {
+        set g10_rise $edge
+    }
+    if {$group eq "g30" && $previous == 864 && $code == 256 && ![info exists g30_fall]} {
+        set g30_fall $edge
+    }
+    set previous $code
 }
+set bumps [list vc_g10 $g10_entry 5.0e-3 vc_g10 $g10_rise 1.0e-3 vc_g00 $g10_rise 3.0e-3 \
+    vc_g30 $g30_fall -1.5e-3]
 set columns {vc_g00 vc_g10 vc_g20 vc_g30}
 set rows {}
-for {set i 0} {$i <= 2900} {incr i} {
+set record_end [expr {[lindex $codes end 0] + 500e-9}]
+for {set i 0} {$i <= round($record_end / 5e-9)} {incr i} {
     set t [expr {$i * 5e-9}]
     set row [list $t]
     foreach column $columns {
         set v 0.5
         foreach {name edge height} $bumps {
-            set distance [expr {abs($t - $edge - 10e-9)}]
+            set distance [expr {abs($t - $edge - 20e-9)}]
             if {$name eq $column && $distance < 10e-9} {
                 set v [expr {$v + $height * (1 - $distance / 10e-9)}]
             }
@@ -365,6 +534,8 @@ for {set i 0} {$i <= 2900} {incr i} {
 }
 write_dat $scratch/kick.dat [list time {*}$columns] $rows
 check kick_post {figure [lindex [run_post kick] 1] dv_casc_mv} 1.5 1e-6
+write_dat $scratch/kick.dat {time vc_g00 vc_g10 vc_g20} [lmap row $rows {lrange $row 0 3}]
+check kick_post_no_column {lindex [run_post kick] 0} 1
 
 set rows {}
 for {set k 0} {$k < 1024} {incr k} {

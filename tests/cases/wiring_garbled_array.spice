@@ -1,0 +1,61 @@
+* Deliberate test case: source_array cut off part way through row 4, with no .ends
+
+.subckt source_array VDDA VSSA OUTP OUTN VG00 VG01 VG10 VG11 VG20 VG21 VG30 VG31 VC00 VC01 VC10
++ VC11 VC20 VC21 VC30 VC31 SP0 SN0 SP1 SN1 SP2 SN2 SP3 SN3 SP4 SN4 SP5 SN5 SP6 SN6 SP7 SN7 SP8
++ SN8 SP9 SN9 SP10 SN10 SP11 SN11 SP12 SN12 SP13 SN13 SP14 SN14 SP15 SN15 SP16 SN16 SP17 SN17
++ SP18 SN18 SP19 SN19 SP20 SN20 SP21 SN21 SP22 SN22 SP23 SN23 SP24 SN24 SP25 SN25 SP26 SN26 SP27
++ SN27 SP28 SN28 SP29 SN29 SP30 SN30 SP31 SN31 SP32 SN32 SP33 SN33 SP34 SN34 SP35 SN35 SP36 SN36
++ SP37 SN37 SP38 SN38 SP39 SN39 SP40 SN40 SP41 SN41 SP42 SN42 SP43 SN43 SP44 SN44 SP45 SN45 SP46
++ SN46 SP47 SN47 SP48 SN48 SP49 SN49 SP50 SN50 SP51 SN51 SP52 SN52 SP53 SN53 SP54 SN54 SP55 SN55
++ SP56 SN56 SP57 SN57 SP58 SN58 SP59 SN59 SP60 SN60 SP61 SN61 SP62 SN62 BP0 BN0 BP1 BN1 BP2 BN2
++ BP3 BN3
+
+* unary cells by physical position, row r and column c (xr<r>c<c>)
+* columns fill in the order 0 1 4 5 6 7 2 3, rows 0 to 7 within a column
+
+* row 0
+xr0c0 VDDA VG00 VC00 SP0 SN0 OUTP OUTN cell_unary
+xr0c1 VDDA VG00 VC00 SP8 SN8 OUTP OUTN cell_unary
+xr0c2 VDDA VG00 VC00 SP48 SN48 OUTP OUTN cell_unary
+xr0c3 VDDA VG00 VC00 SP56 SN56 OUTP OUTN cell_unary
+xr0c4 VDDA VG01 VC01 SP16 SN16 OUTP OUTN cell_unary
+xr0c5 VDDA VG01 VC01 SP24 SN24 OUTP OUTN cell_unary
+xr0c6 VDDA VG01 VC01 SP32 SN32 OUTP OUTN cell_unary
+xr0c7 VDDA VG01 VC01 SP40 SN40 OUTP OUTN cell_unary
+
+* row 1
+xr1c0 VDDA VG00 VC00 SP1 SN1 OUTP OUTN cell_unary
+xr1c1 VDDA VG00 VC00 SP9 SN9 OUTP OUTN cell_unary
+xr1c2 VDDA VG00 VC00 SP49 SN49 OUTP OUTN cell_unary
+xr1c3 VDDA VG00 VC00 SP57 SN57 OUTP OUTN cell_unary
+xr1c4 VDDA VG01 VC01 SP17 SN17 OUTP OUTN cell_unary
+xr1c5 VDDA VG01 VC01 SP25 SN25 OUTP OUTN cell_unary
+xr1c6 VDDA VG01 VC01 SP33 SN33 OUTP OUTN cell_unary
+xr1c7 VDDA VG01 VC01 SP41 SN41 OUTP OUTN cell_unary
+
+* row 2
+xr2c0 VDDA VG10 VC10 SP2 SN2 OUTP OUTN cell_unary
+xr2c1 VDDA VG10 VC10 SP10 SN10 OUTP OUTN cell_unary
+xr2c2 VDDA VG10 VC10 SP50 SN50 OUTP OUTN cell_unary
+xr2c3 VDDA VG10 VC10 SP58 SN58 OUTP OUTN cell_unary
+xr2c4 VDDA VG11 VC11 SP18 SN18 OUTP OUTN cell_unary
+xr2c5 VDDA VG11 VC11 SP26 SN26 OUTP OUTN cell_unary
+xr2c6 VDDA VG11 VC11 SP34 SN34 OUTP OUTN cell_unary
+xr2c7 VDDA VG11 VC11 SP42 SN42 OUTP OUTN cell_unary
+
+* row 3
+xr3c0 VDDA VG10 VC10 SP3 SN3 OUTP OUTN cell_unary
+xr3c1 VDDA VG10 VC10 SP11 SN11 OUTP OUTN cell_unary
+xr3c2 VDDA VG10 VC10 SP51 SN51 OUTP OUTN cell_unary
+xr3c3 VDDA VG10 VC10 SP59 SN59 OUTP OUTN cell_unary
+xr3c4 VDDA VG11 VC11 SP19 SN19 OUTP OUTN cell_unary
+xr3c5 VDDA VG11 VC11 SP27 SN27 OUTP OUTN cell_unary
+xr3c6 VDDA VG11 VC11 SP35 SN35 OUTP OUTN cell_unary
+xr3c7 VDDA VG11 VC11 SP43 SN43 OUTP OUTN cell_unary
+
+* row 4
+xr4c0 VDDA VG20 VC20 SP4 SN4 OUTP OUTN cell_unary
+xr4c1 VDDA VG20 VC20 SP12 SN12 OUTP OUTN cell_unary
+xr4c2 VDDA VG20 VC20 SP52 SN52 OUTP OUTN cell_unary
+xr4c3 VDDA VG20 VC20 SP60 SN60 OUTP OUTN cell_unary
+xr4c4 VDDA VG21 VC21 S
