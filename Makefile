@@ -60,5 +60,7 @@ sim: all
 	tclsh scripts/run_bench.tcl sim_full $(CORNER) $(TEMP) $(VDD)
 	SIGNOFF_DIR=$(SIM_RUN) tclsh benches/sim_post.tcl build/stim/sim_full.codes
 
+include layout/core.mk
+
 clean:
 	rm -rf build
