@@ -43,6 +43,7 @@ build/stim/%.spice: scripts/stimulus.tcl scripts/measure.tcl
 
 test-measure:
 	tclsh tests/measure_test.tcl
+	tclsh tests/spreads_test.tcl
 
 test-wiring: netlists
 	tclsh tests/wiring_test.tcl
@@ -61,6 +62,7 @@ sim: all
 	SIGNOFF_DIR=$(SIM_RUN) tclsh benches/sim_post.tcl build/stim/sim_full.codes
 
 include layout/core.mk
+include mk/mc.mk
 
 clean:
 	rm -rf build

@@ -7,10 +7,11 @@
 .include build/logic/dac_logic.spice
 .include spice/hunt_octal.spice
 
-* Gear with a tight reltol: the trapezoidal rule fails one Newton attempt at a switching edge,
-* and the OSDI devices are then retried from the failed iterate, so the run stops.
-* KLU solves the slow corner's operating point where Sparse stays in gmin stepping.
-.options klu method=gear reltol=1e-4
+* A failed Newton attempt ends the run, because ngspice retries the OSDI devices from the failed
+* iterate. Gear with a tight reltol and 10 GOhm from every node to ground (a few tens of pA, far
+* below an LSB) keep the attempts from failing at switching edges. KLU solves the slow corner's
+* operating point where Sparse stays in gmin stepping.
+.options klu method=gear reltol=1e-4 rshunt=1e10
 
 vsupa supa 0 {vdd}
 rsupa supa vdda 2

@@ -3,20 +3,26 @@
 .include benches/static_fixture.sp
 .save v(outp) v(outn) v(code)
 
+* Sparse 1.3 spent half of the fast corner's sweep refactoring the matrix, so we use KLU.
+* The default reltol let a group's gate bias (about 0.64 V, eight cells) stop up to 0.1 mV
+* off, which moved the top codes by 0.2 LSB. At 1e-5 the sweep agrees with 1e-6 to 0.004 LSB.
+.options klu reltol=1e-5
+
 .control
-dc vcode 0 1023.001 0.5
+* three points a code, make-before-break between codes
+dc vcode 0 1023.1 0.3333333333333333
 let sweep_vdiff = v(outp) - v(outn)
 let sweep_code = v(code)
 set sweep_plot = $curplot
 
-* the integer codes are every second point
+* the integer codes are every third point
 setplot new
 let vdiff = vector(1024)
 let code = vector(1024)
 let k = 0
 while k < 1024
-  let vdiff[k] = {$sweep_plot}.sweep_vdiff[2 * k]
-  let code[k] = {$sweep_plot}.sweep_code[2 * k]
+  let vdiff[k] = {$sweep_plot}.sweep_vdiff[3 * k]
+  let code[k] = {$sweep_plot}.sweep_code[3 * k]
   let k = k + 1
 end
 setscale code

@@ -119,6 +119,30 @@ proc stimulus::pwl {name node initial changes} {
     return [join $lines \n]
 }
 
+# PWL source toggling at each of the given times, so that each one is a breakpoint
+proc stimulus::guard_source {times tstop} {
+    set points [list 0 0]
+    set previous 0
+    set level 0
+    foreach t [lsort -real -unique [lmap t $times {format %.7e $t}]] {
+        if {$t <= $previous || $t >= $tstop} {
+            continue
+        }
+        set level [expr {1 - $level}]
+        lappend points [format %.3fn [expr {$t * 1e9}]] $level
+        set previous $t
+    }
+    set lines [list "vguard step_guard 0 pwl("]
+    foreach {t v} $points {
+        if {[string length [lindex $lines end]] > 90} {
+            lappend lines "+ "
+        }
+        lset lines end "[lindex $lines end] $t $v"
+    }
+    lset lines end "[lindex $lines end] )"
+    return [join $lines \n]
+}
+
 proc stimulus::write {bench outdir} {
     variable period
     variable reset_release
@@ -163,20 +187,12 @@ proc stimulus::write {bench outdir} {
     # The settling band is crossed once, so the step is capped there by breakpoints of a
     # source that drives only its own resistor.
     if {$bench eq "settle"} {
-        set points [list 0 0]
+        set guard_times {}
         set steps [expr {round($guard_span / $guard_step)}]
         for {set n 0} {$n <= $steps} {incr n} {
-            lappend points [format_time [expr {$first_listed + $n * $guard_step}]] [expr {$n % 2}]
+            lappend guard_times [expr {$first_listed + $n * $guard_step}]
         }
-        set lines [list "vguard step_guard 0 pwl("]
-        foreach {t v} $points {
-            if {[string length [lindex $lines end]] > 90} {
-                lappend lines "+ "
-            }
-            lset lines end "[lindex $lines end] $t $v"
-        }
-        lset lines end "[lindex $lines end] )"
-        lappend sources [join $lines \n] "rguard step_guard 0 1meg"
+        lappend sources [guard_source $guard_times $tstop] "rguard step_guard 0 1meg"
     }
 
     file mkdir $outdir

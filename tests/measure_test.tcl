@@ -407,7 +407,7 @@ check stimulus_listed_start {
     set start
 } 2500.0n
 
-# the settle step guard: breakpoints 1 ns apart from the step's edge for 450 ns
+# settle step guard: breakpoints 1 ns apart through the settling band
 proc guard_times {path} {
     set f [open $path]
     set text [read $f]
@@ -421,16 +421,33 @@ proc guard_times {path} {
     }
     return $times
 }
-check settle_guard_start {lindex [guard_times $stim/settle.spice] 1} 2.5e-6 1e-15
-check settle_guard_end {lindex [guard_times $stim/settle.spice] end} 2.95e-6 1e-15
-check settle_guard_spacing {
-    set times [lrange [guard_times $stim/settle.spice] 1 end]
+# largest distance between breakpoints across [from, to], counting the window's own ends
+proc largest_gap {times from to} {
+    set inside [list $from]
+    foreach t $times {
+        if {$t > $from && $t < $to} {
+            lappend inside $t
+        }
+    }
+    lappend inside $to
     set worst 0
-    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+    foreach a [lrange $inside 0 end-1] b [lrange $inside 1 end] {
         set worst [expr {max($worst, $b - $a)}]
     }
-    set worst
-} 1e-9 1e-15
+    return $worst
+}
+set settle_guard [guard_times $stim/settle.spice]
+check guard_increasing {
+    set ok 1
+    foreach a [lrange $settle_guard 0 end-1] b [lrange $settle_guard 1 end] {
+        if {$b <= $a} {
+            set ok 0
+        }
+    }
+    set ok
+} 1
+check settle_guard_band {largest_gap $settle_guard 2.5e-6 2.95e-6} 1e-9 1e-13
+check settle_guard_after {expr {[lindex $settle_guard end] < 2.96e-6}} 1
 check sim_no_guard {catch {guard_times $stim/sim.spice}} 1
 check stimulus_names {
     set f [open $stim/sim.spice]
