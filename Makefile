@@ -11,12 +11,12 @@ CORNER ?= tt
 TEMP   ?= 27
 VDD    ?= 1.2
 
-CELLS    := trim_mirror bias_dist bias_cell cell_unary cell_binary retime_latch latch_clock load_res
+CELLS    := trim_mirror bias_dist bias_cell cell_unary cell_binary retime_latch latch_clock load_res supply_decap
 BENCHES  := sim sim_full settle kick power
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/logic/dac_logic.spice
 STIMULUS := $(BENCHES:%=build/stim/%.spice)
 
-.PHONY: all netlists stimulus test test-measure test-wiring signoff sim clean
+.PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings clean
 
 all: netlists stimulus
 
@@ -60,6 +60,14 @@ SIM_RUN := build/run/sim_full-$(CORNER)-$(TEMP)-$(VDD)
 sim: all
 	tclsh scripts/run_bench.tcl sim_full $(CORNER) $(TEMP) $(VDD)
 	SIGNOFF_DIR=$(SIM_RUN) tclsh benches/sim_post.tcl build/stim/sim_full.codes
+
+# the production trim search at any corner, for example make trim CORNER=fs TEMP=85
+trim: netlists
+	tclsh scripts/run_bench.tcl trim $(CORNER) $(TEMP) $(VDD)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	tclsh scripts/crossings.tcl
 
 include layout/core.mk
 include mk/mc.mk

@@ -8,10 +8,11 @@
 .include spice/hunt_octal.spice
 
 * A failed Newton attempt ends the run, because ngspice retries the OSDI devices from the failed
-* iterate. Gear with a tight reltol and 10 GOhm from every node to ground (a few tens of pA, far
-* below an LSB) keep the attempts from failing at switching edges. KLU solves the slow corner's
-* operating point where Sparse stays in gmin stepping.
-.options klu method=gear reltol=1e-4 rshunt=1e10
+* iterate. Gear with a tight reltol, a truncation-error factor of 1 instead of 7, and 10 GOhm
+* from every node to ground (a few tens of pA, far below an LSB) keep the attempts from failing
+* at switching edges. KLU solves the slow corner's operating point where Sparse stays in gmin
+* stepping.
+.options klu method=gear reltol=1e-4 trtol=1 rshunt=1e10
 
 vsupa supa 0 {vdd}
 rsupa supa vdda 2

@@ -4,9 +4,10 @@ hunt-octal design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and with small behavioural scripts, and reported only faults
 they could show. A second reading of the plan and the specification added two cases (R1 and R2
-below). The table keeps each finding, the change it caused, the test or run that covers it and
-where that stands in the current design. "Open" means the covering run exists but the figure is
-not met or not yet judged.
+below). A review of the first landing (its netlists traced, its benches rerun at three corners
+and one mismatch sample taken apart) added L1 to L9. The table keeps each finding, the change it
+caused, the test or run that covers it and where that stands in the current design. "Open" means
+the covering run exists but the figure is not met or not yet judged.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +127,73 @@ not met or not yet judged.
        the transistor outputs of the power run.
      - sfdr and model_agrees rows
      - Not built. The rule stands in the model's pending entry.
+   * - L1
+     - The whole-DAC transients stopped with "timestep too small": ngspice 45 retries the OSDI
+       devices from the failed Newton iterate, so one failed attempt at an edge ends the run.
+       The sim bench at typical stopped at 12.5 us and the kick bench at fast at 0.25 us.
+     - serious
+     - Gear with reltol = 1e-4, trtol = 1, KLU and a 10 GOhm shunt on every node, and 10 pF of
+       supply decoupling in the macro. CI's sim deck holds 29 updates, and the walk through
+       every multiple of 16 moved to make sim.
+     - converts_tt and converts rows; the CPU time of each bench in the design notes
+     - STATUS_L1
+   * - L2
+     - The bias_dist sinks ran in weak inversion (gm/Id 18 /V), so a group was off by about
+       0.8 %. One sample gave INL 0.97 LSB at typical and 1.23 LSB at slow, peaking at 768.
+     - serious
+     - Sinks in strong inversion with 1600 um2 each under a cascode, a replica of 768 um2, unary
+       sources of 154 um2. Budget 0.15 % a group at slow.
+     - inl and dnl rows (ten samples, every corner); the spreads of a sample in the design
+       notes
+     - Group spread 0.12 % and unary spread 0.15 to 0.20 % in three samples. INL and DNL rows
+       on the extracted core: STATUS_L2
+   * - L3
+     - Full scale followed the supply at 14 %/V, because the sinks sat at 0.42 and 0.62 V and
+       their diode at 0.25 V. A part trimmed at 1.2 V left 1.5 % at either end of the supply.
+     - serious
+     - Cascoded sinks and a cascoded reference diode of the same density, so all sink stacks
+       sit at the reference's drain voltage.
+     - project row fs_supply (within 0.5 % from 1.2 V to 1.08 V and 1.32 V, typical)
+     - Met: -0.18 % and +0.16 %.
+   * - L4
+     - The static sweep's half steps put both gates of a toggling cell at mid-supply and
+       collapsed the binary unit's tail, so nearly every point needed gmin stepping and no
+       sweep finished.
+     - serious
+     - Make-before-break interpolation, three points between codes.
+     - inl and dnl rows
+     - Built. No gmin stepping after the operating point, 115 to 150 s a sample.
+   * - L5
+     - The transient benches fed the supplies through 1 mOhm, so bounce between groups was not
+       simulated.
+     - serious
+     - 2 Ohm again. The decoupling that the transients needed is in the macro.
+     - kick, settle and power rows
+     - Built in benches/fixture.sp.
+   * - L6
+     - The binary unit's switch ran at a quarter of the unary switch's current density and kept
+       3 mV of margin at fast.
+     - minor
+     - Equal densities (0.3/4.8 um).
+     - project headroom row, now at least 50 mV at every corner; crossings
+     - Met: 98, 65 and 63 mV at tt, slow and fast.
+   * - L7
+     - The kick tests passed with only rising steps counted, and with abs dropped (111 of 111).
+     - minor
+     - Falling steps and negative bumps larger than the rising one, in both orders.
+     - tests/measure_test.tcl
+     - Built. Each slip, planted in a scratch copy, failed five or six cases.
+   * - L8
+     - The settle deck's 50 ns maximum step interpolated the band crossing.
+     - minor
+     - Breakpoints 1 ns apart through 450 ns after the step.
+     - settle row; the guard's tests in tests/measure_test.tcl
+     - Built.
+   * - L9
+     - The walk through all 64 multiples of 16 that covers R1 costs 64 updates at every
+       corner.
+     - minor
+     - CI's deck of 29 updates, a structural trace of every thermometer output to its cell,
+       and the walk kept in make sim.
+     - tests/wiring_test.tcl, with the latch of cell 5 wired to output 6 in a patched copy
+     - Built. The trace passes on the project and reports the patched copy.

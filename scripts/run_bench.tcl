@@ -1,14 +1,32 @@
-# Run one bench deck at a corner that the signoff configuration does not define
-# usage: tclsh scripts/run_bench.tcl [-seed N] BENCH PROCESS TEMP VDD [POST ...]
+# Run one bench, a deck or a command, at a corner that the signoff configuration does not define
+# usage: tclsh scripts/run_bench.tcl [-seed N] [-passive typ|bcs|wcs] BENCH PROCESS TEMP VDD [POST ...]
 
-set usage "usage: tclsh scripts/run_bench.tcl \[-seed N\] BENCH PROCESS TEMP VDD \[POST ...\]"
+set usage "usage: tclsh scripts/run_bench.tcl \[-seed N\] \[-passive typ|bcs|wcs\] BENCH PROCESS TEMP VDD \[POST ...\]"
 set seed ""
-if {[lindex $argv 0] eq "-seed"} {
-    set seed [lindex $argv 1]
+set passive ""
+while {[string match -* [lindex $argv 0]]} {
+    set option [lindex $argv 0]
+    set value [lindex $argv 1]
     set argv [lrange $argv 2 end]
-    if {![string is integer -strict $seed] || $seed < 1} {
-        puts stderr "the seed must be a whole number from 1 up, not \"$seed\""
-        exit 2
+    switch -- $option {
+        -seed {
+            if {![string is integer -strict $value] || $value < 1} {
+                puts stderr "the seed must be a whole number from 1 up, not \"$value\""
+                exit 2
+            }
+            set seed $value
+        }
+        -passive {
+            if {$value ni {typ bcs wcs}} {
+                puts stderr "unknown passive corner \"$value\" (typ, bcs or wcs)"
+                exit 2
+            }
+            set passive $value
+        }
+        default {
+            puts stderr $usage
+            exit 2
+        }
     }
 }
 lassign $argv bench process temp vdd
@@ -25,12 +43,22 @@ set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/p
 set models [file join $kit libs.tech ngspice models]
 set root [pwd]
 
-# passives follow the process corner's direction
-set passive [dict get {tt typ ss wcs ff bcs sf typ fs typ} $process]
+# passives follow the process corner's direction unless they are given
 set hbt [dict get {tt typ ss wcs ff bcs sf typ fs typ} $process]
 set name "$bench-$process-$temp-$vdd"
+if {$passive eq ""} {
+    set passive $hbt
+} else {
+    append name "-$passive"
+}
 if {$seed ne ""} {
     append name "-seed$seed"
+}
+set deck [file join $root benches $bench.sp]
+set command [file join $root benches $bench.tcl]
+if {![file isfile $deck] && ![file isfile $command]} {
+    puts stderr "no bench $bench: neither benches/$bench.sp nor benches/$bench.tcl"
+    exit 2
 }
 set dir [file join build run $name]
 file delete -force $dir
@@ -38,26 +66,41 @@ file mkdir $dir
 
 # header, as signoff writes one; a seed draws one sample from the kit's mismatch sections
 set mismatch [expr {$seed ne "" ? "_mismatch" : ""}]
-set body [read [open [file join $root benches $bench.sp] r]]
-set lines [split $body \n]
-set out [open [file join $dir run.sp] w]
-puts $out "[lindex $lines 0] ($process, $temp C, $vdd V[expr {$seed ne "" ? ", seed $seed" : ""}])"
-puts $out ".lib $models/cornerMOSlv.lib mos_$process$mismatch"
-puts $out ".lib $models/cornerRES.lib res_$passive$mismatch"
-puts $out ".lib $models/cornerCAP.lib cap_$passive$mismatch"
-puts $out ".lib $models/cornerHBT.lib hbt_$hbt$mismatch"
-puts $out ".lib $models/cornerDIO.lib dio_tt"
+set header {}
+lappend header ".lib $models/cornerMOSlv.lib mos_$process$mismatch"
+lappend header ".lib $models/cornerRES.lib res_$passive$mismatch"
+lappend header ".lib $models/cornerCAP.lib cap_$passive$mismatch"
+lappend header ".lib $models/cornerHBT.lib hbt_$hbt$mismatch"
+lappend header ".lib $models/cornerDIO.lib dio_tt"
 if {$seed ne ""} {
-    puts $out ".option seed=$seed"
+    lappend header ".option seed=$seed"
 }
-puts $out ".temp $temp"
-puts $out ".param vdd=$vdd vddd=$vdd"
+lappend header ".temp $temp" ".param vdd=$vdd vddd=$vdd"
+set netlist {}
 foreach cell [lsort [glob [file join $root build cells *.spice]]] {
-    puts $out ".include $cell"
+    lappend netlist ".include $cell"
 }
-puts $out ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
-puts $out [join [lrange $lines 1 end] \n]
-close $out
+lappend netlist ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
+set title "($process, $temp C, $vdd V, passives $passive[expr {$seed ne "" ? ", seed $seed" : ""}])"
+
+if {[file isfile $deck]} {
+    set f [open $deck r]
+    set lines [split [read $f] \n]
+    close $f
+    set out [open [file join $dir run.sp] w]
+    puts $out "[lindex $lines 0] $title"
+    puts $out [join $header \n]
+    puts $out [join $netlist \n]
+    puts $out [join [lrange $lines 1 end] \n]
+    close $out
+} else {
+    set out [open [file join $dir header.sp] w]
+    puts $out "* $bench header $title\n[join $header \n]"
+    close $out
+    set out [open [file join $dir netlist.sp] w]
+    puts $out "* $bench cells\n[join $netlist \n]"
+    close $out
+}
 
 set init [open [file join $dir .spiceinit] w]
 puts $init "set num_threads=1\nset ng_nomodcheck\nset numdgt=10"
@@ -67,13 +110,22 @@ foreach model [lsort [glob [file join $kit libs.tech ngspice osdi *.osdi]]] {
 puts $init "setcs sourcepath = ( \$sourcepath '$root' )"
 close $init
 
-cd $dir
-if {[catch {exec ngspice -b run.sp >@ stdout 2>@ stderr} message]} {
-    puts stderr "ngspice failed on $bench: $message"
-    exit 1
-}
-cd $root
 set env(SIGNOFF_DIR) [file normalize $dir]
+if {[file isfile $deck]} {
+    cd $dir
+    if {[catch {exec ngspice -b run.sp >@ stdout 2>@ stderr} message]} {
+        puts stderr "ngspice failed on $bench: $message"
+        exit 1
+    }
+    cd $root
+} else {
+    set env(SIGNOFF_HEADER) [file normalize [file join $dir header.sp]]
+    set env(SIGNOFF_NETLIST) [file normalize [file join $dir netlist.sp]]
+    if {[catch {exec tclsh $command >@ stdout 2>@ stderr} message]} {
+        puts stderr "command bench $bench failed: $message"
+        exit 1
+    }
+}
 foreach post $posts {
     if {[catch {exec tclsh $post >@ stdout 2>@ stderr} message]} {
         puts stderr "post-script $post failed on $bench: $message"
