@@ -8,6 +8,7 @@ STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell
 CONFIG   := signoff/hunt_octal.toml
 
 CORNER ?= tt
+CORE_CORNER ?= tt
 TEMP   ?= 27
 VDD    ?= 1.2
 
@@ -16,9 +17,9 @@ BENCHES  := sim sim_full settle kick power
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/logic/dac_logic.spice
 STIMULUS := $(BENCHES:%=build/stim/%.spice)
 
-.PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings clean
+.PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings core clean
 
-all: netlists stimulus
+all: netlists stimulus build/core/dac_core.ext.spice
 
 netlists: $(NETLISTS)
 
@@ -44,14 +45,17 @@ build/stim/%.spice: scripts/stimulus.tcl scripts/measure.tcl
 test-measure:
 	tclsh tests/measure_test.tcl
 	tclsh tests/spreads_test.tcl
+	tclsh tests/compact_test.tcl
 
 test-wiring: netlists
 	tclsh tests/wiring_test.tcl
 
 # the whole sign-off, then what is still open
 signoff: all
+	signoff run signoff/dac_core.toml; core=$$?; \
 	signoff run $(CONFIG); status=$$?; \
-	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	[ $$core -eq 0 ] && [ $$status -eq 0 ]
 
 test: all test-measure test-wiring signoff
 
@@ -68,6 +72,11 @@ trim: netlists
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
 	tclsh scripts/crossings.tcl
+
+# the drawn core: layout, DRC, LVS and extraction, then INL and settling on the extracted netlist
+core: all core-layout
+	signoff sim $(CONFIG) linearity --corner $(CORE_CORNER) --samples 0
+	signoff sim $(CONFIG) settle --corner $(CORE_CORNER)
 
 include layout/core.mk
 include mk/mc.mk

@@ -1,8 +1,5 @@
 * Bench fixture around hunt_octal: levels, supplies, reference, pins and loads
 
-.include spice/source_array.spice
-.include spice/dac_core.spice
-.include spice/core_wires.spice
 .include spice/dac_analog.spice
 .include build/logic/dac_logic.spice
 .include spice/hunt_octal.spice

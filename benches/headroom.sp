@@ -14,33 +14,33 @@ op
 let margins = vector(51)
 
 * one unary cell of each group and the largest binary unit: drain-side source device, cascode, conducting switch
-let margins[0] = @n.xcore.xarray.xr0c0.xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr0c0.xms3.nsg13_lv_pmos[vdss]
-let margins[1] = @n.xcore.xarray.xr0c0.xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr0c0.xmc.nsg13_lv_pmos[vdss]
-let margins[2] = @n.xcore.xarray.xr0c0.xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr0c0.xmp.nsg13_lv_pmos[vdss]
-let margins[3] = @n.xcore.xarray.xr0c4.xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr0c4.xms3.nsg13_lv_pmos[vdss]
-let margins[4] = @n.xcore.xarray.xr0c4.xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr0c4.xmc.nsg13_lv_pmos[vdss]
-let margins[5] = @n.xcore.xarray.xr0c4.xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr0c4.xmp.nsg13_lv_pmos[vdss]
-let margins[6] = @n.xcore.xarray.xr2c0.xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr2c0.xms3.nsg13_lv_pmos[vdss]
-let margins[7] = @n.xcore.xarray.xr2c0.xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr2c0.xmc.nsg13_lv_pmos[vdss]
-let margins[8] = @n.xcore.xarray.xr2c0.xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr2c0.xmp.nsg13_lv_pmos[vdss]
-let margins[9] = @n.xcore.xarray.xr2c4.xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr2c4.xms3.nsg13_lv_pmos[vdss]
-let margins[10] = @n.xcore.xarray.xr2c4.xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr2c4.xmc.nsg13_lv_pmos[vdss]
-let margins[11] = @n.xcore.xarray.xr2c4.xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr2c4.xmp.nsg13_lv_pmos[vdss]
-let margins[12] = @n.xcore.xarray.xr4c0.xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr4c0.xms3.nsg13_lv_pmos[vdss]
-let margins[13] = @n.xcore.xarray.xr4c0.xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr4c0.xmc.nsg13_lv_pmos[vdss]
-let margins[14] = @n.xcore.xarray.xr4c0.xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr4c0.xmp.nsg13_lv_pmos[vdss]
-let margins[15] = @n.xcore.xarray.xr4c4.xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr4c4.xms3.nsg13_lv_pmos[vdss]
-let margins[16] = @n.xcore.xarray.xr4c4.xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr4c4.xmc.nsg13_lv_pmos[vdss]
-let margins[17] = @n.xcore.xarray.xr4c4.xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr4c4.xmp.nsg13_lv_pmos[vdss]
-let margins[18] = @n.xcore.xarray.xr6c0.xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr6c0.xms3.nsg13_lv_pmos[vdss]
-let margins[19] = @n.xcore.xarray.xr6c0.xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr6c0.xmc.nsg13_lv_pmos[vdss]
-let margins[20] = @n.xcore.xarray.xr6c0.xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr6c0.xmp.nsg13_lv_pmos[vdss]
-let margins[21] = @n.xcore.xarray.xr6c4.xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr6c4.xms3.nsg13_lv_pmos[vdss]
-let margins[22] = @n.xcore.xarray.xr6c4.xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr6c4.xmc.nsg13_lv_pmos[vdss]
-let margins[23] = @n.xcore.xarray.xr6c4.xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray.xr6c4.xmp.nsg13_lv_pmos[vdss]
-let margins[24] = @n.xcore.xarray.xb3u0.xms6.nsg13_lv_pmos[vds] - @n.xcore.xarray.xb3u0.xms6.nsg13_lv_pmos[vdss]
-let margins[25] = @n.xcore.xarray.xb3u0.xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray.xb3u0.xmc.nsg13_lv_pmos[vdss]
-let margins[26] = @n.xcore.xarray.xb3u0.xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray.xb3u0.xmp.nsg13_lv_pmos[vdss]
+let margins[0] = @n.xcore.xarray_xr0c0_xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr0c0_xms3.nsg13_lv_pmos[vdss]
+let margins[1] = @n.xcore.xarray_xr0c0_xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr0c0_xmc.nsg13_lv_pmos[vdss]
+let margins[2] = @n.xcore.xarray_xr0c0_xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr0c0_xmp.nsg13_lv_pmos[vdss]
+let margins[3] = @n.xcore.xarray_xr0c4_xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr0c4_xms3.nsg13_lv_pmos[vdss]
+let margins[4] = @n.xcore.xarray_xr0c4_xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr0c4_xmc.nsg13_lv_pmos[vdss]
+let margins[5] = @n.xcore.xarray_xr0c4_xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr0c4_xmp.nsg13_lv_pmos[vdss]
+let margins[6] = @n.xcore.xarray_xr2c0_xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr2c0_xms3.nsg13_lv_pmos[vdss]
+let margins[7] = @n.xcore.xarray_xr2c0_xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr2c0_xmc.nsg13_lv_pmos[vdss]
+let margins[8] = @n.xcore.xarray_xr2c0_xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr2c0_xmp.nsg13_lv_pmos[vdss]
+let margins[9] = @n.xcore.xarray_xr2c4_xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr2c4_xms3.nsg13_lv_pmos[vdss]
+let margins[10] = @n.xcore.xarray_xr2c4_xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr2c4_xmc.nsg13_lv_pmos[vdss]
+let margins[11] = @n.xcore.xarray_xr2c4_xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr2c4_xmp.nsg13_lv_pmos[vdss]
+let margins[12] = @n.xcore.xarray_xr4c0_xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr4c0_xms3.nsg13_lv_pmos[vdss]
+let margins[13] = @n.xcore.xarray_xr4c0_xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr4c0_xmc.nsg13_lv_pmos[vdss]
+let margins[14] = @n.xcore.xarray_xr4c0_xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr4c0_xmp.nsg13_lv_pmos[vdss]
+let margins[15] = @n.xcore.xarray_xr4c4_xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr4c4_xms3.nsg13_lv_pmos[vdss]
+let margins[16] = @n.xcore.xarray_xr4c4_xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr4c4_xmc.nsg13_lv_pmos[vdss]
+let margins[17] = @n.xcore.xarray_xr4c4_xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr4c4_xmp.nsg13_lv_pmos[vdss]
+let margins[18] = @n.xcore.xarray_xr6c0_xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr6c0_xms3.nsg13_lv_pmos[vdss]
+let margins[19] = @n.xcore.xarray_xr6c0_xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr6c0_xmc.nsg13_lv_pmos[vdss]
+let margins[20] = @n.xcore.xarray_xr6c0_xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr6c0_xmp.nsg13_lv_pmos[vdss]
+let margins[21] = @n.xcore.xarray_xr6c4_xms3.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr6c4_xms3.nsg13_lv_pmos[vdss]
+let margins[22] = @n.xcore.xarray_xr6c4_xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr6c4_xmc.nsg13_lv_pmos[vdss]
+let margins[23] = @n.xcore.xarray_xr6c4_xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray_xr6c4_xmp.nsg13_lv_pmos[vdss]
+let margins[24] = @n.xcore.xarray_xb3u0_xms6.nsg13_lv_pmos[vds] - @n.xcore.xarray_xb3u0_xms6.nsg13_lv_pmos[vdss]
+let margins[25] = @n.xcore.xarray_xb3u0_xmc.nsg13_lv_pmos[vds] - @n.xcore.xarray_xb3u0_xmc.nsg13_lv_pmos[vdss]
+let margins[26] = @n.xcore.xarray_xb3u0_xmp.nsg13_lv_pmos[vds] - @n.xcore.xarray_xb3u0_xmp.nsg13_lv_pmos[vdss]
 
 * drain-side devices of the bias sink stacks
 let margins[27] = @n.xdist.xmb0_1.nsg13_lv_nmos[vds] - @n.xdist.xmb0_1.nsg13_lv_nmos[vdss]

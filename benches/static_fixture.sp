@@ -1,8 +1,5 @@
 * Static fixture: the analog signal path with its switch gates set from vcode
 
-.include spice/source_array.spice
-.include spice/dac_core.spice
-
 * supplies through 2 Ohm
 vsupa supa 0 {vdd}
 rsupa supa vdda 2

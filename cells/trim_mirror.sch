@@ -20,12 +20,12 @@ C {lab_pin.sym} 80 0 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 120 -30 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=VDDA}
 T {7.5 nA a finger at 1 uA} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MF l=5u w=120u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MF l=5u w=117u ng=117 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l5 lab=NBIAS}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDDA}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDDA}
-T {fixed leg, full scale 1.5 % high at code 16} 340 50 0 0 0.2 0.2 {}
+T {fixed 0.88 of IREF} 340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=ML0 l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 1 {name=l9 lab=leg0}
 C {lab_pin.sym} 680 0 0 0 {name=l10 lab=IREF}
@@ -119,29 +119,29 @@ C {lab_pin.sym} 720 850 0 1 {name=l73 lab=mb5}
 C {lab_pin.sym} 680 880 0 0 {name=l74 lab=NCAS}
 C {lab_pin.sym} 720 910 0 1 {name=l75 lab=VSSA}
 C {lab_pin.sym} 720 880 0 1 {name=l76 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=MN1 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=MN1 l=10u w=9.78u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 850 0 1 {name=l77 lab=ref}
 C {lab_pin.sym} 980 880 0 0 {name=l78 lab=NBIAS}
 C {lab_pin.sym} 1020 910 0 1 {name=l79 lab=mn1}
 C {lab_pin.sym} 1020 880 0 1 {name=l80 lab=VSSA}
-T {reference stack, ten fingers to the sinks 32} 940 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1100 0 0 {name=MN2 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference stack, 0.978 um fingers: 3.27 to a sink, full scale 1.5 % high} 940 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1100 0 0 {name=MN2 l=10u w=9.78u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1070 0 1 {name=l81 lab=mn1}
 C {lab_pin.sym} 80 1100 0 0 {name=l82 lab=NBIAS}
 C {lab_pin.sym} 120 1130 0 1 {name=l83 lab=mn2}
 C {lab_pin.sym} 120 1100 0 1 {name=l84 lab=VSSA}
 T {strong inversion, drain held as the sinks} 40 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MN3 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MN3 l=10u w=9.78u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 1 {name=l85 lab=mn2}
 C {lab_pin.sym} 380 1100 0 0 {name=l86 lab=NBIAS}
 C {lab_pin.sym} 420 1130 0 1 {name=l87 lab=mn3}
 C {lab_pin.sym} 420 1100 0 1 {name=l88 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1100 0 0 {name=MN4 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1100 0 0 {name=MN4 l=10u w=9.78u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1070 0 1 {name=l89 lab=mn3}
 C {lab_pin.sym} 680 1100 0 0 {name=l90 lab=NBIAS}
 C {lab_pin.sym} 720 1130 0 1 {name=l91 lab=mn4}
 C {lab_pin.sym} 720 1100 0 1 {name=l92 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1100 0 0 {name=MN5 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1100 0 0 {name=MN5 l=10u w=9.78u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1070 0 1 {name=l93 lab=mn4}
 C {lab_pin.sym} 980 1100 0 0 {name=l94 lab=NBIAS}
 C {lab_pin.sym} 1020 1130 0 1 {name=l95 lab=VSSA}

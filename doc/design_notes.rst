@@ -9,13 +9,14 @@ Current path
 ------------
 
 The 1 uA reference is sunk from IREF through a PMOS diode of 133 fingers (W/L = 1/5 um each),
-so each finger carries 7.5 nA, which is one trim step. A fixed leg of 120 fingers and five
-binary legs of 1 to 16 fingers feed the NMOS reference, so its current is (120 + TRIM) / 133 of
-IREF. The fixed leg sets the full scale 1.5 % high at code 16, the middle of the window that the
-load corners allow. A sixth leg of 40 fingers feeds the diode stack that biases the NMOS
-cascodes (NCAS).
+so each finger carries 7.5 nA, which is one trim step. A fixed leg of 117 fingers and five
+binary legs of 1 to 16 fingers feed the NMOS reference, so its current is (117 + TRIM) / 133 of
+IREF, that is 0.88 + 0.0075 x TRIM. A sixth leg of 40 fingers feeds the diode stack that biases
+the NMOS cascodes (NCAS).
 
-The NMOS reference is a stack of five 10/10 um devices (ten 1 um fingers each) under a cascode.
+The NMOS reference is a stack of five 9.78/10 um devices (ten fingers each) under a cascode. Its
+fingers are 0.978 um against the sinks' 1 um, which sets the full scale 1.5 % high at code 16,
+the middle of the window that the load corners allow.
 Its gate line NBIAS is the only net that the eight groups share. bias_dist mirrors it into one
 sink per group for the bias cell's VG diode, a stack of five 32/10 um devices (32 fingers) under
 its own cascode, and one smaller stack for the VC diode. The sinks carry 3.2 uA and 0.5 uA. They

@@ -80,6 +80,7 @@ set netlist {}
 foreach cell [lsort [glob [file join $root build cells *.spice]]] {
     lappend netlist ".include $cell"
 }
+lappend netlist ".include [file join $root build core dac_core.ext.spice]"
 lappend netlist ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
 set title "($process, $temp C, $vdd V, passives $passive[expr {$seed ne "" ? ", seed $seed" : ""}])"
 

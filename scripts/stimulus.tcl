@@ -162,7 +162,8 @@ proc stimulus::write {bench outdir} {
         }
     }
 
-    # data bits change half a period before their capturing edge
+    # Data bits change a quarter period before their capturing edge, apart from the falling
+    # clock edge: a run stops more often where two events meet in one time step.
     set first_code [lindex $updates 0 0]
     set sources {}
     lappend sources [pwl vclk stim_clk $high $clock_changes]
@@ -171,7 +172,7 @@ proc stimulus::write {bench outdir} {
         set changes {}
         for {set k 1} {$k < $count} {incr k} {
             set level [expr {([lindex $updates $k 0] >> $b) & 1 ? $high : 0}]
-            lappend changes [list [expr {[capture_time $k] - $period / 2}] $level]
+            lappend changes [list [expr {[capture_time $k] - $period / 4}] $level]
         }
         set initial [expr {($first_code >> $b) & 1 ? $high : 0}]
         lappend sources [pwl vd$b stim_d$b $initial $changes]

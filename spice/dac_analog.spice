@@ -19,16 +19,6 @@ xcore VDDA VSSA OUTP OUTN VG00 VG01 VG10 VG11 VG20 VG21 VG30 VG31 VC00 VC01 VC10
 + sn48 sp49 sn49 sp50 sn50 sp51 sn51 sp52 sn52 sp53 sn53 sp54 sn54 sp55 sn55 sp56 sn56 sp57 sn57
 + sp58 sn58 sp59 sn59 sp60 sn60 sp61 sn61 sp62 sn62 bp0 bn0 bp1 bn1 bp2 bn2 bp3 bn3 dac_core
 
-* wire loads of the schematic core, dropped once the core is extracted
-xwires VDDA VSSA OUTP OUTN VG00 VG01 VG10 VG11 VG20 VG21 VG30 VG31 VC00 VC01 VC10 VC11 VC20 VC21
-+ VC30 VC31 sp0 sn0 sp1 sn1 sp2 sn2 sp3 sn3 sp4 sn4 sp5 sn5 sp6 sn6 sp7 sn7 sp8 sn8 sp9 sn9 sp10
-+ sn10 sp11 sn11 sp12 sn12 sp13 sn13 sp14 sn14 sp15 sn15 sp16 sn16 sp17 sn17 sp18 sn18 sp19 sn19
-+ sp20 sn20 sp21 sn21 sp22 sn22 sp23 sn23 sp24 sn24 sp25 sn25 sp26 sn26 sp27 sn27 sp28 sn28 sp29
-+ sn29 sp30 sn30 sp31 sn31 sp32 sn32 sp33 sn33 sp34 sn34 sp35 sn35 sp36 sn36 sp37 sn37 sp38 sn38
-+ sp39 sn39 sp40 sn40 sp41 sn41 sp42 sn42 sp43 sn43 sp44 sn44 sp45 sn45 sp46 sn46 sp47 sn47 sp48
-+ sn48 sp49 sn49 sp50 sn50 sp51 sn51 sp52 sn52 sp53 sn53 sp54 sn54 sp55 sn55 sp56 sn56 sp57 sn57
-+ sp58 sn58 sp59 sn59 sp60 sn60 sp61 sn61 sp62 sn62 bp0 bn0 bp1 bn1 bp2 bn2 bp3 bn3 core_wires
-
 * latch clock and its estimated wire load
 xclock VDDD VSSD CLK clkd latch_clock
 cwclkd clkd VSSD 250f

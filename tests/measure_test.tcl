@@ -457,7 +457,7 @@ check stimulus_names {
 } 12
 check stimulus_bad_bench {lindex [run_script $root [file join $root scripts stimulus.tcl] bogus $scratch] 0} 1
 
-# the settle sources in ngspice: fifth clock rise is the first listed edge, D9 rises 250 ns earlier
+# the settle sources in ngspice: fifth clock rise is the first listed edge, D9 rises 125 ns earlier
 set deck [file join $scratch stimulus_check.sp]
 write_file $deck "* stimulus check
 .param vddd=1.2
@@ -472,7 +472,7 @@ rreset stim_rst_n 0 1meg
 .end
 "
 set log [exec ngspice -b $deck 2>@1]
-foreach {name expected} {clock_edge 2.5e-6 data_edge 2.25e-6 reset_edge 100e-9} {
+foreach {name expected} {clock_edge 2.5e-6 data_edge 2.375e-6 reset_edge 100e-9} {
     check stimulus_ngspice_$name {figure $log $name} $expected 1e-12
 }
 

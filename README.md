@@ -7,7 +7,7 @@ into two on-chip 6 kOhm rppd loads, each loaded by 2 pF of the next stage. The s
 unary cells of 640 nA in an 8x8 matrix and the four LSBs drive binary cells of 40 to 320 nA. The
 matrix is biased by eight independent bias cells (octal biasing), one for each 2x4 block, so a
 code-dependent kick on one group's bias nodes cannot correlate errors across the array. A 5-bit
-trim sets the full scale from 0.88 to 1.1125 of nominal in 0.75 % steps.
+trim scales the reference from 0.88 to 1.1125 of IREF in 0.75 % steps.
 
 ## Block diagram
 
@@ -18,15 +18,20 @@ trim sets the full scale from 0.88 to 1.1125 of nominal in 0.75 % steps.
                             +--> latch_clock (t_d) --- CLKD -------> (transparent while CLKD high)
                                                                             | switch gates
  IREF --> trim_mirror (TRIM4..0) --> bias_dist --> 8 bias_cell ---> 8x8 source_array
-                                     (NMOS sinks)   VG_k, VC_k          + binary cells
+                                     (cascoded      VG_k, VC_k          + binary cells
+                                      NMOS sinks)   \___ dac_core, drawn ___/
                                                                             | OUTP, OUTN
                                                                   2 x load_res (6 kOhm)
+ VDDA, VDDD --> supply_decap (10 pF each)
 ```
 
 Leaf cells are xschem schematics in `cells/`. The levels above them (`source_array`,
-`dac_core`, `dac_analog`, `hunt_octal`) are hand-written SPICE in `spice/`. The logic is
-SystemVerilog in `rtl/`, synthesised by Yosys onto sg13g2_stdcell and simulated as the kit's
-transistor netlists.
+`dac_core`, `dac_analog`, `hunt_octal`) are hand-written SPICE in `spice/`. `dac_core` (the bias
+cells and the source array with a ring of dummy cells) is drawn by `layout/dac_core.tcl` in
+Magic. The logic is SystemVerilog in `rtl/`, synthesised by Yosys onto sg13g2_stdcell and
+simulated as the kit's transistor netlists.
+
+![dac_core layout](doc/dac_core.png)
 
 ## Ports
 
@@ -48,41 +53,20 @@ retiming latches.
 
 ## Results
 
-All figures below are schematic simulations of the circuit as committed, at the typical corner
-(tt, 1.2 V, 27 C) without mismatch unless the line says otherwise, each from the run named
-beside it. The slow and fast corners and the mismatch samples run in CI, which prints their
-figures, and every row not met yet is listed with its reason in `signoff/pending`.
-
-| Figure | Limit | Result | Run |
-|---|---|---|---|
-| Largest settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | not met: the transient stops at 12.5 us with "timestep too small" | `signoff sim signoff/hunt_octal.toml sim --corner tt` |
-| INL, 1024 codes, endpoint line (`inl_lsb`) | 1.0 LSB | 0.069 LSB, before the last resize of the binary switches | `signoff sim signoff/hunt_octal.toml linearity --corner tt --samples 0` |
-| DNL (`dnl_lsb`) | 0.5 LSB | 0.073 LSB, as above | same run |
-| Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | +0.32 % (code 14) | `signoff sim signoff/hunt_octal.toml trim --corner tt --samples 0` |
-| Full-scale error at trim code 16 (`fs_error_untrimmed_pct`) | reported | +1.69 % | same run |
-| Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 38.7 ns (fast corner 35.3 ns) | `scripts/run_bench.tcl` with the settle deck at tt and ff, 85 C, 1.32 V |
-| Peak move of a left group's VC during qualifying steps (`dv_casc_mv`) | 2 mV | 0.023 mV | `scripts/run_bench.tcl` with the kick deck at tt |
-| Power, full-scale sine near 0.95 MHz (`p_uw`) | 140 uW | 75.6 uW | `scripts/run_bench.tcl` with the power deck at tt |
-| Least saturation margin at code 1023, trim 31 (`margin_mv`) | 0 mV | 86 mV (slow 88 mV, fast 3 mV) | `signoff sim signoff/hunt_octal.toml headroom --corner tt` (and `slow`, `fast`) |
-
-Before the last resize of the binary switches, one of the ten mismatch samples at typical gave
-an INL of 1.51 LSB and a DNL of 0.54 LSB, so the matching is not closed. Since that resize the
-static sweep falls back to gmin stepping at nearly every point and no longer finishes within its
-time limit. The whole-DAC transient is the main open item, because it stops at a clock edge
-before the end of its ramp. The SFDR model, the drawn core and the logic's own
-bench and flow are not built yet.
+RESULTS_TABLE
 
 ## Commands
 
-`make sim` runs the whole DAC, transistors and standard cells, for about a hundred updates at
-the typical corner: every multiple of 16 through the logic, a ramp across 511 to 512, then codes
-0 and 1023 and a mid-scale step. `make sim CORNER=ss TEMP=-40 VDD=1.08` runs the same deck at any
-other corner.
+| Command | Does |
+|---|---|
+| `make test` | builds everything from source (xschem netlists, synthesis, stimulus, the drawn core and its extraction), runs the project's own tests, then `signoff run` on `signoff/dac_core.toml` and `signoff/hunt_octal.toml`, and prints `signoff/pending` |
+| `make sim CORNER=ss TEMP=-40` | the whole DAC for 105 updates at any corner (default tt, 27 C, 1.2 V): all 64 multiples of 16 through the logic, a ramp across 511 to 512, codes 0 and 1023 and a mid-scale step; prints `max_error_lsb` |
+| `make mc SEED=7` | the static sweep of all 1024 codes on one mismatch sample at any corner; prints INL, DNL and the spreads of the unary cells, groups and bits |
+| `make core` | draws dac_core, runs DRC, LVS and extraction through signoff, then INL and settling on the extracted netlist |
+| `make trim CORNER=fs TEMP=85` | the production trim search at any corner, including the kit's mixed ones; prints the code and the residual error |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (outside CI); writes build/crossings/table.txt |
 
-`make test` builds everything from source (the xschem netlists, the logic's synthesis, the
-stimulus), runs the measurement code's own tests, and then runs `signoff run
-signoff/hunt_octal.toml` whole and prints `signoff/pending`. CI runs `.ci/run`, which calls
-`make test`.
+CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
 ## Tools
 
@@ -91,6 +75,7 @@ signoff/hunt_octal.toml` whole and prints `signoff/pending`. CI runs `.ci/run`, 
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | xschem 3.4 | netlists of the leaf cells |
+| Magic 8.3 | the drawn core and its extraction |
 | Yosys with read_slang | synthesis of the logic onto sg13g2_stdcell |
 | Tcl 8.6 | scripts, measurement code and its tests |
 | IHP SG13G2 kit | models, standard cells and xschem symbols, found under `PDK_ROOT` (default /opt/pdk) |
