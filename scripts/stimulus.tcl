@@ -93,7 +93,9 @@ proc stimulus::format_time {t} {
     return [format %.1fn [expr {$t * 1e9}]]
 }
 
-# PWL breakpoints from {time level} changes, each edge centred on its time
+# PWL breakpoints from {time level} changes, each edge centred on its time. The edge carries
+# three inner points, because a breakpoint caps the step: a buffer that switches inside one long
+# step through a 1 ns edge fails its Newton attempt and ends the run.
 proc stimulus::pwl {name node initial changes} {
     variable edge
     set points [list 0 $initial]
@@ -103,8 +105,13 @@ proc stimulus::pwl {name node initial changes} {
         if {$new_level eq $level} {
             continue
         }
-        lappend points [format_time [expr {$t - $edge / 2}]] $level
-        lappend points [format_time [expr {$t + $edge / 2}]] $new_level
+        foreach fraction {0 0.25 0.5 0.75 1} {
+            set low [expr {$level eq "0" ? 0 : 1}]
+            set high_end [expr {$new_level eq "0" ? 0 : 1}]
+            set share [expr {(1 - $fraction) * $low + $fraction * $high_end}]
+            set value [expr {$share == 0 ? 0 : $share == 1 ? "{vddd}" : "{$share*vddd}"}]
+            lappend points [format %.3fn [expr {($t + ($fraction - 0.5) * $edge) * 1e9}]] $value
+        }
         set level $new_level
     }
 
