@@ -277,3 +277,25 @@ Simulation cost
 
 Every run uses one ngspice thread. The times below are wall times of single runs on the 8-core
 machine with other runs beside them, so they include that sharing.
+
+============  ==========================  ===============  ===============
+Bench         Corner                      Wall time        CPU time
+============  ==========================  ===============  ===============
+sim           tt (29 updates)             37 min           not recorded
+sim           slow                        45 min           40 min
+kick          tt, slow, fast (16 updates) 28.5, 27.3, 28.7 23.9, 22.6, 24.0
+settle        tt, slow, fast              15.2, 15.5, 15.4 10.5, 10.8, 10.8
+power         tt (stopped at 6.87 us)     26 min           21 min
+linearity     one sample                  2 to 2.5 min     about 2 min
+trim          one sample                  about 40 s       about 40 s
+============  ==========================  ===============  ===============
+
+These were ten runs side by side on 8 cores (signoff sim -j 1 with an --out folder each). The
+benches of CI come to about 330 CPU-minutes, against the aim of 150, because the options that
+keep the OSDI transients running cost 40 to 80 s of CPU an update. On 8 cores the longest single
+run (sim at slow) sets CI's wall time, about 50 minutes. This stands as an open item.
+
+The last stimulus change (three inner points on every edge) came after the runs above: with it
+the sim bench at tt ran its 29 updates to the end and gave max_error_lsb = 0.079 (the signoff
+deck of sim at tt with the new stimulus included, run by hand). The other transients were not
+rerun with it before this landing.

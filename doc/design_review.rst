@@ -136,7 +136,7 @@ the covering run exists but the figure is not met or not yet judged.
        supply decoupling in the macro. CI's sim deck holds 29 updates, and the walk through
        every multiple of 16 moved to make sim.
      - converts_tt and converts rows; the CPU time of each bench in the design notes
-     - STATUS_L1
+     - sim met at tt (0.079 LSB) and slow; fast and power still stop at a data edge (open)
    * - L2
      - The bias_dist sinks ran in weak inversion (gm/Id 18 /V), so a group was off by about
        0.8 %. One sample gave INL 0.97 LSB at typical and 1.23 LSB at slow, peaking at 768.
@@ -146,7 +146,7 @@ the covering run exists but the figure is not met or not yet judged.
      - inl and dnl rows (ten samples, every corner); the spreads of a sample in the design
        notes
      - Group spread 0.12 % and unary spread 0.15 to 0.20 % in three samples. INL and DNL rows
-       on the extracted core: STATUS_L2
+       on the extracted core: not yet run (open)
    * - L3
      - Full scale followed the supply at 14 %/V, because the sinks sat at 0.42 and 0.62 V and
        their diode at 0.25 V. A part trimmed at 1.2 V left 1.5 % at either end of the supply.

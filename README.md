@@ -53,7 +53,27 @@ retiming latches.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from single-sample runs of the committed circuit unless a line says otherwise. The
+core is the drawn dac_core, extracted by Magic (capacitance) and compacted by
+scripts/compact_netlist.tcl; "schematic" marks runs made on the schematic core before it was
+drawn. Every row not met or not yet run stands in `signoff/pending` with its reason.
+
+| Figure | Limit | Result | Core | Run |
+|---|---|---|---|---|
+| Settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | 0.079 at tt; 0.095 at slow (earlier stimulus); fast stopped at a data edge | extracted | `signoff sim signoff/hunt_octal.toml sim --corner tt` (and slow, fast) |
+| Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 71.9, 77.2, 67.4 ns at tt, slow, fast | extracted | `signoff sim ... settle --corner tt` (and slow, fast) |
+| Peak move of a left group's VC (`dv_casc_mv`) | 2 mV | 1.62, 1.21, 1.87 mV at tt, slow, fast | extracted | `signoff sim ... kick --corner tt` (and slow, fast) |
+| Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | -0.014, -0.357, -0.206 % (codes 14, 2, 30) | extracted | `signoff sim ... trim --corner tt --samples 0` (and slow, fast) |
+| Full-scale error at code 16 (`fs_error_untrimmed_pct`) | reported | +1.49, +11.34, -9.76 % | extracted | same runs |
+| Full-scale change from 1.2 V to 1.08 / 1.32 V (`fs_supply_pct`) | +/-0.5 % | -0.18 / +0.16 % at tt | extracted | `signoff sim ... fs_supply --corner tt` |
+| Least saturation margin at code 1023, trim 31 (`margin_mv`) | 50 mV | 100, 63, 59 mV at tt, slow, fast | extracted | `signoff sim ... headroom --corner tt` (and slow, fast) |
+| INL, DNL without mismatch | 1.0, 0.5 LSB | 0.034 / 0.038 LSB at tt | schematic | `signoff sim ... linearity --corner tt --samples 0` |
+| INL, DNL, one mismatch sample | 1.0, 0.5 LSB | 0.202 / 0.087 LSB at tt | schematic | `make mc SEED=7` |
+| Current path of the core at code 16 (`path_gain`) | 0.994 to 1.037 | 1.021, 1.025, 0.999 | extracted | `signoff run signoff/dac_core.toml` |
+| Core area | 62,500 um2 | 60,086 um2 | layout | same run, DRC and LVS clean |
+| Power (`p_uw`) | 140 uW | not measured: the run stopped at a data edge | extracted | `signoff sim ... power --corner tt` |
+
+The SFDR model, the logic's own bench and flow, and the datasheet are not built yet.
 
 ## Commands
 
