@@ -225,7 +225,14 @@ Transient stops with OSDI models
      Gear of first order, and cshunt of 1 fF stopped at a buffer edge.
   7. 10 pF from each supply to ground, with the shunt. The sim deck at typical ran past every
      earlier stop, and 1 mOhm supplies without the decoupling stopped where 2 Ohm did. The
-     decoupling is now part of the macro (supply_decap).
+     decoupling is now part of the macro (supply_decap). Later runs still stopped, at the
+     latch clock and at the stimulus buffers' edges.
+  8. trtol = 1. Runs passed more edges (the kick bench at fast ran its 16 updates), at about
+     twice the cost an update. The remaining stops were where a data edge met the falling clock,
+     so data now changes a quarter period before its capturing edge.
+  9. Data edges alone then stopped runs (sim at tt at 3.375 us, at fast at 4.375 us). Every
+     stimulus edge now has three inner breakpoints, which cap the step while the buffers switch.
+     The sim bench at tt then ran to its end. The other benches are not yet rerun this way.
 
 Full scale 16 % high before trim
   The first trim run found the untrimmed full scale 15.9 % high at trim code 16, because the
