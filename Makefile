@@ -17,7 +17,7 @@ BENCHES  := sim sim_full settle kick power
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/logic/dac_logic.spice
 STIMULUS := $(BENCHES:%=build/stim/%.spice)
 
-.PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings core clean
+.PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings core flow clean
 
 all: netlists stimulus build/core/dac_core.ext.spice
 
@@ -77,6 +77,10 @@ crossings: all
 core: all core-layout
 	signoff sim $(CONFIG) linearity --corner $(CORE_CORNER) --samples 0
 	signoff sim $(CONFIG) settle --corner $(CORE_CORNER)
+
+# dac_logic through the kit's stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	tclsh scripts/flow.tcl
 
 include layout/core.mk
 include mk/mc.mk
