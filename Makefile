@@ -17,7 +17,7 @@ BENCHES  := sim sim_full settle kick power
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/logic/dac_logic.spice
 STIMULUS := $(BENCHES:%=build/stim/%.spice)
 
-.PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings core clean
+.PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings core logic clean
 
 all: netlists stimulus build/core/dac_core.ext.spice
 
@@ -72,6 +72,10 @@ trim: netlists
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
 	tclsh scripts/crossings.tcl
+
+# the logic's self-checking bench and reset test on the synthesised netlist
+logic: build/logic/dac_logic.v
+	tclsh scripts/logic_bench.tcl
 
 # the drawn core: layout, DRC, LVS and extraction, then INL and settling on the extracted netlist
 core: all core-layout
