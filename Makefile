@@ -17,7 +17,7 @@ BENCHES  := sim sim_full settle kick power
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/logic/dac_logic.spice
 STIMULUS := $(BENCHES:%=build/stim/%.spice)
 
-.PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings core flow logic clean
+.PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings core flow logic sfdr model-check clean
 
 all: netlists stimulus build/core/dac_core.ext.spice
 
@@ -85,6 +85,19 @@ core: all core-layout
 # dac_logic through the kit's stock OpenROAD flow, timed at the slow and fast corners
 flow:
 	tclsh scripts/flow.tcl
+
+# the real-number model at any corner, for example make sfdr CORNER=ff TEMP=85 VDD=1.32 SEED=3
+SFDR_SEED := $(if $(SEED),-seed $(SEED))
+SFDR_RUN  := build/run/model-$(CORNER)-$(TEMP)-$(VDD)$(if $(SEED),-seed$(SEED))
+sfdr: all
+	tclsh scripts/run_bench.tcl $(SFDR_SEED) model $(CORNER) $(TEMP) $(VDD)
+	@echo "spectrum: $(SFDR_RUN)/model_spectrum.dat"
+
+# the model's update averages against the power bench's transistor run, at typical
+model-check: all
+	tclsh scripts/run_bench.tcl power tt 27 1.2
+	tclsh scripts/run_bench.tcl model tt 27 1.2
+	tclsh scripts/model_check.tcl build/run/power-tt-27-1.2 build/run/model-tt-27-1.2
 
 include layout/core.mk
 include mk/mc.mk

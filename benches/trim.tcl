@@ -5,17 +5,6 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 set target 491.04e-3
 set untrimmed_code 16
 
-proc include_path {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    set path [file normalize $::env($name)]
-    if {![file isfile $path]} {
-        error "$name: no such file $path"
-    }
-    return $path
-}
-
 # Full scale at one trim code, from two operating points
 proc full_scale {trim_code} {
     global session level measured
@@ -49,8 +38,8 @@ if {[catch {
     # The trim sources take a number in alter, so the value of vddd is read from a probe source.
     set f [open [file join $folder trim.sp] w]
     puts $f "* full-scale trim search"
-    puts $f ".include [include_path SIGNOFF_HEADER]"
-    puts $f ".include [include_path SIGNOFF_NETLIST]"
+    puts $f ".include [measure::environment_file SIGNOFF_HEADER]"
+    puts $f ".include [measure::environment_file SIGNOFF_NETLIST]"
     puts $f ".include $circuit"
     puts $f ""
     puts $f "vlevel_probe level_probe 0 {vddd}"

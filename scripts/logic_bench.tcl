@@ -141,14 +141,14 @@ set logic_bench [existing [file join $root benches logic_tb.sv]]
 set reset_bench [existing [file join $root benches reset_tb.sv]]
 
 # self-checking bench around the model
-set output [simulate logic_tb [list $logic_bench $model $netlist {*}$cells] [list -I [file dirname $model]]]
+set output [simulate logic_tb [list $logic_bench $model $netlist {*}$cells] [list -I [file dirname $model] -I [file dirname $logic_bench]]]
 set logic [counts logic_tb $output {checks mismatches} "logic bench finished"]
 if {[dict get $logic checks] == 0} {
     fail "logic_tb made no check"
 }
 
 # reset test, which must see the unknown outputs before reset to be able to see one after it
-set output [simulate reset_tb [list $reset_bench $netlist {*}$cells]]
+set output [simulate reset_tb [list $reset_bench $netlist {*}$cells] [list -I [file dirname $reset_bench]]]
 set reset [counts reset_tb $output {unknown_before_reset mismatches unknown_outputs} "reset test finished"]
 if {[dict get $reset unknown_before_reset] == 0} {
     fail "reset_tb saw no unknown output before reset, so it could not see one after it"

@@ -8,6 +8,18 @@ namespace eval measure {
     variable unary_cells 63
 }
 
+# File named by an environment variable, as signoff gives a command bench
+proc measure::environment_file {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    set path [file normalize $::env($name)]
+    if {![file isfile $path]} {
+        error "$name: no such file $path"
+    }
+    return $path
+}
+
 # ngspice wrdata files
 
 # Reads a file written by wrdata after "set wr_singlescale" and "set wr_vecnames".
@@ -269,31 +281,37 @@ proc measure::max_error {pairs} {
     return $worst
 }
 
-# Returns {inl dnl}, each the largest magnitude in LSB, endpoint line
-proc measure::inl_dnl {values} {
+# INL of each code in LSB, endpoint line
+proc measure::inl_profile {values} {
     if {[llength $values] != 1024} {
-        error "inl_dnl: need 1024 values, got [llength $values]"
+        error "inl_profile: need 1024 values, got [llength $values]"
     }
     set v0 [lindex $values 0]
     set lsb [expr {([lindex $values 1023] - $v0) / 1023.0}]
     if {$lsb <= 0} {
-        error "inl_dnl: full scale is not positive"
+        error "inl_profile: full scale is not positive"
     }
+    set profile {}
+    set k 0
+    foreach v $values {
+        lappend profile [expr {($v - $v0) / $lsb - $k}]
+        incr k
+    }
+    return $profile
+}
 
+# Returns {inl dnl}, each the largest magnitude in LSB, endpoint line
+proc measure::inl_dnl {values} {
+    set profile [inl_profile $values]
     set inl 0.0
     set dnl 0.0
-    for {set k 0} {$k < 1024} {incr k} {
-        set v [lindex $values $k]
-        set inl_k [expr {abs(($v - $v0) / $lsb - $k)}]
-        if {$inl_k > $inl} {
-            set inl $inl_k
+    set previous {}
+    foreach error $profile {
+        set inl [expr {max($inl, abs($error))}]
+        if {$previous ne ""} {
+            set dnl [expr {max($dnl, abs($error - $previous))}]
         }
-        if {$k > 0} {
-            set dnl_k [expr {abs(($v - [lindex $values $k-1]) / $lsb - 1.0)}]
-            if {$dnl_k > $dnl} {
-                set dnl $dnl_k
-            }
-        }
+        set previous $error
     }
     return [list $inl $dnl]
 }
@@ -608,4 +626,196 @@ proc measure::session_kill {session_name} {
         catch {exec kill $process}
     }
     catch {close $chan}
+}
+
+# Spectrum and model fitting
+
+# Discrete Fourier transform of a real record whose length is a power of two.
+# Returns the power of each bin from 0 to N/2.
+proc measure::power_spectrum {values} {
+    set n [llength $values]
+    if {$n < 8 || ($n & ($n - 1)) != 0} {
+        error "power_spectrum: length $n is not a power of two of at least 8"
+    }
+    set bits [expr {int(round(log($n) / log(2)))}]
+
+    # bit-reversed order
+    set re [lrepeat $n 0.0]
+    set im [lrepeat $n 0.0]
+    for {set k 0} {$k < $n} {incr k} {
+        set reversed 0
+        for {set b 0} {$b < $bits} {incr b} {
+            set reversed [expr {($reversed << 1) | (($k >> $b) & 1)}]
+        }
+        lset re $reversed [expr {double([lindex $values $k])}]
+    }
+
+    # radix-2 butterflies
+    set pi [expr {acos(-1)}]
+    for {set size 2} {$size <= $n} {set size [expr {2 * $size}]} {
+        set half [expr {$size / 2}]
+        for {set j 0} {$j < $half} {incr j} {
+            set wr [expr {cos(-2 * $pi * $j / $size)}]
+            set wi [expr {sin(-2 * $pi * $j / $size)}]
+            for {set start $j} {$start < $n} {incr start $size} {
+                set other [expr {$start + $half}]
+                set xr [lindex $re $other]
+                set xi [lindex $im $other]
+                set tr [expr {$wr * $xr - $wi * $xi}]
+                set ti [expr {$wr * $xi + $wi * $xr}]
+                set ar [lindex $re $start]
+                set ai [lindex $im $start]
+                lset re $start [expr {$ar + $tr}]
+                lset im $start [expr {$ai + $ti}]
+                lset re $other [expr {$ar - $tr}]
+                lset im $other [expr {$ai - $ti}]
+            }
+        }
+    }
+
+    set power {}
+    for {set k 0} {$k <= $n / 2} {incr k} {
+        lappend power [expr {[lindex $re $k] ** 2 + [lindex $im $k] ** 2}]
+    }
+    return $power
+}
+
+# SFDR in dB of a coherent record: the signal bin against the largest other bin, DC excluded
+proc measure::sfdr_db {values signal_bin} {
+    set power [power_spectrum $values]
+    set last [expr {[llength $power] - 1}]
+    if {$signal_bin < 1 || $signal_bin >= $last} {
+        error "sfdr_db: signal bin $signal_bin is outside 1 to [expr {$last - 1}]"
+    }
+    set signal [lindex $power $signal_bin]
+    set spur 0.0
+    for {set k 1} {$k <= $last} {incr k} {
+        if {$k != $signal_bin && [lindex $power $k] > $spur} {
+            set spur [lindex $power $k]
+        }
+    }
+    if {$signal <= 0 || $spur <= 0} {
+        error "sfdr_db: no signal or no spur power"
+    }
+    return [expr {10 * log10($signal / $spur)}]
+}
+
+# Mean of the record over each window {start end}, trapezoidal
+proc measure::window_means {times values windows} {
+    set means {}
+    foreach window $windows {
+        lassign $window t_start t_end
+        if {$t_end <= $t_start} {
+            error "window_means: empty window $t_start to $t_end"
+        }
+        set t_prev $t_start
+        set v_prev [value_at $times $values $t_start]
+        set area 0.0
+        foreach t $times v $values {
+            if {$t <= $t_start} {
+                continue
+            }
+            if {$t >= $t_end} {
+                break
+            }
+            set area [expr {$area + 0.5 * ($v + $v_prev) * ($t - $t_prev)}]
+            set t_prev $t
+            set v_prev $v
+        }
+        set v_end [value_at $times $values $t_end]
+        set area [expr {$area + 0.5 * ($v_end + $v_prev) * ($t_end - $t_prev)}]
+        lappend means [expr {$area / ($t_end - $t_start)}]
+    }
+    return $means
+}
+
+# Times at which the record crosses level going up, linearly interpolated
+proc measure::rising_crossings {times values level} {
+    set found {}
+    set t_prev [lindex $times 0]
+    set v_prev [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$v_prev < $level && $v >= $level} {
+            lappend found [expr {$t_prev + ($level - $v_prev) * ($t - $t_prev) / ($v - $v_prev)}]
+        }
+        set t_prev $t
+        set v_prev $v
+    }
+    return $found
+}
+
+# Least-squares solution of rows x = targets, by the normal equations and Gaussian elimination
+proc measure::least_squares {rows targets} {
+    set m [llength $rows]
+    if {$m == 0 || $m != [llength $targets]} {
+        error "least_squares: [llength $rows] rows and [llength $targets] targets"
+    }
+    set n [llength [lindex $rows 0]]
+    if {$m < $n} {
+        error "least_squares: $m equations for $n unknowns"
+    }
+
+    # normal equations, augmented
+    set a {}
+    for {set i 0} {$i < $n} {incr i} {
+        set line {}
+        for {set j 0} {$j < $n} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        set sum 0.0
+        foreach row $rows target $targets {
+            set sum [expr {$sum + [lindex $row $i] * $target}]
+        }
+        lappend line $sum
+        lappend a $line
+    }
+
+    # elimination with partial pivoting
+    for {set col 0} {$col < $n} {incr col} {
+        set pivot $col
+        for {set r [expr {$col + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $a $r $col]) > abs([lindex $a $pivot $col])} {
+                set pivot $r
+            }
+        }
+        set scale 0.0
+        foreach value [lindex $a $pivot] {
+            set scale [expr {max($scale, abs($value))}]
+        }
+        if {abs([lindex $a $pivot $col]) <= 1e-12 * $scale} {
+            error "least_squares: the equations do not fix unknown $col"
+        }
+        set swap [lindex $a $col]
+        lset a $col [lindex $a $pivot]
+        lset a $pivot $swap
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $col} {
+                continue
+            }
+            set factor [expr {[lindex $a $r $col] / [lindex $a $col $col]}]
+            for {set c $col} {$c <= $n} {incr c} {
+                lset a $r $c [expr {[lindex $a $r $c] - $factor * [lindex $a $col $c]}]
+            }
+        }
+    }
+    set solution {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend solution [expr {[lindex $a $i $n] / [lindex $a $i $i]}]
+    }
+    return $solution
+}
+
+# Largest difference between two INL profiles at any code
+proc measure::inl_gap {first second} {
+    set a [inl_profile $first]
+    set b [inl_profile $second]
+    set gap 0.0
+    foreach x $a y $b {
+        set gap [expr {max($gap, abs($x - $y))}]
+    }
+    return $gap
 }

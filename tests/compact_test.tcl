@@ -6,44 +6,7 @@ set cases [file join $root tests cases]
 set script [file join $root scripts compact_netlist.tcl]
 source $script
 
-set passed 0
-set failed 0
-
-proc pass {name} {
-    incr ::passed
-}
-
-proc fail {name message} {
-    incr ::failed
-    puts "FAIL $name: $message"
-}
-
-proc check {name script expected {tolerance {}}} {
-    if {[catch {uplevel 1 $script} result]} {
-        fail $name "error: $result"
-        return
-    }
-    if {$tolerance ne ""} {
-        if {![string is double -strict $result] || abs($result - $expected) > $tolerance} {
-            fail $name "got $result, expected $expected +/- $tolerance"
-            return
-        }
-    } elseif {$result ne $expected} {
-        fail $name "got \"$result\", expected \"$expected\""
-        return
-    }
-    pass $name
-}
-
-proc check_error {name script {pattern *}} {
-    if {![catch {uplevel 1 $script} result]} {
-        fail $name "no error (returned \"$result\")"
-    } elseif {![string match -nocase $pattern $result]} {
-        fail $name "error \"$result\" does not match \"$pattern\""
-    } else {
-        pass $name
-    }
-}
+source [file join $root tests harness.tcl]
 
 proc slurp {path} {
     set channel [open $path]

@@ -6,72 +6,7 @@ set cases [file join $root tests cases]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts stimulus.tcl]
 
-set passed 0
-set failed 0
-set verbose [expr {"-verbose" in $argv}]
-
-proc pass {name} {
-    incr ::passed
-    if {$::verbose} {
-        puts "ok $name"
-    }
-}
-
-proc fail {name message} {
-    incr ::failed
-    puts "FAIL $name: $message"
-}
-
-# Runs script in the caller and compares with expected within tolerance (numbers) or exactly
-proc check {name script expected {tolerance {}}} {
-    if {[catch {uplevel 1 $script} result]} {
-        fail $name "error: $result"
-        return
-    }
-    if {$tolerance ne ""} {
-        if {![string is double -strict $result] || abs($result - $expected) > $tolerance} {
-            fail $name "got $result, expected $expected +/- $tolerance"
-            return
-        }
-    } elseif {$result ne $expected} {
-        fail $name "got \"$result\", expected \"$expected\""
-        return
-    }
-    pass $name
-}
-
-proc check_error {name script {pattern *}} {
-    if {![catch {uplevel 1 $script} result]} {
-        fail $name "no error (returned \"$result\")"
-    } elseif {![string match -nocase $pattern $result]} {
-        fail $name "error \"$result\" does not match \"$pattern\""
-    } else {
-        pass $name
-    }
-}
-
-# Runs a script with tclsh in a folder; returns {exit_code output}
-proc run_script {folder script args} {
-    set here [pwd]
-    cd $folder
-    set code [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]
-    cd $here
-    if {$code} {
-        set status [lindex [dict get $options -errorcode] 0]
-        if {$status eq "CHILDSTATUS"} {
-            return [list [lindex [dict get $options -errorcode] 2] $output]
-        }
-        return [list 1 $output]
-    }
-    return [list 0 $output]
-}
-
-proc figure {output name} {
-    if {[regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $output -> value]} {
-        return $value
-    }
-    error "no \"$name\" in: $output"
-}
+source [file join $root tests harness.tcl]
 
 proc write_file {path text} {
     set f [open $path w]
@@ -617,6 +552,63 @@ write_file $deck "* singular\ni1 0 floating 1m\nc1 floating 0 1p\nv1 a 0 1\nr1 a
 set session [measure::session_open $deck $scratch 60]
 check_error session_failed_op {measure::session_command session "op"} *ngspice*
 measure::session_close session
+
+# Spectrum: a full-scale sine at bin 1945 of 4096 with known spurs
+proc tone {n bins amplitudes} {
+    set pi [expr {acos(-1)}]
+    set values {}
+    for {set k 0} {$k < $n} {incr k} {
+        set v 0.0
+        foreach bin $bins amplitude $amplitudes {
+            set v [expr {$v + $amplitude * sin(2 * $pi * $bin * $k / $n)}]
+        }
+        lappend values $v
+    }
+    return $values
+}
+check sfdr_third {measure::sfdr_db [tone 4096 {1945 1739} {1 1e-3}] 1945} 60.0 0.01
+check sfdr_larger_second {measure::sfdr_db [tone 4096 {1945 100 900} {1 1e-3 2e-3}] 1945} 53.979 0.01
+check sfdr_larger_first {measure::sfdr_db [tone 4096 {1945 100 900} {1 2e-3 1e-3}] 1945} 53.979 0.01
+check sfdr_dc_left_out {measure::sfdr_db [lmap v [tone 4096 {1945 7} {1 1e-2}] {expr {$v + 0.5}}] 1945} 40.0 0.01
+check spectrum_constant {lrange [measure::power_spectrum {1 1 1 1 1 1 1 1}] 0 1} {64.0 0.0}
+check_error spectrum_length {measure::power_spectrum [lrepeat 12 0.0]} {*power of two*}
+check_error sfdr_bin_outside {measure::sfdr_db [tone 64 {3} {1}] 32} {*outside*}
+check_error sfdr_garbled {measure::sfdr_db [lreplace [tone 64 {3 5} {1 0.1}] 4 4 x] 3} *
+check_error sfdr_no_spur {measure::sfdr_db [tone 64 {3} {0}] 3} {*no signal*}
+
+# Update means and latch openings
+check window_mean_ramp {measure::window_means {0 10} {0 10} {{2 4}}} 3.0 1e-12
+check window_means_two {measure::window_means {0 1 2 3} {0 4 4 0} {{0 1} {1 2}}} {2.0 4.0}
+check_error window_empty {measure::window_means {0 10} {0 10} {{4 4}}} {*empty*}
+check crossings_rising_only {measure::rising_crossings {0 1 2 3 4} {0 1 0 1 0} 0.5} {0.5 2.5}
+check crossings_none {measure::rising_crossings {0 1 2} {1 0.8 0.9} 0.5} {}
+
+# Least squares
+check fit_exact {measure::least_squares {{1 0} {0 1} {1 1}} {2 -3 -1}} {2.0 -3.0}
+check fit_residual {measure::least_squares {{1} {1}} {1 3}} {2.0}
+check_error fit_short {measure::least_squares {{1 2}} {1}} {*equations*}
+check_error fit_singular {measure::least_squares {{1 2} {2 4} {3 6}} {1 2 3}} {*do not fix*}
+
+# INL against INL: a bump of 0.3 LSB at code 100, in either record
+set straight {}
+for {set k 0} {$k < 1024} {incr k} {
+    lappend straight [expr {1e-3 * $k - 0.5}]
+}
+set bumped [lreplace $straight 100 100 [expr {[lindex $straight 100] + 0.3e-3}]]
+check inl_gap_same {measure::inl_gap $straight $straight} 0.0 1e-9
+check inl_gap_first {measure::inl_gap $bumped $straight} 0.3 1e-6
+check inl_gap_second {measure::inl_gap $straight $bumped} 0.3 1e-6
+check inl_profile_sign {lindex [measure::inl_profile $bumped] 100} 0.3 1e-6
+check_error inl_gap_short {measure::inl_gap [lrange $straight 1 end] $straight} {*1024*}
+check_error inl_profile_falling {measure::inl_profile [lreverse $straight]} {*not positive*}
+
+# Files named by the environment
+set ::env(MEASURE_TEST_FILE) [file join $cases wrdata_good.dat]
+check environment_file {file tail [measure::environment_file MEASURE_TEST_FILE]} wrdata_good.dat
+set ::env(MEASURE_TEST_FILE) [file join $cases none.dat]
+check_error environment_missing_file {measure::environment_file MEASURE_TEST_FILE} {*no such file*}
+unset ::env(MEASURE_TEST_FILE)
+check_error environment_unset {measure::environment_file MEASURE_TEST_FILE} {*not set*}
 
 file delete -force $scratch
 puts "$passed passed, $failed failed"

@@ -1,0 +1,563 @@
+# Model bench: the model's parameters from transistor runs at this corner and sample, then the
+# model in Icarus for the spectrum and the static transfer
+# usage: tclsh benches/model.tcl (writes model_spectrum.dat beside its runs)
+source [file join [file dirname [info script]] .. scripts stimulus.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set period 500e-9
+set sine_updates 4096
+set sine_cycles 1945
+
+# partial steps of the dynamic run: cells on in groups g00 and g01, one pair an update
+set step_groups {g00 g01}
+set step_counts {{4 4} {4 4} {8 4} {8 0} {0 8} {8 2} {0 0}}
+
+# the other cells and the binary bits hold still through the dynamic run
+set held_groups {g10 8 g11 8 g20 4 g21 4 g30 0 g31 0}
+set held_binary 5
+
+proc run_ngspice {folder deck} {
+    set base [file join $folder [file rootname $deck]]
+    set here [pwd]
+    cd $folder
+    # stdout and stderr apart, so that a warning can't land inside a printed number
+    set failed [catch {exec ngspice -b $deck > $base.log 2> $base.err}]
+    cd $here
+    set text [read_file $base.log]
+    set messages [read_file $base.err]
+
+    # A singular matrix, or a gmin stepping that hands over to source stepping, is only a
+    # warning on the way to an operating point. Source stepping is the last resort.
+    set pattern {^.*(error|timestep too small|source stepping failed|iteration limit|not available|aborted).*$}
+    if {$failed || [regexp -nocase -line $pattern "$text\n$messages" line]} {
+        set reason [expr {[info exists line] ? $line : "ngspice exited with an error"}]
+        error "$deck: [string trim $reason] (see $base.log)"
+    }
+    return $text
+}
+
+# name = value lines printed by ngspice
+proc printed {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "ngspice printed no value of $name"
+    }
+    return $value
+}
+
+proc cells_of_group {group} {
+    set cells {}
+    for {set u 0} {$u < 63} {incr u} {
+        if {[measure::cell_group $u] eq $group} {
+            lappend cells $u
+        }
+    }
+    return $cells
+}
+
+# Unary cells and binary bits on, for one update of the dynamic run
+proc step_state {counts} {
+    global step_groups held_groups held_binary
+    set on {}
+    foreach group $step_groups count $counts {
+        lappend on {*}[lrange [cells_of_group $group] 0 [expr {$count - 1}]]
+    }
+    foreach {group count} $held_groups {
+        lappend on {*}[lrange [cells_of_group $group] 0 [expr {$count - 1}]]
+    }
+    return [list [lsort -integer $on] $held_binary]
+}
+
+# Static transfer: the linearity bench's fixture and sweep, both outputs kept, then a 1 uA
+# probe into each output at codes 0 and 1023 for the load and the cells' output conductance
+proc static_deck {folder header netlist} {
+    global root
+    set f [open [file join $folder model_static.sp] w]
+    puts $f "* model: static transfer and output probes"
+    puts $f ".include $header"
+    puts $f ".include $netlist"
+    puts $f ".include $root/benches/static_fixture.sp"
+    puts $f "iprobep 0 outp dc 0"
+    puts $f "iproben 0 outn dc 0"
+    puts $f ".save v(outp) v(outn) v(code)"
+    puts $f ".options klu reltol=1e-5"
+    puts $f {
+.control
+dc vcode 0 1023.1 0.3333333333333333
+let sweep_p = v(outp)
+let sweep_n = v(outn)
+let sweep_code = v(code)
+set sweep_plot = $curplot
+setplot new
+let vp = vector(1024)
+let vn = vector(1024)
+let code = vector(1024)
+let k = 0
+while k < 1024
+  let vp[k] = {$sweep_plot}.sweep_p[3 * k]
+  let vn[k] = {$sweep_plot}.sweep_n[3 * k]
+  let code[k] = {$sweep_plot}.sweep_code[3 * k]
+  let k = k + 1
+end
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata model_static.dat vp vn
+
+alter vcode dc = 0
+op
+let zero_p = v(outp)
+let zero_n = v(outn)
+print zero_p zero_n
+alter vcode dc = 1023
+op
+let full_p = v(outp)
+let full_n = v(outn)
+print full_p full_n
+alter iprobep dc = 10e-6
+alter iproben dc = 10e-6
+op
+let full_probe_p = v(outp)
+let full_probe_n = v(outn)
+print full_probe_p full_probe_n
+alter vcode dc = 0
+op
+let zero_probe_p = v(outp)
+let zero_probe_n = v(outn)
+print zero_probe_p zero_probe_n
+.endc
+.end}
+    close $f
+}
+
+# Dynamic run: the cells of two groups switch through their own latches, every other switch
+# pair is held by a kit inverter on each gate
+proc steps_deck {folder header netlist} {
+    global period step_counts held_binary
+    set updates [llength $step_counts]
+    set tstop [expr {$period * ($updates + 1) + 40e-9}]
+    set clock_changes {}
+    for {set k 0} {$k <= $updates} {incr k} {
+        lappend clock_changes [list [expr {$period * ($k + 0.5)}] 0] [list [expr {$period * ($k + 1)}] "{vddd}"]
+    }
+
+    lassign [step_state [lindex $step_counts 0]] first_on
+    set switching {}
+    foreach counts $step_counts {
+        lassign [step_state $counts] on
+        foreach u $on {
+            dict set switching $u 1
+        }
+        foreach u $first_on {
+            dict set switching $u 1
+        }
+    }
+    # cells whose state never changes are held
+    set moving {}
+    foreach u [dict keys $switching] {
+        set levels {}
+        foreach counts $step_counts {
+            lappend levels [expr {$u in [lindex [step_state $counts] 0]}]
+        }
+        if {[llength [lsort -unique $levels]] > 1} {
+            lappend moving $u
+        }
+    }
+    set moving [lsort -integer $moving]
+
+    set f [open [file join $folder model_steps.sp] w]
+    puts $f "* model: partial steps of two groups through their latches"
+    puts $f ".include $header"
+    puts $f ".include $netlist"
+    puts $f ".options klu method=gear reltol=1e-4 trtol=1 rshunt=1e10"
+    puts $f {
+vsupa supa 0 {vdd}
+rsupa supa vdda 2
+vsupd supd 0 {vddd}
+rsupd supd vddd 2
+vbuf vbuf 0 {vddd}
+vtie_high tie_high 0 {vddd}
+vtie_low tie_low 0 0
+iref iref 0 1u
+rref iref 0 1G
+cref iref 0 1p
+
+* trim code 16
+xbt4 trim4 tie_high vbuf 0 sg13g2_buf_1
+xbt3 trim3 tie_low vbuf 0 sg13g2_buf_1
+xbt2 trim2 tie_low vbuf 0 sg13g2_buf_1
+xbt1 trim1 tie_low vbuf 0 sg13g2_buf_1
+xbt0 trim0 tie_low vbuf 0 sg13g2_buf_1
+
+xtrim vdda 0 iref trim4 trim3 trim2 trim1 trim0 nbias ncas trim_mirror
+xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31
++ bias_dist
+cwnbias nbias 0 60f
+cwncas ncas 0 60f
+xdecap vdda 0 vddd 0 supply_decap
+xloadp outp 0 load_res
+xloadn outn 0 load_res
+coutp outp 0 2p
+coutn outn 0 2p
+
+* latch clock, with the clock pins of the 51 latches left out as about 3 fF each
+xbclk clk stim_clk vbuf 0 sg13g2_buf_1
+xclock vddd 0 clk clkd latch_clock
+cwclkd clkd 0 250f
+cwlatches clkd 0 150f
+}
+    set core "xcore vdda 0 outp outn vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31"
+    for {set u 0} {$u < 63} {incr u} {
+        append core " sp$u sn$u"
+    }
+    for {set b 0} {$b < 4} {incr b} {
+        append core " bp$b bn$b"
+    }
+    append core " dac_core"
+    set lines [list {}]
+    foreach word $core {
+        if {[string length [lindex $lines end]] > 90} {
+            lappend lines "+"
+        }
+        lset lines end [string trimleft "[lindex $lines end] $word"]
+    }
+    puts $f [join $lines \n]
+    puts $f ""
+
+    puts $f [stimulus::pwl vclk stim_clk "{vddd}" $clock_changes]
+    foreach u $moving {
+        set changes {}
+        set previous [expr {$u in $first_on}]
+        for {set k 1} {$k < $updates} {incr k} {
+            set level [expr {$u in [lindex [step_state [lindex $step_counts $k]] 0]}]
+            lappend changes [list [expr {$period * ($k + 1) - $period / 4}] [expr {$level ? "{vddd}" : 0}]]
+        }
+        puts $f [stimulus::pwl vd$u stim_u$u [expr {$previous ? "{vddd}" : 0}] $changes]
+        puts $f "xbu$u u$u stim_u$u vbuf 0 sg13g2_buf_1"
+        puts $f "cwu$u u$u 0 20f"
+        puts $f "xlatch$u vddd 0 u$u clkd sp$u sn$u retime_latch"
+    }
+
+    # a conducting switch has its gate low
+    for {set u 0} {$u < 63} {incr u} {
+        if {$u in $moving} {
+            continue
+        }
+        set on [expr {$u in $first_on}]
+        puts $f "xhp$u sp$u [expr {$on ? "tie_high" : "tie_low"}] vddd 0 sg13g2_inv_1"
+        puts $f "xhn$u sn$u [expr {$on ? "tie_low" : "tie_high"}] vddd 0 sg13g2_inv_1"
+    }
+    for {set b 0} {$b < 4} {incr b} {
+        set on [expr {($held_binary >> $b) & 1}]
+        puts $f "xhbp$b bp$b [expr {$on ? "tie_high" : "tie_low"}] vddd 0 sg13g2_inv_1"
+        puts $f "xhbn$b bn$b [expr {$on ? "tie_low" : "tie_high"}] vddd 0 sg13g2_inv_1"
+    }
+
+    puts $f ".save v(outp) v(outn) v(clkd)"
+    puts $f ".control"
+    puts $f "tran 50n [stimulus::format_time $tstop]"
+    puts $f "let vdiff = v(outp) - v(outn)"
+    puts $f "let clock = v(clkd)"
+    puts $f "set wr_singlescale"
+    puts $f "set wr_vecnames"
+    puts $f "wrdata model_steps.dat vdiff clock"
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    return $moving
+}
+
+# Static differential output of the model's equation for one state, as in the model
+proc static_output {state parameters} {
+    lassign $state on binary
+    set current_p 0.0
+    set current_n 0.0
+    set conductance_p 0.0
+    set conductance_n 0.0
+    set g [dict get $parameters gout]
+    for {set u 0} {$u < 63} {incr u} {
+        set amps [dict get $parameters unary $u]
+        if {$u in $on} {
+            set current_p [expr {$current_p + $amps}]
+            set conductance_p [expr {$conductance_p + $g}]
+        } else {
+            set current_n [expr {$current_n + $amps}]
+            set conductance_n [expr {$conductance_n + $g}]
+        }
+    }
+    for {set b 0} {$b < 4} {incr b} {
+        set amps [dict get $parameters binary $b]
+        set weight [expr {(1 << $b) / 16.0}]
+        if {($binary >> $b) & 1} {
+            set current_p [expr {$current_p + $amps}]
+            set conductance_p [expr {$conductance_p + $weight * $g}]
+        } else {
+            set current_n [expr {$current_n + $amps}]
+            set conductance_n [expr {$conductance_n + $weight * $g}]
+        }
+    }
+    set load_p [dict get $parameters load_p]
+    set load_n [dict get $parameters load_n]
+    return [expr {$current_p / (1.0 / $load_p + $conductance_p) - $current_n / (1.0 / $load_n + $conductance_n)}]
+}
+
+# Loads, output conductance and each cell's current from the static run
+proc static_parameters {folder text} {
+    set data [measure::read_wrdata [file join $folder model_static.dat]]
+    set vp [measure::column $data vp]
+    set vn [measure::column $data vn]
+    if {[llength $vp] != 1024} {
+        error "model_static.dat: [llength $vp] codes, expected 1024"
+    }
+    foreach name {zero_p zero_n full_p full_n zero_probe_p zero_probe_n full_probe_p full_probe_n} {
+        set $name [printed $text $name]
+    }
+
+    # Each output alone with every cell steered away, then with every cell steered to it. The
+    # difference holds the cells' output conductance and the load's own voltage dependence
+    # between the two levels, and it can come out negative.
+    set probe 10e-6
+    set load_p [expr {($zero_probe_p - $zero_p) / $probe}]
+    set load_n [expr {($full_probe_n - $full_n) / $probe}]
+    set full_scale_units [expr {63 + 15 / 16.0}]
+    set g_p [expr {($probe / ($full_probe_p - $full_p) - 1.0 / $load_p) / $full_scale_units}]
+    set g_n [expr {($probe / ($zero_probe_n - $zero_n) - 1.0 / $load_n) / $full_scale_units}]
+    if {$load_p <= 0 || $load_n <= 0} {
+        error "the output probes gave a load of $load_p and $load_n Ohm"
+    }
+    set g [expr {0.5 * ($g_p + $g_n)}]
+
+    # output currents from the output voltages, then each cell's share
+    set current_p {}
+    set current_n {}
+    for {set code 0} {$code < 1024} {incr code} {
+        set units_on [expr {min($code >> 4, 63) + ($code & 15) / 16.0}]
+        lappend current_p [expr {[lindex $vp $code] * (1.0 / $load_p + $g * $units_on)}]
+        lappend current_n [expr {[lindex $vn $code] * (1.0 / $load_n + $g * ($full_scale_units - $units_on))}]
+    }
+    set parameters [dict create load_p $load_p load_n $load_n gout $g]
+    for {set u 0} {$u < 63} {incr u} {
+        set low [expr {16 * $u}]
+        set high [expr {16 * ($u + 1)}]
+        set amps [expr {0.5 * ([lindex $current_p $high] - [lindex $current_p $low]
+                               + [lindex $current_n $low] - [lindex $current_n $high])}]
+        dict set parameters unary $u $amps
+    }
+    for {set b 0} {$b < 4} {incr b} {
+        set code [expr {1 << $b}]
+        set amps [expr {0.5 * ([lindex $current_p $code] - [lindex $current_p 0]
+                               + [lindex $current_n 0] - [lindex $current_n $code])}]
+        dict set parameters binary $b $amps
+    }
+    return [list $parameters [lmap p $vp n $vn {expr {$p - $n}}]]
+}
+
+# Switching counts and each group's swing for the dynamic fit, as in the model
+proc step_terms {previous state} {
+    set groups [measure::groups]
+    lassign $previous on_before binary_before
+    lassign $state on binary
+    set rising 0.0
+    set falling 0.0
+    foreach group $groups {
+        dict set step $group 0
+        dict set swing $group 0.0
+    }
+    for {set u 0} {$u < 63} {incr u} {
+        set group [measure::cell_group $u]
+        set now [expr {$u in $on}]
+        set before [expr {$u in $on_before}]
+        dict set swing $group [expr {[dict get $swing $group] + ($now ? 1 : -1)}]
+        if {$now && !$before} {
+            set rising [expr {$rising + 1}]
+            dict incr step $group
+        } elseif {$before && !$now} {
+            set falling [expr {$falling + 1}]
+            dict incr step $group -1
+        }
+    }
+    for {set b 0} {$b < 4} {incr b} {
+        set weight [expr {(1 << $b) / 16.0}]
+        set now [expr {($binary >> $b) & 1}]
+        dict set swing g30 [expr {[dict get $swing g30] + ($now ? $weight : -$weight)}]
+        if {$now != (($binary_before >> $b) & 1)} {
+            if {$now} {
+                set rising [expr {$rising + $weight}]
+            } else {
+                set falling [expr {$falling + $weight}]
+            }
+        }
+    }
+    return [list $rising $falling $step $swing]
+}
+
+# Dynamic terms: what each update's mean adds to its settled level, fitted for each memory on
+# a grid. Returns the parameters with the dynamic terms, the fit's residual, the largest term
+# and the static equation's largest error on the run's settled levels.
+proc dynamic_parameters {folder parameters} {
+    global period step_counts
+    set data [measure::read_wrdata [file join $folder model_steps.dat]]
+    set times [measure::scale $data]
+    set vdiff [measure::column $data vdiff]
+    set clock [measure::column $data clock]
+
+    # latch openings after each capturing edge
+    set high [expr {[tcl::mathfunc::max {*}$clock]}]
+    set openings [measure::rising_crossings $times $clock [expr {$high / 2}]]
+    set updates [llength $step_counts]
+    if {[llength $openings] < $updates + 1} {
+        error "model_steps.dat: [llength $openings] latch openings, expected [expr {$updates + 1}]"
+    }
+    set openings [lrange $openings 0 $updates]
+    set delay [expr {[lindex $openings 1] - 2 * $period}]
+    set windows {}
+    for {set k 0} {$k < $updates} {incr k} {
+        lappend windows [list [lindex $openings $k] [lindex $openings $k+1]]
+    }
+    set means [measure::window_means $times $vdiff $windows]
+
+    # The level just before the next opening stands for the settled output, so the fit takes
+    # what the update's mean adds to it. The static equation's own error on these states,
+    # which are no codes, stays out of the dynamic terms.
+    set settled [lmap window $windows {measure::value_at $times $vdiff [expr {[lindex $window 1] - 1e-9}]}]
+
+    set states [lmap counts $step_counts {step_state $counts}]
+    set state_error 0.0
+    foreach state $states level $settled {
+        set state_error [expr {max($state_error, abs($level - [static_output $state $parameters]))}]
+    }
+    set best {}
+    foreach memory {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95} {
+        set rows {}
+        set targets {}
+        set bias [dict create]
+        foreach group [measure::groups] {
+            dict set bias $group 0.0
+        }
+        set previous [lindex $states 0]
+        foreach state $states mean $means level $settled {
+            lassign [step_terms $previous $state] rising falling step swing
+            set coupling 0.0
+            foreach group [measure::groups] {
+                dict set bias $group [expr {$memory * [dict get $bias $group] + [dict get $step $group]}]
+                set coupling [expr {$coupling + [dict get $bias $group] * [dict get $swing $group]}]
+            }
+            lappend rows [list [expr {$rising / $period}] [expr {$falling / $period}] $coupling]
+            lappend targets [expr {$mean - $level}]
+            set previous $state
+        }
+        lassign [measure::least_squares $rows $targets] rise fall gain
+        set residual 0.0
+        foreach row $rows target $targets {
+            set fitted [expr {[lindex $row 0] * $rise + [lindex $row 1] * $fall + [lindex $row 2] * $gain}]
+            set residual [expr {max($residual, abs($fitted - $target))}]
+        }
+        if {$best eq "" || $residual < [lindex $best 0]} {
+            set best [list $residual $rise $fall $gain $memory [tcl::mathfunc::max {*}[lmap t $targets {expr {abs($t)}}]]]
+        }
+    }
+    lassign $best residual rise fall gain memory largest
+    dict set parameters rise $rise
+    dict set parameters fall $fall
+    dict set parameters bias_gain $gain
+    dict set parameters bias_memory $memory
+    dict set parameters delay_ns [expr {$delay * 1e9}]
+    return [list $parameters $residual $largest $state_error]
+}
+
+proc write_parameters {path parameters} {
+    set f [open $path w]
+    foreach name {load_p load_n gout rise fall bias_gain bias_memory delay_ns} {
+        puts $f [format "%s 0 %.12e" $name [dict get $parameters $name]]
+    }
+    for {set u 0} {$u < 63} {incr u} {
+        puts $f [format "unary %d %.12e" $u [dict get $parameters unary $u]]
+    }
+    for {set b 0} {$b < 4} {incr b} {
+        puts $f [format "binary %d %.12e" $b [dict get $parameters binary $b]]
+    }
+    puts $f "trim_ref 0 16"
+    close $f
+}
+
+# Runs the model in Icarus; returns the sine's update values and the static sweep
+proc run_model {folder parameter_file} {
+    global root sine_updates sine_cycles
+    set sources [list $root/benches/model_tb.sv $root/model/dac_analog_model.sv \
+        $root/model/hunt_octal_model.sv $root/rtl/dac_logic.sv]
+    set binary [file join $folder model_tb.vvp]
+    if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
+        error "iverilog: $message"
+    }
+    set sine [file join $folder model_sine.dat]
+    set sweep [file join $folder model_sweep.dat]
+    if {[catch {exec vvp -n $binary +model_params=$parameter_file +sine=$sine +sweep=$sweep \
+            +samples=$sine_updates +cycles=$sine_cycles} output] || ![string match "*model_tb: done*" $output]} {
+        error "vvp: $output"
+    }
+    set values {}
+    foreach line [split [string trim [read_file $sine]] \n] {
+        lappend values [lindex $line 2]
+    }
+    set static {}
+    foreach line [split [string trim [read_file $sweep]] \n] {
+        lappend static [lindex $line 1]
+    }
+    if {[llength $values] != $sine_updates || [llength $static] != 1024} {
+        error "the model wrote [llength $values] sine updates and [llength $static] codes"
+    }
+    return [list $values $static]
+}
+
+proc read_file {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+if {[catch {
+    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    if {$folder eq "" || ![file isdirectory $folder]} {
+        error "SIGNOFF_DIR is not set or is not a folder"
+    }
+    set folder [file normalize $folder]
+    set header [measure::environment_file SIGNOFF_HEADER]
+    set netlist [measure::environment_file SIGNOFF_NETLIST]
+
+    static_deck $folder $header $netlist
+    set static_text [run_ngspice $folder model_static.sp]
+    lassign [static_parameters $folder $static_text] parameters transistor_static
+
+    steps_deck $folder $header $netlist
+    run_ngspice $folder model_steps.sp
+    lassign [dynamic_parameters $folder $parameters] parameters residual largest state_error
+    write_parameters [file join $folder model_params.txt] $parameters
+
+    lassign [run_model $folder [file join $folder model_params.txt]] sine model_static
+    set sfdr [measure::sfdr_db $sine $sine_cycles]
+    set gap [measure::inl_gap $model_static $transistor_static]
+    set lsb [expr {([lindex $transistor_static 1023] - [lindex $transistor_static 0]) / 1023.0}]
+
+    set power [measure::power_spectrum $sine]
+    set signal [lindex $power $sine_cycles]
+    set f [open [file join $folder model_spectrum.dat] w]
+    puts $f "# bin frequency_hz power_dbc, written by benches/model.tcl"
+    set k 0
+    foreach p $power {
+        puts $f [format "%d %.6e %.3f" $k [expr {$k * 2e6 / $sine_updates}] [expr {10 * log10(max($p, 1e-300) / $signal)}]]
+        incr k
+    }
+    close $f
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+puts "sfdr_db = [format %.4f $sfdr]"
+puts "inl_gap_lsb = [format %.6g $gap]"
+puts "dynamic_fit_lsb = [format %.6g [expr {$residual / $lsb}]]"
+puts "dynamic_largest_lsb = [format %.6g [expr {$largest / $lsb}]]"
+puts "state_error_lsb = [format %.6g [expr {$state_error / $lsb}]]"
+puts "bias_memory = [dict get $parameters bias_memory]"
+puts "gout_ns = [format %.6g [expr {[dict get $parameters gout] * 1e9}]]"
+puts "latch_delay_ns = [format %.4g [dict get $parameters delay_ns]]"

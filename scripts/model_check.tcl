@@ -1,0 +1,90 @@
+# The model's update averages against the transistors' over the power bench's sine
+# usage: tclsh scripts/model_check.tcl POWER_RUN MODEL_RUN
+#   POWER_RUN holds power.dat of the power bench, MODEL_RUN model_params.txt and model_static.dat
+#   of the model bench, both at the same corner without mismatch
+source [file join [file dirname [info script]] measure.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set period 500e-9
+set warmup 4
+
+if {[catch {
+    lassign $argv power_run model_run
+    if {$model_run eq ""} {
+        error "usage: tclsh scripts/model_check.tcl POWER_RUN MODEL_RUN"
+    }
+    set codes_file [file join $root build stim power.codes]
+    set updates [measure::read_codes $codes_file]
+
+    # transistors: the mean of each listed update, latch opening to latch opening
+    set data [measure::read_wrdata [file join $power_run power.dat]]
+    set times [measure::scale $data]
+    set vdiff [measure::column $data vdiff]
+    set clock [measure::column $data clock]
+    set high [tcl::mathfunc::max {*}$clock]
+    set openings [measure::rising_crossings $times $clock [expr {$high / 2}]]
+    set windows {}
+    foreach update $updates {
+        set capture [lindex $update 0]
+        set start {}
+        set end {}
+        foreach t $openings {
+            if {$start eq "" && $t > $capture} {
+                set start $t
+            } elseif {$start ne "" && $end eq "" && $t > $capture + $period / 2} {
+                set end $t
+            }
+        }
+        if {$end eq ""} {
+            # the last update ends at the end of the record
+            set end [lindex $times end]
+        }
+        if {$start eq ""} {
+            error "power.dat: no latch opening after the capture at $capture s"
+        }
+        lappend windows [list $start $end]
+    }
+    set transistor [measure::window_means $times $vdiff $windows]
+
+    # model: the same codes after the same warm-up
+    set binary [file join $model_run model_check.vvp]
+    exec iverilog -g2012 -o $binary $root/benches/model_tb.sv $root/model/dac_analog_model.sv \
+        $root/model/hunt_octal_model.sv $root/rtl/dac_logic.sv
+    set listed [file join $model_run model_listed.dat]
+    set output [exec vvp -n $binary +model_params=[file join $model_run model_params.txt] \
+        +codes=$codes_file +listed=$listed]
+    if {![string match "*model_tb: done*" $output]} {
+        error "vvp: $output"
+    }
+    set f [open $listed r]
+    set model {}
+    foreach line [split [string trim [read $f]] \n] {
+        lappend model [lindex $line 1]
+    }
+    close $f
+    if {[llength $model] != [llength $transistor]} {
+        error "[llength $model] model updates against [llength $transistor] transistor updates"
+    }
+
+    # LSB of the transistors' own static transfer at this corner
+    set static [measure::read_wrdata [file join $model_run model_static.dat]]
+    set vp [measure::column $static vp]
+    set vn [measure::column $static vn]
+    set lsb [expr {(([lindex $vp 1023] - [lindex $vn 1023]) - ([lindex $vp 0] - [lindex $vn 0])) / 1023.0}]
+
+    set gap 0.0
+    set worst_code {}
+    foreach update $updates ours $model theirs $transistor {
+        set difference [expr {abs($ours - $theirs) / $lsb}]
+        if {$difference > $gap} {
+            set gap $difference
+            set worst_code [lindex $update 1]
+        }
+    }
+} message]} {
+    puts stderr "model_check: $message"
+    exit 1
+}
+puts "update_gap_lsb = [format %.4g $gap]"
+puts "worst_code = $worst_code"
+puts "updates = [llength $updates]"
