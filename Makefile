@@ -17,7 +17,7 @@ BENCHES  := sim sim_full settle kick power
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/logic/dac_logic.spice
 STIMULUS := $(BENCHES:%=build/stim/%.spice)
 
-.PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings core flow logic sfdr model-check clean
+.PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings core flow logic sfdr model-check datasheet clean
 
 all: netlists stimulus build/core/dac_core.ext.spice
 
@@ -98,6 +98,10 @@ model-check: all
 	tclsh scripts/run_bench.tcl power tt 27 1.2
 	tclsh scripts/run_bench.tcl model tt 27 1.2
 	tclsh scripts/model_check.tcl build/run/power-tt-27-1.2 build/run/model-tt-27-1.2
+
+# doc/datasheet.md and its plots from the last make signoff, which this never starts
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 include layout/core.mk
 include mk/mc.mk
