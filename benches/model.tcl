@@ -7,14 +7,11 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set period 500e-9
 set sine_updates 4096
 set sine_cycles 1945
+set probe 10e-6
 
-# partial steps of the dynamic run: cells on in groups g00 and g01, one pair an update
-set step_groups {g00 g01}
-set step_counts {{4 4} {4 4} {8 4} {8 0} {0 8} {8 2} {0 0}}
-
-# the other cells and the binary bits hold still through the dynamic run
-set held_groups {g10 8 g11 8 g20 4 g21 4 g30 0 g31 0}
-set held_binary 5
+# The dynamic run: codes held one update each through the whole latch and cell chain. The
+# 32-code steps switch two cells of one group (g01, then g11), the others swing the whole array.
+set step_codes {512 512 544 576 0 1023 1023 256}
 
 proc run_ngspice {folder deck} {
     set base [file join $folder [file rootname $deck]]
@@ -44,48 +41,37 @@ proc printed {text name} {
     return $value
 }
 
-proc cells_of_group {group} {
-    set cells {}
-    for {set u 0} {$u < 63} {incr u} {
-        if {[measure::cell_group $u] eq $group} {
-            lappend cells $u
-        }
-    }
-    return $cells
+# Unary cells and binary bits on at a code
+proc code_state {code} {
+    return [list [measure::unary_on $code] [expr {$code & 15}]]
 }
 
-# Unary cells and binary bits on, for one update of the dynamic run
-proc step_state {counts} {
-    global step_groups held_groups held_binary
-    set on {}
-    foreach group $step_groups count $counts {
-        lappend on {*}[lrange [cells_of_group $group] 0 [expr {$count - 1}]]
-    }
-    foreach {group count} $held_groups {
-        lappend on {*}[lrange [cells_of_group $group] 0 [expr {$count - 1}]]
-    }
-    return [list [lsort -integer $on] $held_binary]
-}
-
-# Static transfer: the linearity bench's fixture and sweep, both outputs kept, then a 1 uA
-# probe into each output at codes 0 and 1023 for the load and the cells' output conductance
+# Static transfer: the linearity bench's fixture and sweep with both outputs kept, for the
+# cells' currents. A probe of 10 uA into each output, at codes 0 and 1023, gives the loads and
+# the cells' output conductance. Each probe point continues from a solved point at the same
+# code, because fresh operating points with the probes on failed at the slow corner.
 proc static_deck {folder header netlist} {
-    global root
+    global root probe
     set f [open [file join $folder model_static.sp] w]
     puts $f "* model: static transfer and output probes"
     puts $f ".include $header"
     puts $f ".include $netlist"
     puts $f ".include $root/benches/static_fixture.sp"
-    puts $f "iprobep 0 outp dc 0"
-    puts $f "iproben 0 outn dc 0"
+    set on {(v(code) > -1.6 && v(code) < -0.5) || v(code) > 1023.1 ? 1 : 0}
+    puts $f "bprobep 0 outp i = {$probe} * ($on)"
+    puts $f "bproben 0 outn i = {$probe} * ($on)"
     puts $f ".save v(outp) v(outn) v(code)"
     puts $f ".options klu reltol=1e-5"
     puts $f {
 .control
-dc vcode 0 1023.1 0.3333333333333333
+dc vcode 0 1023.7 0.3333333333333333
 let sweep_p = v(outp)
 let sweep_n = v(outn)
 let sweep_code = v(code)
+let last = length(sweep_p) - 1
+let full_probe_p = sweep_p[last]
+let full_probe_n = sweep_n[last]
+print full_probe_p full_probe_n
 set sweep_plot = $curplot
 setplot new
 let vp = vector(1024)
@@ -103,71 +89,32 @@ set wr_singlescale
 set wr_vecnames
 wrdata model_static.dat vp vn
 
-alter vcode dc = 0
-op
-let zero_p = v(outp)
-let zero_n = v(outn)
-print zero_p zero_n
-alter vcode dc = 1023
-op
-let full_p = v(outp)
-let full_n = v(outn)
-print full_p full_n
-alter iprobep dc = 10e-6
-alter iproben dc = 10e-6
-op
-let full_probe_p = v(outp)
-let full_probe_n = v(outn)
-print full_probe_p full_probe_n
-alter vcode dc = 0
-op
-let zero_probe_p = v(outp)
-let zero_probe_n = v(outn)
+* code 0 below the sweep's range, the probes turned on after the first point
+dc vcode -2 -1 0.5
+let zero_probe_p = v(outp)[2]
+let zero_probe_n = v(outn)[2]
 print zero_probe_p zero_probe_n
 .endc
 .end}
     close $f
 }
 
-# Dynamic run: the cells of two groups switch through their own latches, every other switch
-# pair is held by a kit inverter on each gate
+# Dynamic run: the analog part with every latch input driven by a kit buffer, as the logic
+# drives it, and the codes changed a quarter period before their capturing edges
 proc steps_deck {folder header netlist} {
-    global period step_counts held_binary
-    set updates [llength $step_counts]
+    global root period step_codes
+    set updates [llength $step_codes]
     set tstop [expr {$period * ($updates + 1) + 40e-9}]
     set clock_changes {}
     for {set k 0} {$k <= $updates} {incr k} {
         lappend clock_changes [list [expr {$period * ($k + 0.5)}] 0] [list [expr {$period * ($k + 1)}] "{vddd}"]
     }
 
-    lassign [step_state [lindex $step_counts 0]] first_on
-    set switching {}
-    foreach counts $step_counts {
-        lassign [step_state $counts] on
-        foreach u $on {
-            dict set switching $u 1
-        }
-        foreach u $first_on {
-            dict set switching $u 1
-        }
-    }
-    # cells whose state never changes are held
-    set moving {}
-    foreach u [dict keys $switching] {
-        set levels {}
-        foreach counts $step_counts {
-            lappend levels [expr {$u in [lindex [step_state $counts] 0]}]
-        }
-        if {[llength [lsort -unique $levels]] > 1} {
-            lappend moving $u
-        }
-    }
-    set moving [lsort -integer $moving]
-
     set f [open [file join $folder model_steps.sp] w]
-    puts $f "* model: partial steps of two groups through their latches"
+    puts $f "* model: code steps through the latches and cells"
     puts $f ".include $header"
     puts $f ".include $netlist"
+    puts $f ".include $root/spice/dac_analog.spice"
     puts $f ".options klu method=gear reltol=1e-4 trtol=1 rshunt=1e10"
     puts $f {
 vsupa supa 0 {vdd}
@@ -188,33 +135,22 @@ xbt2 trim2 tie_low vbuf 0 sg13g2_buf_1
 xbt1 trim1 tie_low vbuf 0 sg13g2_buf_1
 xbt0 trim0 tie_low vbuf 0 sg13g2_buf_1
 
-xtrim vdda 0 iref trim4 trim3 trim2 trim1 trim0 nbias ncas trim_mirror
-xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31
-+ bias_dist
-cwnbias nbias 0 60f
-cwncas ncas 0 60f
 xdecap vdda 0 vddd 0 supply_decap
-xloadp outp 0 load_res
-xloadn outn 0 load_res
 coutp outp 0 2p
 coutn outn 0 2p
-
-* latch clock, with the clock pins of the 51 latches left out as about 3 fF each
 xbclk clk stim_clk vbuf 0 sg13g2_buf_1
-xclock vddd 0 clk clkd latch_clock
-cwclkd clkd 0 250f
-cwlatches clkd 0 150f
 }
-    set core "xcore vdda 0 outp outn vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31"
+    set analog "xanalog vdda 0 vddd 0 iref trim4 trim3 trim2 trim1 trim0 clk"
+    set inputs {}
     for {set u 0} {$u < 63} {incr u} {
-        append core " sp$u sn$u"
+        lappend inputs u$u
     }
     for {set b 0} {$b < 4} {incr b} {
-        append core " bp$b bn$b"
+        lappend inputs b$b
     }
-    append core " dac_core"
+    append analog " $inputs outp outn dac_analog"
     set lines [list {}]
-    foreach word $core {
+    foreach word $analog {
         if {[string length [lindex $lines end]] > 90} {
             lappend lines "+"
         }
@@ -224,80 +160,36 @@ cwlatches clkd 0 150f
     puts $f ""
 
     puts $f [stimulus::pwl vclk stim_clk "{vddd}" $clock_changes]
-    foreach u $moving {
+    set states [lmap code $step_codes {code_state $code}]
+    foreach input $inputs {
+        set levels {}
+        foreach state $states {
+            lassign $state on binary
+            if {[string index $input 0] eq "u"} {
+                lappend levels [expr {[string range $input 1 end] in $on}]
+            } else {
+                lappend levels [expr {($binary >> [string range $input 1 end]) & 1}]
+            }
+        }
         set changes {}
-        set previous [expr {$u in $first_on}]
         for {set k 1} {$k < $updates} {incr k} {
-            set level [expr {$u in [lindex [step_state [lindex $step_counts $k]] 0]}]
-            lappend changes [list [expr {$period * ($k + 1) - $period / 4}] [expr {$level ? "{vddd}" : 0}]]
+            lappend changes [list [expr {$period * ($k + 1) - $period / 4}] [expr {[lindex $levels $k] ? "{vddd}" : 0}]]
         }
-        puts $f [stimulus::pwl vd$u stim_u$u [expr {$previous ? "{vddd}" : 0}] $changes]
-        puts $f "xbu$u u$u stim_u$u vbuf 0 sg13g2_buf_1"
-        puts $f "cwu$u u$u 0 20f"
-        puts $f "xlatch$u vddd 0 u$u clkd sp$u sn$u retime_latch"
+        puts $f [stimulus::pwl vd$input stim_$input [expr {[lindex $levels 0] ? "{vddd}" : 0}] $changes]
+        puts $f "xb$input $input stim_$input vbuf 0 sg13g2_buf_1"
     }
 
-    # a conducting switch has its gate low
-    for {set u 0} {$u < 63} {incr u} {
-        if {$u in $moving} {
-            continue
-        }
-        set on [expr {$u in $first_on}]
-        puts $f "xhp$u sp$u [expr {$on ? "tie_high" : "tie_low"}] vddd 0 sg13g2_inv_1"
-        puts $f "xhn$u sn$u [expr {$on ? "tie_low" : "tie_high"}] vddd 0 sg13g2_inv_1"
-    }
-    for {set b 0} {$b < 4} {incr b} {
-        set on [expr {($held_binary >> $b) & 1}]
-        puts $f "xhbp$b bp$b [expr {$on ? "tie_high" : "tie_low"}] vddd 0 sg13g2_inv_1"
-        puts $f "xhbn$b bn$b [expr {$on ? "tie_low" : "tie_high"}] vddd 0 sg13g2_inv_1"
-    }
-
-    puts $f ".save v(outp) v(outn) v(clkd)"
+    puts $f ".save v(outp) v(outn) v(xanalog.clkd)"
     puts $f ".control"
     puts $f "tran 50n [stimulus::format_time $tstop]"
     puts $f "let vdiff = v(outp) - v(outn)"
-    puts $f "let clock = v(clkd)"
+    puts $f "let clock = v(xanalog.clkd)"
     puts $f "set wr_singlescale"
     puts $f "set wr_vecnames"
     puts $f "wrdata model_steps.dat vdiff clock"
     puts $f ".endc"
     puts $f ".end"
     close $f
-    return $moving
-}
-
-# Static differential output of the model's equation for one state, as in the model
-proc static_output {state parameters} {
-    lassign $state on binary
-    set current_p 0.0
-    set current_n 0.0
-    set conductance_p 0.0
-    set conductance_n 0.0
-    set g [dict get $parameters gout]
-    for {set u 0} {$u < 63} {incr u} {
-        set amps [dict get $parameters unary $u]
-        if {$u in $on} {
-            set current_p [expr {$current_p + $amps}]
-            set conductance_p [expr {$conductance_p + $g}]
-        } else {
-            set current_n [expr {$current_n + $amps}]
-            set conductance_n [expr {$conductance_n + $g}]
-        }
-    }
-    for {set b 0} {$b < 4} {incr b} {
-        set amps [dict get $parameters binary $b]
-        set weight [expr {(1 << $b) / 16.0}]
-        if {($binary >> $b) & 1} {
-            set current_p [expr {$current_p + $amps}]
-            set conductance_p [expr {$conductance_p + $weight * $g}]
-        } else {
-            set current_n [expr {$current_n + $amps}]
-            set conductance_n [expr {$conductance_n + $weight * $g}]
-        }
-    }
-    set load_p [dict get $parameters load_p]
-    set load_n [dict get $parameters load_n]
-    return [expr {$current_p / (1.0 / $load_p + $conductance_p) - $current_n / (1.0 / $load_n + $conductance_n)}]
 }
 
 # Loads, output conductance and each cell's current from the static run
@@ -308,14 +200,22 @@ proc static_parameters {folder text} {
     if {[llength $vp] != 1024} {
         error "model_static.dat: [llength $vp] codes, expected 1024"
     }
-    foreach name {zero_p zero_n full_p full_n zero_probe_p zero_probe_n full_probe_p full_probe_n} {
+    foreach name {zero_probe_p zero_probe_n full_probe_p full_probe_n} {
         set $name [printed $text $name]
+    }
+    set zero_p [lindex $vp 0]
+    set zero_n [lindex $vn 0]
+    set full_p [lindex $vp 1023]
+    set full_n [lindex $vn 1023]
+    set codes [measure::column $data code]
+    if {abs([lindex $codes 0]) > 1e-6 || abs([lindex $codes 1023] - 1023) > 1e-6} {
+        error "model_static.dat: codes run from [lindex $codes 0] to [lindex $codes 1023], not 0 to 1023"
     }
 
     # Each output alone with every cell steered away, then with every cell steered to it. The
     # difference holds the cells' output conductance and the load's own voltage dependence
     # between the two levels, and it can come out negative.
-    set probe 10e-6
+    global probe
     set load_p [expr {($zero_probe_p - $zero_p) / $probe}]
     set load_n [expr {($full_probe_n - $full_n) / $probe}]
     set full_scale_units [expr {63 + 15 / 16.0}]
@@ -390,11 +290,12 @@ proc step_terms {previous state} {
     return [list $rising $falling $step $swing]
 }
 
-# Dynamic terms: what each update's mean adds to its settled level, fitted for each memory on
-# a grid. Returns the parameters with the dynamic terms, the fit's residual, the largest term
-# and the static equation's largest error on the run's settled levels.
-proc dynamic_parameters {folder parameters} {
-    global period step_counts
+# Dynamic terms: each update's mean against the transistors' static level at its code, fitted
+# by least squares for every pair of memories on a grid. The group term carries each group's
+# own switching, the tail term the whole array's earlier steps. Returns the parameters with the
+# dynamic terms, the fit's residual and the largest term.
+proc dynamic_parameters {folder parameters static} {
+    global period step_codes
     set data [measure::read_wrdata [file join $folder model_steps.dat]]
     set times [measure::scale $data]
     set vdiff [measure::column $data vdiff]
@@ -403,7 +304,7 @@ proc dynamic_parameters {folder parameters} {
     # latch openings after each capturing edge
     set high [expr {[tcl::mathfunc::max {*}$clock]}]
     set openings [measure::rising_crossings $times $clock [expr {$high / 2}]]
-    set updates [llength $step_counts]
+    set updates [llength $step_codes]
     if {[llength $openings] < $updates + 1} {
         error "model_steps.dat: [llength $openings] latch openings, expected [expr {$updates + 1}]"
     }
@@ -414,59 +315,68 @@ proc dynamic_parameters {folder parameters} {
         lappend windows [list [lindex $openings $k] [lindex $openings $k+1]]
     }
     set means [measure::window_means $times $vdiff $windows]
+    set targets [lmap code $step_codes mean $means {expr {$mean - [lindex $static $code]}}]
 
-    # The level just before the next opening stands for the settled output, so the fit takes
-    # what the update's mean adds to it. The static equation's own error on these states,
-    # which are no codes, stays out of the dynamic terms.
-    set settled [lmap window $windows {measure::value_at $times $vdiff [expr {[lindex $window 1] - 1e-9}]}]
-
-    set states [lmap counts $step_counts {step_state $counts}]
-    set state_error 0.0
-    foreach state $states level $settled {
-        set state_error [expr {max($state_error, abs($level - [static_output $state $parameters]))}]
-    }
+    set states [lmap code $step_codes {code_state $code}]
+    set grid {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95}
     set best {}
-    foreach memory {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95} {
-        set rows {}
-        set targets {}
-        set bias [dict create]
-        foreach group [measure::groups] {
-            dict set bias $group 0.0
-        }
-        set previous [lindex $states 0]
-        foreach state $states mean $means level $settled {
-            lassign [step_terms $previous $state] rising falling step swing
-            set coupling 0.0
+    foreach memory $grid {
+        foreach tail_memory $grid {
+            set rows {}
+            set bias [dict create]
             foreach group [measure::groups] {
-                dict set bias $group [expr {$memory * [dict get $bias $group] + [dict get $step $group]}]
-                set coupling [expr {$coupling + [dict get $bias $group] * [dict get $swing $group]}]
+                dict set bias $group 0.0
             }
-            lappend rows [list [expr {$rising / $period}] [expr {$falling / $period}] $coupling]
-            lappend targets [expr {$mean - $level}]
-            set previous $state
-        }
-        lassign [measure::least_squares $rows $targets] rise fall gain
-        set residual 0.0
-        foreach row $rows target $targets {
-            set fitted [expr {[lindex $row 0] * $rise + [lindex $row 1] * $fall + [lindex $row 2] * $gain}]
-            set residual [expr {max($residual, abs($fitted - $target))}]
-        }
-        if {$best eq "" || $residual < [lindex $best 0]} {
-            set best [list $residual $rise $fall $gain $memory [tcl::mathfunc::max {*}[lmap t $targets {expr {abs($t)}}]]]
+            set carried 0.0
+            set last_step 0.0
+            set previous [lindex $states 0]
+            foreach state $states {
+                lassign [step_terms $previous $state] rising falling step swing
+                set coupling 0.0
+                foreach group [measure::groups] {
+                    dict set bias $group [expr {$memory * [dict get $bias $group] + [dict get $step $group]}]
+                    set coupling [expr {$coupling + [dict get $bias $group] * [dict get $swing $group]}]
+                }
+                set carried [expr {$tail_memory * ($carried + $last_step)}]
+                set last_step [expr {$rising - $falling}]
+                lappend rows [list [expr {$rising / $period}] [expr {$falling / $period}] $coupling $carried]
+                set previous $state
+            }
+            if {[catch {measure::least_squares $rows $targets} solution]} {
+                continue
+            }
+            set residual 0.0
+            foreach row $rows target $targets {
+                set fitted 0.0
+                foreach x $row coefficient $solution {
+                    set fitted [expr {$fitted + $x * $coefficient}]
+                }
+                set residual [expr {max($residual, abs($fitted - $target))}]
+            }
+            if {$best eq "" || $residual < [lindex $best 0]} {
+                set best [list $residual $solution $memory $tail_memory]
+            }
         }
     }
-    lassign $best residual rise fall gain memory largest
+    if {$best eq ""} {
+        error "the dynamic run does not fix the dynamic terms at any memory"
+    }
+    lassign $best residual solution memory tail_memory
+    lassign $solution rise fall gain tail_gain
     dict set parameters rise $rise
     dict set parameters fall $fall
     dict set parameters bias_gain $gain
     dict set parameters bias_memory $memory
+    dict set parameters tail_gain $tail_gain
+    dict set parameters tail_memory $tail_memory
     dict set parameters delay_ns [expr {$delay * 1e9}]
-    return [list $parameters $residual $largest $state_error]
+    set largest [tcl::mathfunc::max {*}[lmap t $targets {expr {abs($t)}}]]
+    return [list $parameters $residual $largest]
 }
 
 proc write_parameters {path parameters} {
     set f [open $path w]
-    foreach name {load_p load_n gout rise fall bias_gain bias_memory delay_ns} {
+    foreach name {load_p load_n gout rise fall bias_gain bias_memory tail_gain tail_memory delay_ns} {
         puts $f [format "%s 0 %.12e" $name [dict get $parameters $name]]
     }
     for {set u 0} {$u < 63} {incr u} {
@@ -530,7 +440,7 @@ if {[catch {
 
     steps_deck $folder $header $netlist
     run_ngspice $folder model_steps.sp
-    lassign [dynamic_parameters $folder $parameters] parameters residual largest state_error
+    lassign [dynamic_parameters $folder $parameters $transistor_static] parameters residual largest
     write_parameters [file join $folder model_params.txt] $parameters
 
     lassign [run_model $folder [file join $folder model_params.txt]] sine model_static
@@ -557,7 +467,7 @@ puts "sfdr_db = [format %.4f $sfdr]"
 puts "inl_gap_lsb = [format %.6g $gap]"
 puts "dynamic_fit_lsb = [format %.6g [expr {$residual / $lsb}]]"
 puts "dynamic_largest_lsb = [format %.6g [expr {$largest / $lsb}]]"
-puts "state_error_lsb = [format %.6g [expr {$state_error / $lsb}]]"
 puts "bias_memory = [dict get $parameters bias_memory]"
+puts "tail_memory = [dict get $parameters tail_memory]"
 puts "gout_ns = [format %.6g [expr {[dict get $parameters gout] * 1e9}]]"
 puts "latch_delay_ns = [format %.4g [dict get $parameters delay_ns]]"

@@ -88,10 +88,12 @@ module model_tb;
     end
     $fclose(sine_file);
 
-    // every code, each held until the bias groups have recovered
+    // Every code, each held until the bias groups have recovered. Code 0 is held first for
+    // long enough that the sine's last steps have left no tail.
     if ($value$plusargs("sweep=%s", sweep_path)) begin
       sweep_file = $fopen(sweep_path, "w");
       if (sweep_file == 0) $fatal(1, "model_tb: cannot write %s", sweep_path);
+      for (int n = 0; n < 400; n++) run_update(0, value);
       for (int code = 0; code < 1024; code++) begin
         for (int n = 0; n < hold; n++) run_update(code, value);
         $fdisplay(sweep_file, "%0d %.12e", code, value);

@@ -32,8 +32,9 @@ xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 v
 * either code is on, then the switches that turn off sit at a quarter of VDDD with every other
 * gate at the next code's level, then the next code. We never put both gates of a pair near
 * mid-supply, because that starves the cell's tail and sends the point into gmin stepping.
-.func code_at(x) {floor(x + 1e-6)}
-.func phase_at(x) {3 * (x - code_at(x))}
+* Outside 0 to 1023 the gates hold the end codes, so a sweep can run on past either end.
+.func code_at(x) {min(max(floor(x + 1e-6), 0), 1023)}
+.func phase_at(x) {x < 0 || x > 1023.000001 ? 0 : 3 * (x - code_at(x))}
 
 * gate level in VDDD from whether the switch conducts at code k (now) and at k + 1 (next)
 .func gate_level(now, next, phase) {phase < 0.5 ? 1 - now : phase < 1.5 ? 1 - max(now, next)

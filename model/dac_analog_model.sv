@@ -2,7 +2,8 @@
 // dac_logic drives the analog part, which holds the 67 retiming latches, the current cells and the
 // two loads. Every output value is the differential output averaged over one update: the static
 // level from the cells' currents and output conductances, plus a dynamic error from the cells
-// switched in this update and from each bias group's state carried over from earlier updates.
+// switched in this update, from each bias group's state and from a slow tail of the earlier
+// updates' steps.
 // The parameters are read from a file that the model bench extracts from transistor runs.
 
 `timescale 1ns / 1ps
@@ -44,9 +45,13 @@ module dac_analog_model (
   real fall_vs = 0.0;
   real bias_gain = 0.0;
   real bias_memory = 0.0;
+  real tail_gain = 0.0;
+  real tail_memory = 0.0;
   int  trim_reference = 16;
 
   real bias_state[GROUPS];
+  real tail_state = 0.0;
+  real last_step = 0.0;
   logic [66:0] held;
   logic [66:0] previous;
   logic clkd;
@@ -89,6 +94,8 @@ module dac_analog_model (
           "fall":        fall_vs = value;
           "bias_gain":   bias_gain = value;
           "bias_memory": bias_memory = value;
+          "tail_gain":   tail_gain = value;
+          "tail_memory": tail_memory = value;
           "trim_ref":    trim_reference = int'(value);
           default:       $fatal(1, "model: unknown parameter %s in %s", name, path);
         endcase
@@ -177,10 +184,15 @@ module dac_analog_model (
       bias_error += bias_state[k] * swing[k];
     end
 
+    // slow tail of the whole array's earlier steps
+    tail_state = tail_memory * (tail_state + last_step);
+    last_step = rising - falling;
+
     // update averages, the dynamic error split evenly between the outputs
     begin
       real dynamic;
-      dynamic = (rise_vs * rising + fall_vs * falling) / (PERIOD_NS * 1e-9) + bias_gain * bias_error;
+      dynamic = (rise_vs * rising + fall_vs * falling) / (PERIOD_NS * 1e-9) + bias_gain * bias_error
+                + tail_gain * tail_state;
       outp = current_p / (1.0 / load_p_ohm + conductance_p) + 0.5 * dynamic;
       outn = current_n / (1.0 / load_n_ohm + conductance_n) - 0.5 * dynamic;
     end
