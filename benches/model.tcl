@@ -24,8 +24,14 @@ proc run_ngspice {folder deck} {
     set messages [read_file $base.err]
 
     # A singular matrix, or a gmin stepping that hands over to source stepping, is only a
-    # warning on the way to an operating point. Source stepping is the last resort.
-    set pattern {^.*(error|timestep too small|source stepping failed|iteration limit|not available|aborted).*$}
+    # warning on the way to an operating point. So is a failed source stepping that ngspice's
+    # transient operating point then solves; the static checks below catch a wrong state.
+    set pattern {^.*(error|timestep too small|iteration limit|not available|aborted).*$}
+    set rescued [regexp -nocase {Transient op finished successfully} $messages]
+    if {!$rescued && [regexp -nocase {source stepping failed} $messages]} {
+        set failed 1
+        set line "source stepping failed"
+    }
     if {$failed || [regexp -nocase -line $pattern "$text\n$messages" line]} {
         set reason [expr {[info exists line] ? $line : "ngspice exited with an error"}]
         error "$deck: [string trim $reason] (see $base.log)"
@@ -48,8 +54,9 @@ proc code_state {code} {
 
 # Static transfer: the linearity bench's fixture and sweep with both outputs kept, for the
 # cells' currents. A probe of 10 uA into each output, at codes 0 and 1023, gives the loads and
-# the cells' output conductance. Each probe point continues from a solved point at the same
-# code, because fresh operating points with the probes on failed at the slow corner.
+# the cells' output conductance. The probes turn on inside the sweep, one point before code 0
+# and after code 1023, because fresh operating points with the probes on, or after the sweep,
+# failed at the slow corner.
 proc static_deck {folder header netlist} {
     global root probe
     set f [open [file join $folder model_static.sp] w]
@@ -57,21 +64,23 @@ proc static_deck {folder header netlist} {
     puts $f ".include $header"
     puts $f ".include $netlist"
     puts $f ".include $root/benches/static_fixture.sp"
-    set on {(v(code) > -1.6 && v(code) < -0.5) || v(code) > 1023.1 ? 1 : 0}
+    set on {(v(code) > -0.5 && v(code) < -0.1) || v(code) > 1023.1 ? 1 : 0}
     puts $f "bprobep 0 outp i = {$probe} * ($on)"
     puts $f "bproben 0 outn i = {$probe} * ($on)"
     puts $f ".save v(outp) v(outn) v(code)"
     puts $f ".options klu reltol=1e-5"
     puts $f {
 .control
-dc vcode 0 1023.7 0.3333333333333333
+dc vcode -0.6666666666666666 1023.7 0.3333333333333333
 let sweep_p = v(outp)
 let sweep_n = v(outn)
 let sweep_code = v(code)
 let last = length(sweep_p) - 1
+let zero_probe_p = sweep_p[1]
+let zero_probe_n = sweep_n[1]
 let full_probe_p = sweep_p[last]
 let full_probe_n = sweep_n[last]
-print full_probe_p full_probe_n
+print zero_probe_p zero_probe_n full_probe_p full_probe_n
 set sweep_plot = $curplot
 setplot new
 let vp = vector(1024)
@@ -79,28 +88,24 @@ let vn = vector(1024)
 let code = vector(1024)
 let k = 0
 while k < 1024
-  let vp[k] = {$sweep_plot}.sweep_p[3 * k]
-  let vn[k] = {$sweep_plot}.sweep_n[3 * k]
-  let code[k] = {$sweep_plot}.sweep_code[3 * k]
+  let vp[k] = {$sweep_plot}.sweep_p[3 * k + 2]
+  let vn[k] = {$sweep_plot}.sweep_n[3 * k + 2]
+  let code[k] = {$sweep_plot}.sweep_code[3 * k + 2]
   let k = k + 1
 end
 setscale code
 set wr_singlescale
 set wr_vecnames
 wrdata model_static.dat vp vn
-
-* code 0 below the sweep's range, the probes turned on after the first point
-dc vcode -2 -1 0.5
-let zero_probe_p = v(outp)[2]
-let zero_probe_n = v(outn)[2]
-print zero_probe_p zero_probe_n
 .endc
 .end}
     close $f
 }
 
 # Dynamic run: the analog part with every latch input driven by a kit buffer, as the logic
-# drives it, and the codes changed a quarter period before their capturing edges
+# drives it, and the codes changed a quarter period before their capturing edges. The trim
+# buffers, trim mirror, distribution, core and loads come first and in the static fixture's
+# order, so that this run draws the same mismatch sample as the static sweep.
 proc steps_deck {folder header netlist} {
     global root period step_codes
     set updates [llength $step_codes]
@@ -114,7 +119,6 @@ proc steps_deck {folder header netlist} {
     puts $f "* model: code steps through the latches and cells"
     puts $f ".include $header"
     puts $f ".include $netlist"
-    puts $f ".include $root/spice/dac_analog.spice"
     puts $f ".options klu method=gear reltol=1e-4 trtol=1 rshunt=1e10"
     puts $f {
 vsupa supa 0 {vdd}
@@ -135,33 +139,50 @@ xbt2 trim2 tie_low vbuf 0 sg13g2_buf_1
 xbt1 trim1 tie_low vbuf 0 sg13g2_buf_1
 xbt0 trim0 tie_low vbuf 0 sg13g2_buf_1
 
-xdecap vdda 0 vddd 0 supply_decap
-coutp outp 0 2p
-coutn outn 0 2p
-xbclk clk stim_clk vbuf 0 sg13g2_buf_1
+xtrim vdda 0 iref trim4 trim3 trim2 trim1 trim0 nbias ncas trim_mirror
+xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31
++ bias_dist
 }
-    set analog "xanalog vdda 0 vddd 0 iref trim4 trim3 trim2 trim1 trim0 clk"
+    set core "xcore vdda 0 outp outn vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31"
     set inputs {}
+    set switches {}
     for {set u 0} {$u < 63} {incr u} {
+        append core " sp$u sn$u"
         lappend inputs u$u
+        lappend switches [list sp$u sn$u]
     }
     for {set b 0} {$b < 4} {incr b} {
+        append core " bp$b bn$b"
         lappend inputs b$b
+        lappend switches [list bp$b bn$b]
     }
-    append analog " $inputs outp outn dac_analog"
+    append core " dac_core"
     set lines [list {}]
-    foreach word $analog {
+    foreach word $core {
         if {[string length [lindex $lines end]] > 90} {
             lappend lines "+"
         }
         lset lines end [string trimleft "[lindex $lines end] $word"]
     }
     puts $f [join $lines \n]
-    puts $f ""
+    puts $f {
+xloadp outp 0 load_res
+xloadn outn 0 load_res
+
+* the rest of the analog part, with its estimated wire loads, and the next stage
+cwnbias nbias 0 60f
+cwncas ncas 0 60f
+coutp outp 0 2p
+coutn outn 0 2p
+xdecap vdda 0 vddd 0 supply_decap
+xbclk clk stim_clk vbuf 0 sg13g2_buf_1
+xclock vddd 0 clk clkd latch_clock
+cwclkd clkd 0 250f
+}
 
     puts $f [stimulus::pwl vclk stim_clk "{vddd}" $clock_changes]
     set states [lmap code $step_codes {code_state $code}]
-    foreach input $inputs {
+    foreach input $inputs switch $switches {
         set levels {}
         foreach state $states {
             lassign $state on binary
@@ -177,13 +198,15 @@ xbclk clk stim_clk vbuf 0 sg13g2_buf_1
         }
         puts $f [stimulus::pwl vd$input stim_$input [expr {[lindex $levels 0] ? "{vddd}" : 0}] $changes]
         puts $f "xb$input $input stim_$input vbuf 0 sg13g2_buf_1"
+        puts $f "cw$input $input 0 20f"
+        puts $f "xlatch$input vddd 0 $input clkd [join $switch] retime_latch"
     }
 
-    puts $f ".save v(outp) v(outn) v(xanalog.clkd)"
+    puts $f ".save v(outp) v(outn) v(clkd)"
     puts $f ".control"
     puts $f "tran 50n [stimulus::format_time $tstop]"
     puts $f "let vdiff = v(outp) - v(outn)"
-    puts $f "let clock = v(xanalog.clkd)"
+    puts $f "let clock = v(clkd)"
     puts $f "set wr_singlescale"
     puts $f "set wr_vecnames"
     puts $f "wrdata model_steps.dat vdiff clock"
@@ -221,10 +244,17 @@ proc static_parameters {folder text} {
     set full_scale_units [expr {63 + 15 / 16.0}]
     set g_p [expr {($probe / ($full_probe_p - $full_p) - 1.0 / $load_p) / $full_scale_units}]
     set g_n [expr {($probe / ($zero_probe_n - $zero_n) - 1.0 / $load_n) / $full_scale_units}]
-    if {$load_p <= 0 || $load_n <= 0} {
-        error "the output probes gave a load of $load_p and $load_n Ohm"
+    if {$load_p <= 0 || $load_n <= 0 || abs($load_p / $load_n - 1) > 0.02} {
+        error "the output probes gave loads of $load_p and $load_n Ohm"
     }
     set g [expr {0.5 * ($g_p + $g_n)}]
+    set full_scale [expr {($full_p - $full_n) - ($zero_p - $zero_n)}]
+    if {$full_scale < 0.4 || $full_scale > 0.6} {
+        error "the static sweep gives a full scale of $full_scale V"
+    }
+    if {abs($g * $full_scale_units * $load_p) > 0.01} {
+        error "the output probes give a conductance of $g S a cell, beyond any cell's"
+    }
 
     # output currents from the output voltages, then each cell's share
     set current_p {}
@@ -371,7 +401,18 @@ proc dynamic_parameters {folder parameters static} {
     dict set parameters tail_memory $tail_memory
     dict set parameters delay_ns [expr {$delay * 1e9}]
     set largest [tcl::mathfunc::max {*}[lmap t $targets {expr {abs($t)}}]]
-    return [list $parameters $residual $largest]
+
+    # where a code is held a second update, its level at the end against the static sweep, a
+    # check that both runs drew the same sample
+    set held 0.0
+    for {set k 1} {$k < $updates} {incr k} {
+        set code [lindex $step_codes $k]
+        if {$code == [lindex $step_codes $k-1]} {
+            set level [measure::value_at $times $vdiff [expr {[lindex $windows $k 1] - 1e-9}]]
+            set held [expr {max($held, abs($level - [lindex $static $code]))}]
+        }
+    }
+    return [list $parameters $residual $largest $held]
 }
 
 proc write_parameters {path parameters} {
@@ -440,7 +481,7 @@ if {[catch {
 
     steps_deck $folder $header $netlist
     run_ngspice $folder model_steps.sp
-    lassign [dynamic_parameters $folder $parameters $transistor_static] parameters residual largest
+    lassign [dynamic_parameters $folder $parameters $transistor_static] parameters residual largest held
     write_parameters [file join $folder model_params.txt] $parameters
 
     lassign [run_model $folder [file join $folder model_params.txt]] sine model_static
@@ -467,6 +508,7 @@ puts "sfdr_db = [format %.4f $sfdr]"
 puts "inl_gap_lsb = [format %.6g $gap]"
 puts "dynamic_fit_lsb = [format %.6g [expr {$residual / $lsb}]]"
 puts "dynamic_largest_lsb = [format %.6g [expr {$largest / $lsb}]]"
+puts "held_level_lsb = [format %.6g [expr {$held / $lsb}]]"
 puts "bias_memory = [dict get $parameters bias_memory]"
 puts "tail_memory = [dict get $parameters tail_memory]"
 puts "gout_ns = [format %.6g [expr {[dict get $parameters gout] * 1e9}]]"

@@ -87,6 +87,30 @@ fast corner with high sheet resistance the binary switch keeps only 6 mV at trim
 crossings), because the outputs then sit higher than at any trim code the search would choose
 there.
 
+Crossings
+---------
+
+make crossings ran the headroom, trim and settle benches once at each crossing of the ranges,
+outside CI (build/crossings/table.txt, schematic blocks around the extracted core, no mismatch):
+
+==============  ========================  ==============  =========================  ==========
+Crossing        Process, temp, supply     Least margin    Trim code, error (before)  Settling
+==============  ========================  ==============  =========================  ==========
+slow_cold       ss, -40 C, 1.08 V         63.4 mV         14, -0.07 % (+1.45 %)      71.0 ns
+fast_hot_low    ff, 85 C, 1.08 V          6.5 mV          16, -0.36 % (-0.36 %)      76.0 ns
+fast_res_high   ff, 85 C, 1.32 V, R wcs   6.1 mV          4, +0.09 % (+9.81 %)       80.5 ns
+slow_res_low    ss, -40 C, 1.08 V, R bcs  63.4 mV         no result                  64.9 ns
+sf_cold         sf, -40 C, 1.2 V          73.0 mV         14, +0.09 % (+1.61 %)      68.0 ns
+fs_hot          fs, 85 C, 1.2 V           68.5 mV         14, -0.05 % (+1.41 %)      76.1 ns
+==============  ========================  ==============  =========================  ==========
+
+Settling and the trim hold wherever they ran. The headroom row misses at the two fast and hot
+crossings: with trim 31 at code 1023 the binary unit's switch keeps 6 mV. There the search
+picks codes 16 and 4, which set the outputs lower, but the row is taken at trim 31 and the
+miss stands in signoff/pending. At slow_res_low one operating point of the trim search gave no
+answer within the session's 600 s while the machine carried about fourteen runs, so that case
+has no result and is listed too.
+
 Full scale and supply
 ---------------------
 
@@ -101,9 +125,12 @@ Corner            Untrimmed at 16     After the search  Trim code
 tt                +1.50 %             +0.030 %          14
 slow              +11.04 %            -0.374 %          2
 fast              -9.54 %             -0.177 %          30
+fs, 85 C, 1.2 V   +1.41 %             -0.048 %          14
+sf, -40 C, 1.2 V  +1.61 %             +0.091 %          14
 ================  ==================  ================  ==========
 
-(signoff sim ... trim --samples 0). The slow and fast corners carry the loads' sheet resistance
+(signoff sim ... trim --samples 0; the mixed corners by make trim CORNER=fs TEMP=85 and make trim
+CORNER=sf TEMP=-40). The slow and fast corners carry the loads' sheet resistance
 corners, which the trim corrects. The drawn core's current path at code 16 is 1.021, 1.025 and
 0.999 of nominal at tt, slow and fast (signoff run signoff/dac_core.toml, extracted core), inside
 the window of 0.994 to 1.037 that the trim range can correct at every crossing.
@@ -148,6 +175,21 @@ breakpoints of a source that drives only its own resistor, so that the band cros
 interpolated across a long step. The power bench runs 21 updates of a sine of 10 cycles
 (952 kHz), which is coherent, so its average needs no window.
 
+Every transient bench ran to its end at tt, slow and fast in one run of .ci/run on a clean
+clone, with the extracted core:
+
+==============================  ===========  ===========  ===========  ==========
+Figure                          tt           slow         fast         Limit
+==============================  ===========  ===========  ===========  ==========
+sim, max_error_lsb              0.079        0.095        0.069        0.5
+settle, t_settle_ns             71.9         77.2         67.4         400
+kick, dv_casc_mv                1.62         1.21         1.87         2
+power, p_uw                     97.7                                   140
+==============================  ===========  ===========  ===========  ==========
+
+The same run gave INL from 0.23 to 0.87 LSB and DNL from 0.13 to 0.23 LSB over the ten samples
+at each corner (worst INL 0.867 LSB at slow, sample 8; worst DNL 0.232 LSB at slow, sample 2).
+
 Static sweep
 ------------
 
@@ -168,6 +210,131 @@ thermometer output and binary bit through the latches and the core to its cell a
 against the switching order, the cell's group and its own switch nets. tests/wiring_test.tcl
 runs it on the project (78 paths, no mismatch) and on patched copies, among them the latch of
 cell 5 wired to output 6, which it reports. The full walk stays in make sim.
+
+Model
+-----
+
+The real-number model (model/dac_analog_model.sv, with dac_logic in model/hunt_octal_model.sv)
+holds the 67 retiming latches, the 63 unary cells, the four binary bits and the two loads. The
+latches open t_d after the capturing edge. At each opening the model computes the update's mean
+differential output:
+
+* every cell's current, scaled by the trim code as (0.88 + 0.0075 k) / (0.88 + 0.0075 x 16), is
+  steered to OUTP when the cell is on and to OUTN when it is off;
+* each output is V = I / (1 / R + G), where R is its load and G the sum of the output
+  conductances of the cells steered to it;
+* a switching term adds (a_rise x N_rise + a_fall x N_fall) / T, N being the cells switched in
+  each direction in this update (a binary bit counts as its share of a unary cell);
+* each group k carries a bias state x_k = m x_k(previous) + (cells of k switched on - cells
+  switched off), which adds c x x_k x (cells of k on - cells of k off);
+* a tail carries the earlier updates' steps, y = m_t (y(previous) + N_rise(previous) -
+  N_fall(previous)), which adds a_t x y.
+
+The model bench (benches/model.tcl) takes every parameter from the same corner and mismatch
+sample that signoff gives it:
+
+* The static sweep of the linearity bench (same fixture, so the same draws) with both outputs
+  kept. Each cell's current follows from the outputs at codes 16j and 16(j + 1), and each bit's
+  from codes 1, 2, 4 and 8 against code 0. A 10 uA probe into each output at codes 0 and 1023
+  gives R and G. Each probe point continues from a solved point at the same code, because fresh
+  operating points with the probes on failed at the slow corner. The probed G holds the load's
+  own voltage coefficient too, so it can come out slightly negative, and we keep it as measured.
+* A dynamic run of the analog part (trim mirror, distribution, drawn core, latch clock, the 67
+  latches and the loads) with every latch input driven by a kit buffer, through the codes 512,
+  512, 544, 576, 0, 1023, 1023 and 256, one update each. The 32-code steps switch two cells of
+  one group each (g01, then g11), the others swing the whole array. The mean of each update,
+  from one latch opening to the next, less the transistors' static level at its code, is fitted
+  by least squares for a_rise, a_fall, c and a_t at every pair of memories m and m_t on a grid
+  from 0 to 0.95.
+
+The model then runs in Icarus over 4096 updates of a full-scale sine of 1945 cycles
+(949.7 kHz), which is coherent, so the spectrum needs no window, and over every code held for
+six updates. The bench prints sfdr_db, inl_gap_lsb (the largest difference between the model's
+INL and the transistors' from the same sweep) and the fit's own figures.
+
+Ten samples at each corner (signoff sim signoff/hunt_octal.toml model, before the probes' last
+change, 29 of 30 runs) gave:
+
+===========  ==================  ===================  ======================
+Corner       sfdr_db             inl_gap_lsb          held_level_lsb
+===========  ==================  ===================  ======================
+tt           64.7 to 76.2        0.003 to 0.021       1.07 to 1.09
+slow         63.7 to 79.8 (9)    0.004                not recorded
+fast         65.2 to 73.6        0.001 to 0.044       0.61 to 0.62
+===========  ==================  ===================  ======================
+
+The tenth sample at slow stopped where its fresh operating point for the probe at code 0
+failed, and the probes now turn on inside the main sweep (see the design failures). The fit
+leaves 0.08 to 0.10 LSB against terms of up to 37 LSB. The largest term is the output pole's lag
+(16 ns into 500 ns, about 0.55 LSB for each unary cell switched), which is linear in the code,
+so it makes no spur. The fit finds no group state carried into the next update (m = 0), but a
+slow tail with m_t = 0.95 at tt and slow and 0.8 to 0.95 at fast, the end of the grid. After
+the step from 0 to 1023 held a second update, the transistors still sit about 1.1 LSB (tt) and
+0.6 LSB (fast) from their static level (held_level_lsb). The settle row's 511 to 512 step is
+far too small to show this tail. The largest spurs come from the cells' mismatch and from the
+asymmetry of the rising and falling terms (about 6 %).
+
+At typical without mismatch, make sfdr gives 76.5 dB, and make model-check compares the model's
+update averages with the power bench's transistor run over its 21 updates: the largest
+difference is 0.68 LSB, at the update from 35 to 1010. Before the tail term it was 2.4 LSB.
+
+Logic verification
+------------------
+
+The synthesised netlist of dac_logic runs in Icarus 13 on the kit's Verilog cell models, whose
+path delays are all zero, so no corner bears on the result (scripts/logic_bench.tcl, make
+logic). Icarus 12, which is also on this machine, leaves the flops' timing-check copies of
+clock, data and reset undriven, and the script stops when it sees that warning.
+
+The self-checking bench (benches/logic_tb.sv) clocks the netlist at 500 ns and changes the data
+on the falling edge. Its 67 outputs drive the model's analog part. Every output is compared
+with the level that the code gives (a thermometer of D9 to D4, and D3 to D0) 100 ns after each
+capturing edge, for all 1024 codes in order and then twice in an order shuffled from a fixed
+seed. Reset is asserted six times in the middle of a run, and the outputs must show the levels
+of 512 1 ns later and hold them through three clock edges and the release. That makes 3121
+checks, and every output bit that differs counts as one mismatch.
+
+The reset test (benches/reset_tb.sv) holds clock and data at x and asserts reset. Every output
+must then be 0 or 1 and equal to the levels of 512. All 67 outputs read x before reset, and the
+script fails if none does, because the test could not then see an unknown. With the reset of
+one flop tied off in a scratch copy of the netlist, the test counted 1 unknown output for D4
+and 32 for D9.
+
+Both figures are 0, and both benches take about 1 s of CPU. The planted fault
+logic_row_off_by_one takes row line R3 from the next row, and the bench counts 384 mismatches on
+it.
+
+Logic through the stock flow
+----------------------------
+
+make flow runs scripts/flow.tcl, which runs the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts, platform ihp-sg13g2) from scratch into build/flow with flow/config.mk.
+Yosys reads rtl/dac_logic.sv through read_slang and keeps the local decode modules apart. The
+flow repairs at the slow and fast corners together, with the fanout limit of 8 on the clock
+tree, routing tracks on the cells' own grid and fill without decap cells. The script then reads
+the routed design's violations (detailed-route DRC errors and antenna nets) and times the final
+design once for each corner in openroad, with the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty, the flow's extracted parasitics (one RC corner) and a 5 % derate.
+
+The constraints in flow/dac_logic.sdc state the latch window against CLK (500 ns, 50 % duty).
+We take t_d as 15.4 ns for setup and 16.9 ns for hold, the ends of its range over the three
+corners.
+
+============================  ==========================================================
+Constraint                    Value
+============================  ==========================================================
+Outputs, max delay            500 - 15.4 = 484.6 ns, so every level settles before CLKD rises
+Outputs, min delay            250 - 16.9 = 233.1 ns, so no level moves before CLKD falls
+Output load                   22 fF (latch input about 2 fF, wire 20 fF)
+D and RST_N, input delay      375 ns max (valid a quarter period before the edge), 2 ns min
+Driver of CLK, D and RST_N    sg13g2_buf_2
+============================  ==========================================================
+
+One run of the committed design (signoff sim ... flow) gave no violation, a worst setup slack
+of 13.42 ns (slow; 14.57 ns fast) and a worst hold slack of 1.81 ns (slow; 1.92 ns fast). Setup
+is limited by the register to an output through the column decoder, and hold by the 2 ns
+minimum input delay at the register's pins. The routed block is 106.8 x 106.8 um with 233
+cells. The run takes about 66 CPU-seconds.
 
 Design failures
 ---------------
@@ -260,6 +427,41 @@ Vectors lost between operating points
   each op opens a new plot. The deck now makes its vectors before the first analysis, in the
   constant plot, and indexes them.
 
+Configuration of the drawn core incomplete on a clean clone
+  The dac_core entry named only its extracted netlist. Rows judged at more than one corner
+  also read the cell's schematic, which signoff looked for under build/cells, where only an
+  earlier local build had left one. A clean clone stopped every such row with "no file
+  build/cells/dac_core.spice". The entry now names build/core/dac_core.spice, the schematic
+  that make builds for LVS.
+
+Model parameters read as garbage
+  Icarus 13 can't scan a string variable with $fscanf ("Net arg not a signal"), so every
+  parameter line failed. The name is now read into a vector and compared with literals.
+
+Model fit took the static error for memory
+  The first dynamic run switched the cells of two groups with the other groups held, so its
+  states were no codes, and the static equation missed their settled levels by up to 0.36 LSB.
+  Fitted against that equation, the error showed up as a bias state with m = 0.9, and the
+  model's INL then missed the transistors' by 0.32 LSB. Fitted against the level just before
+  the next opening instead, the fit could no longer see any state carried between updates, and
+  make model-check found the model's update averages up to 2.4 LSB off the power run's after
+  full-scale steps, where the transistors still sat about 1 LSB off at the end of the update.
+  The dynamic run now steps through codes, whose static levels the sweep gives exactly, and the
+  model carries a tail of the earlier steps.
+
+Model probes lost to interleaved output
+  ngspice's warnings on stderr landed inside a printed number when both went to one file, and
+  the bench lost two of thirty runs. An operating point that needed source stepping after gmin
+  stepping also counted as failed. The bench now keeps the two streams apart and fails only when
+  source stepping fails. Fresh operating points at code 1023 with the probes on then still
+  failed at the slow corner (three of ten samples), and one at code 0 fell back to ngspice's
+  transient operating point and came out wrong. The probes now turn on inside the main sweep,
+  one point before code 0 and after code 1023. One slow sample still needs the transient
+  operating point for the sweep's first point, which the linearity bench solves directly, so
+  the bench accepts that fallback when ngspice reports it solved, and fails instead when the
+  sweep's full scale lies outside 0.4 to 0.6 V, the two loads differ by over 2 % or the probed
+  conductance exceeds what 64 cells could give.
+
 Layout
 ------
 
@@ -282,27 +484,33 @@ Every gate runs vertically and no unit is mirrored. The layout's problems on the
 Simulation cost
 ---------------
 
-Every run uses one ngspice thread. The times below are wall times of single runs on the 8-core
-machine with other runs beside them, so they include that sharing.
+Every run uses one ngspice thread. The times below come from one run of .ci/run on a clean clone
+on the 8-core machine, where signoff ran up to eight benches side by side, so they are wall
+times of runs that shared the machine. Alone, the sim bench at tt took 18 minutes of CPU.
 
-============  ==========================  ===============  ===============
-Bench         Corner                      Wall time        CPU time
-============  ==========================  ===============  ===============
-sim           tt (29 updates)             37 min           not recorded
-sim           slow                        45 min           40 min
-kick          tt, slow, fast (16 updates) 28.5, 27.3, 28.7 23.9, 22.6, 24.0
-settle        tt, slow, fast              15.2, 15.5, 15.4 10.5, 10.8, 10.8
-power         tt (stopped at 6.87 us)     26 min           21 min
-linearity     one sample                  2 to 2.5 min     about 2 min
-trim          one sample                  about 40 s       about 40 s
-============  ==========================  ===============  ===============
+============  ==========================  ===============================
+Bench         Runs                        Time of one run
+============  ==========================  ===============================
+sim           tt, slow, fast (33 updates) 22.8, 22.3, 22.8 min
+kick          tt, slow, fast (16 updates) 12.3, 12.2, 11.8 min
+settle        tt, slow, fast (6 updates)  5.9, 5.7, 5.8 min
+power         tt (25 updates)             23.3 min
+linearity     30 samples                  75 to 100 s
+trim          30 samples                  about 35 s
+headroom      tt, slow, fast              about 8 s
+fs_supply     tt                          19 s
+model         30 samples                  about 4.5 min (signoff sim ... model)
+flow          one run                     66 s
+logic         one run                     about 1 s
+============  ==========================  ===============================
 
-These were ten runs side by side on 8 cores (signoff sim -j 1 with an --out folder each). The
-benches of CI come to about 330 CPU-minutes, against the aim of 150, because the options that
-keep the OSDI transients running cost 40 to 80 s of CPU an update. On 8 cores the longest single
-run (sim at slow) sets CI's wall time, about 50 minutes. This stands as an open item.
+That run of .ci/run, before the model bench was added, took 43 minutes and 201 CPU-minutes
+(time's user figure). The model adds about 135 CPU-minutes, which brings CI to about 340
+CPU-minutes against the aim of 150 (180 with the model, the logic and the flow), so the CI time
+stands as an open item. The transients cost 30 to 55 s of CPU an update with the options that
+keep the OSDI runs going. A truncation-error factor of 3 in place of 1 ran the sim bench at tt
+to its end in 14.2 CPU-minutes instead of 18.2, with the same max_error_lsb (0.079), but it is
+not yet tried at the other corners. The factor of 7 stopped at 4.5 us.
 
-The last stimulus change (three inner points on every edge) came after the runs above: with it
-the sim bench at tt ran its 29 updates to the end and gave max_error_lsb = 0.079 (the signoff
-deck of sim at tt with the new stimulus included, run by hand). The other transients were not
-rerun with it before this landing.
+The planted fault sink_stack_short reruns the sfdr row, thirty model runs, so it is run with
+--release only.

@@ -30,21 +30,24 @@ the covering run exists but the figure is not met or not yet judged.
        overdrive.
      - inl row (ten samples, every corner); the switching-order tests in
        tests/measure_test.tcl
-     - Order built into source_array. Mismatch rows open.
+     - Order built into source_array. INL 0.23 to 0.87 LSB over ten samples at each corner,
+       extracted core (met).
    * - 2
      - Binary cells at 5 % to 1 % make the binary sum, which every unary carry sees, the DNL
        limit: 13 % of trials failed 0.5 LSB at typical and 40 % at slow.
      - serious
      - Binary budget 2.5, 1.5, 1 and 0.5 %, built of unit devices at least 0.3 um wide.
      - dnl and dnl_stretch rows
-     - Every bit is built of 40 nA units with 0.5 um fingers. Mismatch rows open.
+     - Every bit is built of 40 nA units. DNL 0.13 to 0.23 LSB over ten samples at each corner,
+       extracted core (met, the stretch row too).
    * - 3
      - Settling counted from the falling clock edge lets a design that settles 300 ns after the
        update pass a 400 ns limit that counts from the capturing edge.
      - serious
      - Cells switch at CLK + t_d. Settle and sim count from the capturing rising edge.
      - settle and converts rows; settling tests with a known answer and with the edge moved
-     - Built. t_settle_ns counts from the rising edge, 38.7 ns at typical. The sim bench is open.
+     - Built. 71.9, 77.2 and 67.4 ns at tt, slow and fast on the extracted core; sim met at every
+       corner.
    * - 4
      - With the register and the latches on one edge, the fast corner's clock-to-output race can
        leave the binary cells on 511 while unary cell 32 takes 512 (a 16 LSB error).
@@ -52,7 +55,8 @@ the covering run exists but the figure is not met or not yet judged.
      - latch_clock delays CLK by t_d, so the latches open on settled levels and close half a
        period before the next launch.
      - converts row at every corner; flow_setup with the latch window in its constraints
-     - t_d is 15.4 to 16.9 ns over the three corners. The flow is not built.
+     - t_d is 15.4 to 16.9 ns over the three corners. converts met at every corner; the flow's
+       worst setup slack is 13.42 ns and hold 1.81 ns against the latch window (met).
    * - 5
      - The kick bench ran only 0 to 512, rising, although steps of 34 to 38 cells and falling
        steps qualify too.
@@ -69,7 +73,10 @@ the covering run exists but the figure is not met or not yet judged.
      - The model adds a dynamic error per update from a transient at the same corner and
        averages its output over each update.
      - sfdr row; the model bench; a circuit fault that moves a model figure
-     - Not built (pending).
+     - Built. The dynamic error is mostly the output pole's lag, linear in the code, with rising
+       and falling terms 6 % apart, no group state carried between updates, and a slow tail.
+       sfdr 63.7 to 79.8 dB in 29 of 30 samples (met). The planted sink_stack_short fault took
+       SFDR from 76.5 to 41.8 dB at typical.
    * - 7
      - Trim centred at 1.016 with loads of 0.9 to 1.1, a 100 MOhm reference leak and a search
        that can stop a whole step off reached +2.0 % at ff, 85 C, high sheet resistance.
@@ -115,8 +122,8 @@ the covering run exists but the figure is not met or not yet judged.
      - The sim bench steps through all 64 multiples of 16 through the real logic before its
        ramp across 511 to 512, and every update counts toward max_error_lsb.
      - converts_tt and converts rows
-     - Stimulus fixed. A short run with that miswiring gave 16 LSB (design notes). The full sim
-       bench does not run to its end yet, so the rows are open.
+     - The walk through all 64 multiples of 16 stays in make sim, and CI holds the wiring with a
+       structural trace (row L9). converts met at every corner.
    * - R2
      - Full-scale steps switch every cell of every group in one direction, so a model fitted to
        them cannot separate the groups' dynamic errors, and a model without memory ignores the
@@ -126,7 +133,9 @@ the covering run exists but the figure is not met or not yet judged.
        each group's bias state between updates, and compare the model's update averages with
        the transistor outputs of the power run.
      - sfdr and model_agrees rows
-     - Not built. The rule stands in the model's pending entry.
+     - Built. Partial steps of two groups from held fills of the others, each group's state
+       carried with a fitted memory (found 0 at typical). make model-check compares the update
+       averages with the power run: 0.68 LSB at most, at typical.
    * - L1
      - The whole-DAC transients stopped with "timestep too small": ngspice 45 retries the OSDI
        devices from the failed Newton iterate, so one failed attempt at an edge ends the run.
@@ -136,7 +145,8 @@ the covering run exists but the figure is not met or not yet judged.
        supply decoupling in the macro. CI's sim deck holds 29 updates, and the walk through
        every multiple of 16 moved to make sim.
      - converts_tt and converts rows; the CPU time of each bench in the design notes
-     - sim met at tt (0.079 LSB) and slow; fast and power still stop at a data edge (open)
+     - Every transient ran to its end at tt, slow and fast in CI's run: sim 0.079, 0.095 and
+       0.069 LSB, power 97.7 uW (met). CI takes about 340 CPU-minutes against 150 (open).
    * - L2
      - The bias_dist sinks ran in weak inversion (gm/Id 18 /V), so a group was off by about
        0.8 %. One sample gave INL 0.97 LSB at typical and 1.23 LSB at slow, peaking at 768.
@@ -145,8 +155,8 @@ the covering run exists but the figure is not met or not yet judged.
        sources of 154 um2. Budget 0.15 % a group at slow.
      - inl and dnl rows (ten samples, every corner); the spreads of a sample in the design
        notes
-     - Group spread 0.12 % and unary spread 0.15 to 0.20 % in three samples. INL and DNL rows
-       on the extracted core: not yet run (open)
+     - Group spread 0.12 % and unary spread 0.15 to 0.20 % in three samples. INL and DNL met
+       over ten samples at every corner on the extracted core.
    * - L3
      - Full scale followed the supply at 14 %/V, because the sinks sat at 0.42 and 0.62 V and
        their diode at 0.25 V. A part trimmed at 1.2 V left 1.5 % at either end of the supply.

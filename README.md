@@ -53,27 +53,32 @@ retiming latches.
 
 ## Results
 
-Figures are from single-sample runs of the committed circuit unless a line says otherwise. The
-core is the drawn dac_core, extracted by Magic (capacitance) and compacted by
-scripts/compact_netlist.tcl; "schematic" marks runs made on the schematic core before it was
-drawn. Every row not met or not yet run stands in `signoff/pending` with its reason.
+Transistor figures come from one run of `.ci/run` on a clean clone (`signoff run
+signoff/hunt_octal.toml`), with the drawn dac_core extracted by Magic (capacitance only) and
+compacted by scripts/compact_netlist.tcl, and the other blocks as schematics. Model figures come
+from `signoff sim signoff/hunt_octal.toml model`, ten samples at each corner. Every row not met
+or not yet run stands in `signoff/pending` with its reason.
 
-| Figure | Limit | Result | Core | Run |
+| Figure | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| Settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | 0.079 at tt; 0.095 at slow (earlier stimulus); fast stopped at a data edge | extracted | `signoff sim signoff/hunt_octal.toml sim --corner tt` (and slow, fast) |
-| Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 71.9, 77.2, 67.4 ns at tt, slow, fast | extracted | `signoff sim ... settle --corner tt` (and slow, fast) |
-| Peak move of a left group's VC (`dv_casc_mv`) | 2 mV | 1.62, 1.21, 1.87 mV at tt, slow, fast | extracted | `signoff sim ... kick --corner tt` (and slow, fast) |
-| Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | -0.014, -0.357, -0.206 % (codes 14, 2, 30) | extracted | `signoff sim ... trim --corner tt --samples 0` (and slow, fast) |
-| Full-scale error at code 16 (`fs_error_untrimmed_pct`) | reported | +1.49, +11.34, -9.76 % | extracted | same runs |
-| Full-scale change from 1.2 V to 1.08 / 1.32 V (`fs_supply_pct`) | +/-0.5 % | -0.18 / +0.16 % at tt | extracted | `signoff sim ... fs_supply --corner tt` |
-| Least saturation margin at code 1023, trim 31 (`margin_mv`) | 50 mV | 100, 63, 59 mV at tt, slow, fast | extracted | `signoff sim ... headroom --corner tt` (and slow, fast) |
-| INL, DNL without mismatch | 1.0, 0.5 LSB | 0.034 / 0.038 LSB at tt | schematic | `signoff sim ... linearity --corner tt --samples 0` |
-| INL, DNL, one mismatch sample | 1.0, 0.5 LSB | 0.202 / 0.087 LSB at tt | schematic | `make mc SEED=7` |
-| Current path of the core at code 16 (`path_gain`) | 0.994 to 1.037 | 1.021, 1.025, 0.999 | extracted | `signoff run signoff/dac_core.toml` |
+| Settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | 0.079, 0.095, 0.069 at tt, slow, fast | extracted core | sim bench |
+| INL, all 1024 codes, ten samples a corner (`inl_lsb`) | 1.0 LSB | 0.23 to 0.87 (worst at slow, sample 8) | extracted core | linearity bench |
+| DNL, same samples (`dnl_lsb`) | 0.5 LSB | 0.13 to 0.23 (worst at slow, sample 2) | extracted core | linearity bench |
+| Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 71.9, 77.2, 67.4 ns at tt, slow, fast | extracted core | settle bench |
+| Peak move of a left group's VC (`dv_casc_mv`) | 2 mV | 1.62, 1.21, 1.87 mV at tt, slow, fast | extracted core | kick bench |
+| Power at 1.2 V, 27 C, full-scale sine (`p_uw`) | 140 uW | 97.7 uW | extracted core | power bench |
+| Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | -0.31 to +0.34 %, ten samples a corner | extracted core | trim bench |
+| Full-scale error at code 16 (`fs_error_untrimmed_pct`) | reported | -9.87 to +12.55 % | extracted core | trim bench |
+| Full-scale change from 1.2 V to 1.08 / 1.32 V (`fs_supply_pct`) | +/-0.5 % | -0.18 / +0.16 % at tt | extracted core | fs_supply bench |
+| Least saturation margin at code 1023, trim 31 (`margin_mv`) | 50 mV | 100, 63, 59 mV at tt, slow, fast | extracted core | headroom bench |
+| SFDR at 949.7 kHz, ten samples a corner (`sfdr_db`) | 60 dB | 64.7 to 76.2 dB at tt, 63.7 to 79.8 at slow, 65.2 to 73.6 at fast | model | model bench |
+| Model INL against the transistors' (`inl_gap_lsb`) | 0.2 LSB | at most 0.021 LSB at tt (0.044 at fast) | model | model bench |
+| Logic outputs against the code (`mismatches`), unknown outputs after reset (`unknown_outputs`) | 0, 0 | 0, 0 | synthesised netlist | logic bench |
+| Routed logic: violations, worst setup and hold slack with 5 % derate | 0, 0 ns, 0 ns | 0, 13.42 ns, 1.81 ns | routed | flow bench |
+| Current path of the core at code 16 (`path_gain`) | 0.994 to 1.037 | 1.021, 1.025, 0.999 | extracted core | `signoff run signoff/dac_core.toml` |
 | Core area | 62,500 um2 | 60,086 um2 | layout | same run, DRC and LVS clean |
-| Power (`p_uw`) | 140 uW | not measured: the run stopped at a data edge | extracted | `signoff sim ... power --corner tt` |
 
-The SFDR model, the logic's own bench and flow, and the datasheet are not built yet.
+The datasheet (doc/datasheet.md, written by `make datasheet`) collects every figure with its run.
 
 ## Commands
 
@@ -85,6 +90,11 @@ The SFDR model, the logic's own bench and flow, and the datasheet are not built 
 | `make core` | draws dac_core, runs DRC, LVS and extraction through signoff, then INL and settling on the extracted netlist |
 | `make trim CORNER=fs TEMP=85` | the production trim search at any corner, including the kit's mixed ones; prints the code and the residual error |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (outside CI); writes build/crossings/table.txt |
+| `make sfdr` | the real-number model at any corner (add `SEED=N` for a mismatch sample); prints SFDR and the INL gap and writes the spectrum |
+| `make model-check` | the model's update averages against the power bench's transistor run at typical; prints the largest difference in LSB |
+| `make logic` | the logic's self-checking bench and reset test in Icarus |
+| `make flow` | the kit's stock OpenROAD flow on dac_logic, timed at the slow and fast corners |
+| `make datasheet` | doc/datasheet.md and its plots from the latest sign-off run |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -97,6 +107,8 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | xschem 3.4 | netlists of the leaf cells |
 | Magic 8.3 | the drawn core and its extraction |
 | Yosys with read_slang | synthesis of the logic onto sg13g2_stdcell |
+| Icarus Verilog 13 | the real-number model, the logic's bench and reset test |
+| OpenROAD-flow-scripts | the stock flow on the logic, found under `FLOW_HOME` (default /opt/orfs/flow) |
 | Tcl 8.6 | scripts, measurement code and its tests |
 | IHP SG13G2 kit | models, standard cells and xschem symbols, found under `PDK_ROOT` (default /opt/pdk) |
 
