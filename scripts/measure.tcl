@@ -167,22 +167,7 @@ proc measure::value_at {times values t} {
 
 # Time-weighted mean of the record between t_start and its end
 proc measure::tail_mean {times values t_start} {
-    set t_end [lindex $times end]
-    if {$t_start >= $t_end} {
-        error "tail_mean: empty window"
-    }
-    set t_prev $t_start
-    set v_prev [value_at $times $values $t_start]
-    set area 0.0
-    foreach t $times v $values {
-        if {$t <= $t_start} {
-            continue
-        }
-        set area [expr {$area + 0.5 * ($v + $v_prev) * ($t - $t_prev)}]
-        set t_prev $t
-        set v_prev $v
-    }
-    return [expr {$area / ($t_end - $t_start)}]
+    return [lindex [window_means $times $values [list [list $t_start [lindex $times end]]]] 0]
 }
 
 # Largest |v - v(t_start)| over t_start .. t_end
