@@ -187,7 +187,7 @@ kick, dv_casc_mv                1.62         1.21         1.87         2
 power, p_uw                     97.7                                   140
 ==============================  ===========  ===========  ===========  ==========
 
-The same run gave INL from 0.23 to 0.87 LSB and DNL from 0.13 to 0.23 LSB over the ten samples
+Of the 97.7 uW, VDDA draws 89.1 uW and VDDD 8.6 uW. The same run gave INL from 0.23 to 0.87 LSB and DNL from 0.13 to 0.23 LSB over the ten samples
 at each corner (worst INL 0.867 LSB at slow, sample 8; worst DNL 0.232 LSB at slow, sample 2).
 
 Static sweep
@@ -252,25 +252,23 @@ The model then runs in Icarus over 4096 updates of a full-scale sine of 1945 cyc
 six updates. The bench prints sfdr_db, inl_gap_lsb (the largest difference between the model's
 INL and the transistors' from the same sweep) and the fit's own figures.
 
-Ten samples at each corner (signoff sim signoff/hunt_octal.toml model, before the probes' last
-change, 29 of 30 runs) gave:
+Ten samples at each corner, from the run of .ci/run on a clean clone that signed off this
+design, gave:
 
 ===========  ==================  ===================  ======================
 Corner       sfdr_db             inl_gap_lsb          held_level_lsb
 ===========  ==================  ===================  ======================
-tt           64.7 to 76.2        0.003 to 0.021       1.07 to 1.09
-slow         63.7 to 79.8 (9)    0.004                not recorded
-fast         65.2 to 73.6        0.001 to 0.044       0.61 to 0.62
+tt           64.7 to 76.2        0.0027 to 0.0030     1.07 to 1.09
+slow         63.7 to 79.8        0.0038 to 0.0042     1.50 to 1.52
+fast         65.1 to 73.6        0.0003 to 0.0023     0.61 to 0.62
 ===========  ==================  ===================  ======================
 
-The tenth sample at slow stopped where its fresh operating point for the probe at code 0
-failed, and the probes now turn on inside the main sweep (see the design failures). The fit
-leaves 0.08 to 0.10 LSB against terms of up to 37 LSB. The largest term is the output pole's lag
+The fit leaves 0.08 to 0.13 LSB against terms of up to 41 LSB. The largest term is the output pole's lag
 (16 ns into 500 ns, about 0.55 LSB for each unary cell switched), which is linear in the code,
 so it makes no spur. The fit finds no group state carried into the next update (m = 0), but a
 slow tail with m_t = 0.95 at tt and slow and 0.8 to 0.95 at fast, the end of the grid. After
-the step from 0 to 1023 held a second update, the transistors still sit about 1.1 LSB (tt) and
-0.6 LSB (fast) from their static level (held_level_lsb). The settle row's 511 to 512 step is
+the step from 0 to 1023 held a second update, the transistors still sit 0.6 to 1.5 LSB from
+their static level (held_level_lsb). The settle row's 511 to 512 step is
 far too small to show this tail. The largest spurs come from the cells' mismatch and from the
 asymmetry of the rising and falling terms (about 6 %).
 
@@ -505,9 +503,9 @@ logic         one run                     about 1 s
 ============  ==========================  ===============================
 
 That run of .ci/run, before the model bench was added, took 43 minutes and 201 CPU-minutes
-(time's user figure). The model adds about 135 CPU-minutes, which brings CI to about 340
-CPU-minutes against the aim of 150 (180 with the model, the logic and the flow), so the CI time
-stands as an open item. The transients cost 30 to 55 s of CPU an update with the options that
+(time's user figure). The run that signed off this design, with the model, logic and flow
+benches, took 42.7 minutes and 322 CPU-minutes on the same machine, against the aim of 150
+(180 with the model, the logic and the flow), so the CI time stands as an open item. The transients cost 30 to 55 s of CPU an update with the options that
 keep the OSDI runs going. A truncation-error factor of 3 in place of 1 ran the sim bench at tt
 to its end in 14.2 CPU-minutes instead of 18.2, with the same max_error_lsb (0.079), but it is
 not yet tried at the other corners. The factor of 7 stopped at 4.5 us.

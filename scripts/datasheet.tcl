@@ -852,6 +852,18 @@ if {[llength $open_lines] == 0} {
     append text "| Row | Status in the run | signoff/pending |\n|---|---|---|\n[join $open_lines \n]\n"
 }
 
+# the project's own open items, whose keys name no check
+set own_lines {}
+dict for {key reason} $pending {
+    if {[string first : $key] < 0} {
+        lappend own_lines "| $key | $reason |"
+    }
+}
+if {[llength $own_lines] > 0} {
+    append text "\nOther open items, as signoff/pending lists them:\n\n| Item | signoff/pending |\n|---|---|\n"
+    append text "[join $own_lines \n]\n"
+}
+
 append text "\n## Figures\n\n| Figure | Run | Value | Source |\n|---|---|---|---|\n"
 append text "[join $single_lines \n]\n"
 dict for {bench bench_figures} $sampled {
