@@ -5,11 +5,11 @@
 .include spice/hunt_octal.spice
 
 * A failed Newton attempt ends the run, because ngspice retries the OSDI devices from the failed
-* iterate. Gear with a tight reltol, a truncation-error factor of 1 instead of 7, and 10 GOhm
+* iterate. Gear with a tight reltol, a truncation-error factor of 3 instead of 7, and 10 GOhm
 * from every node to ground (a few tens of pA, far below an LSB) keep the attempts from failing
-* at switching edges. KLU solves the slow corner's operating point where Sparse stays in gmin
-* stepping.
-.options klu method=gear reltol=1e-4 trtol=1 rshunt=1e10
+* at switching edges. A reltol of 2e-4 stopped three of ten runs, and trtol = 7 stopped too.
+* KLU solves the slow corner's operating point where Sparse stays in gmin stepping.
+.options klu method=gear reltol=1e-4 trtol=3 rshunt=1e10
 
 vsupa supa 0 {vdd}
 rsupa supa vdda 2

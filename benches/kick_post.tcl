@@ -7,9 +7,10 @@ if {[catch {
 
     set cascodes [dict create]
     foreach update $updates {
-        set group [lindex $update 2]
-        if {$group ne "" && ![dict exists $cascodes $group]} {
-            dict set cascodes $group [measure::column $data vc_$group]
+        foreach group [split [lindex $update 2] ,] {
+            if {![dict exists $cascodes $group]} {
+                dict set cascodes $group [measure::column $data vc_$group]
+            }
         }
     }
     set worst [measure::kick_peak [measure::scale $data] $cascodes $updates]

@@ -20,8 +20,8 @@ proc run_ngspice {folder deck} {
     # stdout and stderr apart, so that a warning can't land inside a printed number
     set failed [catch {exec ngspice -b $deck > $base.log 2> $base.err}]
     cd $here
-    set text [read_file $base.log]
-    set messages [read_file $base.err]
+    set text [measure::read_text $base.log]
+    set messages [measure::read_text $base.err]
 
     # A singular matrix, or a gmin stepping that hands over to source stepping, is only a
     # warning on the way to an operating point. So is a failed source stepping that ngspice's
@@ -56,25 +56,30 @@ proc code_state {code} {
 # cells' currents. A probe of 10 uA into each output, at codes 0 and 1023, gives the loads and
 # the cells' output conductance. The probes turn on inside the sweep, one point before code 0
 # and after code 1023, because fresh operating points with the probes on, or after the sweep,
-# failed at the slow corner.
-proc static_deck {folder header netlist} {
+# failed at the slow corner. Where the model's INL is not compared, the sweep takes only the
+# codes that fix the cells' currents.
+proc static_deck {folder header netlist full} {
     global root probe
+    set last [expr {$full ? 1023 : 68}]
     set f [open [file join $folder model_static.sp] w]
     puts $f "* model: static transfer and output probes"
     puts $f ".include $header"
     puts $f ".include $netlist"
-    puts $f ".include $root/benches/static_fixture.sp"
-    set on {(v(code) > -0.5 && v(code) < -0.1) || v(code) > 1023.1 ? 1 : 0}
+    if {$full} {
+        puts $f ".include $root/benches/static_fixture.sp"
+    } else {
+        puts $f ".param sparse_codes = 1"
+        puts $f ".include $root/benches/static_circuit.sp"
+    }
+    set on "(v(code) > -0.5 && v(code) < -0.1) || v(code) > $last.1 ? 1 : 0"
     puts $f "bprobep 0 outp i = {$probe} * ($on)"
     puts $f "bproben 0 outn i = {$probe} * ($on)"
     puts $f ".save v(outp) v(outn) v(code)"
     puts $f ".options klu reltol=1e-5"
-    puts $f {
-.control
-dc vcode -0.6666666666666666 1023.7 0.3333333333333333
-let sweep_p = v(outp)
+    puts $f ".control"
+    puts $f "dc vcode -0.6666666666666666 $last.7 0.3333333333333333"
+    puts $f [string map [list @STEPS@ [expr {$last + 1}]] {let sweep_p = v(outp)
 let sweep_n = v(outn)
-let sweep_code = v(code)
 let last = length(sweep_p) - 1
 let zero_probe_p = sweep_p[1]
 let zero_probe_n = sweep_n[1]
@@ -83,29 +88,49 @@ let full_probe_n = sweep_n[last]
 print zero_probe_p zero_probe_n full_probe_p full_probe_n
 set sweep_plot = $curplot
 setplot new
-let vp = vector(1024)
-let vn = vector(1024)
-let code = vector(1024)
+let vp = vector(@STEPS@)
+let vn = vector(@STEPS@)
+let step = vector(@STEPS@)
 let k = 0
-while k < 1024
+while k < @STEPS@
   let vp[k] = {$sweep_plot}.sweep_p[3 * k + 2]
   let vn[k] = {$sweep_plot}.sweep_n[3 * k + 2]
-  let code[k] = {$sweep_plot}.sweep_code[3 * k + 2]
+  let step[k] = k
   let k = k + 1
 end
-setscale code
+setscale step
 set wr_singlescale
 set wr_vecnames
 wrdata model_static.dat vp vn
 .endc
-.end}
+.end}]
     close $f
 }
 
-# Dynamic run: the analog part with every latch input driven by a kit buffer, as the logic
-# drives it, and the codes changed a quarter period before their capturing edges. The trim
-# buffers, trim mirror, distribution, core and loads come first and in the static fixture's
-# order, so that this run draws the same mismatch sample as the static sweep.
+# Codes of the static sweep's steps, as static_circuit.sp maps them
+proc static_codes {full} {
+    set codes {}
+    if {$full} {
+        for {set code 0} {$code < 1024} {incr code} {
+            lappend codes $code
+        }
+        return $codes
+    }
+    set codes {0 1 2 4 8}
+    for {set m 1} {$m < 64} {incr m} {
+        lappend codes [expr {16 * $m}]
+    }
+    lappend codes 1023
+    return $codes
+}
+
+# Dynamic run: the analog part with the codes changed a quarter period before their capturing
+# edges. The cells of one group and the binary bits switch through their own latches, each
+# driven by a kit buffer as the logic drives it. Every other cell's switches follow ideal
+# latches, sources that take the new level as CLKD rises, the falling gate a little ahead as in
+# the latch, which saves four fifths of the devices. The trim buffers, trim mirror,
+# distribution, core and loads come first and in the static fixture's order, so that this run
+# draws the same mismatch sample as the static sweep.
 proc steps_deck {folder header netlist} {
     global root period step_codes
     set updates [llength $step_codes]
@@ -119,7 +144,7 @@ proc steps_deck {folder header netlist} {
     puts $f "* model: code steps through the latches and cells"
     puts $f ".include $header"
     puts $f ".include $netlist"
-    puts $f ".options klu method=gear reltol=1e-4 trtol=1 rshunt=1e10"
+    puts $f ".options klu method=gear reltol=1e-4 trtol=3 rshunt=1e10"
     puts $f {
 vsupa supa 0 {vdd}
 rsupa supa vdda 2
@@ -143,18 +168,33 @@ xtrim vdda 0 iref trim4 trim3 trim2 trim1 trim0 nbias ncas trim_mirror
 xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31
 + bias_dist
 }
+    set states [lmap code $step_codes {code_state $code}]
+    set latched_group [measure::cell_group [lindex [measure::unary_switched [lindex $step_codes 1] [lindex $step_codes 2]] 0]]
     set core "xcore vdda 0 outp outn vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31"
-    set inputs {}
-    set switches {}
-    for {set u 0} {$u < 63} {incr u} {
-        append core " sp$u sn$u"
-        lappend inputs u$u
-        lappend switches [list sp$u sn$u]
-    }
-    for {set b 0} {$b < 4} {incr b} {
-        append core " bp$b bn$b"
-        lappend inputs b$b
-        lappend switches [list bp$b bn$b]
+    set latched {}
+    set classes {}
+    for {set input 0} {$input < 67} {incr input} {
+        set levels {}
+        foreach state $states {
+            lassign $state on binary
+            if {$input < 63} {
+                lappend levels [expr {$input in $on}]
+            } else {
+                lappend levels [expr {($binary >> ($input - 63)) & 1}]
+            }
+        }
+        if {$input >= 63 || [measure::cell_group $input] eq $latched_group} {
+            set name [expr {$input < 63 ? "u$input" : "b[expr {$input - 63}]"}]
+            set switch [expr {$input < 63 ? "sp$input sn$input" : "bp[expr {$input - 63}] bn[expr {$input - 63}]"}]
+            lappend latched [list $name $switch $levels]
+        } else {
+            # cells with the same history share one ideal latch
+            if {![dict exists $classes $levels]} {
+                dict set classes $levels [dict size $classes]
+            }
+            set switch "ideal_p[dict get $classes $levels] ideal_n[dict get $classes $levels]"
+        }
+        append core " $switch"
     }
     append core " dac_core"
     set lines [list {}]
@@ -181,17 +221,8 @@ cwclkd clkd 0 250f
 }
 
     puts $f [stimulus::pwl vclk stim_clk "{vddd}" $clock_changes]
-    set states [lmap code $step_codes {code_state $code}]
-    foreach input $inputs switch $switches {
-        set levels {}
-        foreach state $states {
-            lassign $state on binary
-            if {[string index $input 0] eq "u"} {
-                lappend levels [expr {[string range $input 1 end] in $on}]
-            } else {
-                lappend levels [expr {($binary >> [string range $input 1 end]) & 1}]
-            }
-        }
+    foreach entry $latched {
+        lassign $entry input switch levels
         set changes {}
         for {set k 1} {$k < $updates} {incr k} {
             lappend changes [list [expr {$period * ($k + 1) - $period / 4}] [expr {[lindex $levels $k] ? "{vddd}" : 0}]]
@@ -199,7 +230,29 @@ cwclkd clkd 0 250f
         puts $f [stimulus::pwl vd$input stim_$input [expr {[lindex $levels 0] ? "{vddd}" : 0}] $changes]
         puts $f "xb$input $input stim_$input vbuf 0 sg13g2_buf_1"
         puts $f "cw$input $input 0 20f"
-        puts $f "xlatch$input vddd 0 $input clkd [join $switch] retime_latch"
+        puts $f "xlatch$input vddd 0 $input clkd $switch retime_latch"
+    }
+
+    # Ideal latches: data changes while CLKD is low, and the held level follows it while CLKD is
+    # high, so the gate is held + (data - held) * s(CLKD) without any memory.
+    puts $f ".func opening(x, at) {0.5 * (1 + tanh((x - at * vddd) / (0.03 * vddd)))}"
+    dict for {levels class} $classes {
+        set data_changes {}
+        set held_changes {}
+        for {set k 1} {$k < $updates} {incr k} {
+            set level [expr {[lindex $levels $k] ? "{vddd}" : 0}]
+            lappend data_changes [list [expr {$period * ($k + 1) - $period / 4}] $level]
+            lappend held_changes [list [expr {$period * ($k + 1) + 100e-9}] $level]
+        }
+        set initial [expr {[lindex $levels 0] ? "{vddd}" : 0}]
+        puts $f [stimulus::pwl vdata$class data$class $initial $data_changes]
+        puts $f [stimulus::pwl vheld$class held$class $initial $held_changes]
+        set data "v(data$class)"
+        set held "v(held$class)"
+        set early "opening(v(clkd), 0.4)"
+        set late "opening(v(clkd), 0.6)"
+        puts $f "bideal_p$class ideal_p$class 0 v = {vddd} - $held - ($data - $held) * ($data > $held ? $early : $late)"
+        puts $f "bideal_n$class ideal_n$class 0 v = $held + ($data - $held) * ($data > $held ? $late : $early)"
     }
 
     puts $f ".save v(outp) v(outn) v(clkd)"
@@ -215,25 +268,31 @@ cwclkd clkd 0 250f
     close $f
 }
 
-# Loads, output conductance and each cell's current from the static run
-proc static_parameters {folder text} {
+# Loads, output conductance and each cell's current from the static run. Returns the
+# parameters and the differential level at each code solved.
+proc static_parameters {folder text full} {
     set data [measure::read_wrdata [file join $folder model_static.dat]]
     set vp [measure::column $data vp]
     set vn [measure::column $data vn]
-    if {[llength $vp] != 1024} {
-        error "model_static.dat: [llength $vp] codes, expected 1024"
+    set steps [measure::column $data step]
+    set codes [static_codes $full]
+    if {[llength $vp] != [llength $codes]} {
+        error "model_static.dat: [llength $vp] steps, expected [llength $codes]"
+    }
+    foreach step $steps code $codes p $vp n $vn {
+        if {abs($step - [lsearch $codes $code]) > 1e-6} {
+            error "model_static.dat: step $step out of order"
+        }
+        set level_p($code) $p
+        set level_n($code) $n
     }
     foreach name {zero_probe_p zero_probe_n full_probe_p full_probe_n} {
         set $name [printed $text $name]
     }
-    set zero_p [lindex $vp 0]
-    set zero_n [lindex $vn 0]
-    set full_p [lindex $vp 1023]
-    set full_n [lindex $vn 1023]
-    set codes [measure::column $data code]
-    if {abs([lindex $codes 0]) > 1e-6 || abs([lindex $codes 1023] - 1023) > 1e-6} {
-        error "model_static.dat: codes run from [lindex $codes 0] to [lindex $codes 1023], not 0 to 1023"
-    }
+    set zero_p $level_p(0)
+    set zero_n $level_n(0)
+    set full_p $level_p(1023)
+    set full_n $level_n(1023)
 
     # Each output alone with every cell steered away, then with every cell steered to it. The
     # difference holds the cells' output conductance and the load's own voltage dependence
@@ -257,28 +316,28 @@ proc static_parameters {folder text} {
     }
 
     # output currents from the output voltages, then each cell's share
-    set current_p {}
-    set current_n {}
-    for {set code 0} {$code < 1024} {incr code} {
+    foreach code $codes {
         set units_on [expr {min($code >> 4, 63) + ($code & 15) / 16.0}]
-        lappend current_p [expr {[lindex $vp $code] * (1.0 / $load_p + $g * $units_on)}]
-        lappend current_n [expr {[lindex $vn $code] * (1.0 / $load_n + $g * ($full_scale_units - $units_on))}]
+        set current_p($code) [expr {$level_p($code) * (1.0 / $load_p + $g * $units_on)}]
+        set current_n($code) [expr {$level_n($code) * (1.0 / $load_n + $g * ($full_scale_units - $units_on))}]
     }
     set parameters [dict create load_p $load_p load_n $load_n gout $g]
     for {set u 0} {$u < 63} {incr u} {
         set low [expr {16 * $u}]
         set high [expr {16 * ($u + 1)}]
-        set amps [expr {0.5 * ([lindex $current_p $high] - [lindex $current_p $low]
-                               + [lindex $current_n $low] - [lindex $current_n $high])}]
+        set amps [expr {0.5 * ($current_p($high) - $current_p($low) + $current_n($low) - $current_n($high))}]
         dict set parameters unary $u $amps
     }
     for {set b 0} {$b < 4} {incr b} {
         set code [expr {1 << $b}]
-        set amps [expr {0.5 * ([lindex $current_p $code] - [lindex $current_p 0]
-                               + [lindex $current_n 0] - [lindex $current_n $code])}]
+        set amps [expr {0.5 * ($current_p($code) - $current_p(0) + $current_n(0) - $current_n($code))}]
         dict set parameters binary $b $amps
     }
-    return [list $parameters [lmap p $vp n $vn {expr {$p - $n}}]]
+    set levels [dict create]
+    foreach code $codes {
+        dict set levels $code [expr {$level_p($code) - $level_n($code)}]
+    }
+    return [list $parameters $levels]
 }
 
 # Switching counts and each group's swing for the dynamic fit, as in the model
@@ -345,7 +404,7 @@ proc dynamic_parameters {folder parameters static} {
         lappend windows [list [lindex $openings $k] [lindex $openings $k+1]]
     }
     set means [measure::window_means $times $vdiff $windows]
-    set targets [lmap code $step_codes mean $means {expr {$mean - [lindex $static $code]}}]
+    set targets [lmap code $step_codes mean $means {expr {$mean - [dict get $static $code]}}]
 
     set states [lmap code $step_codes {code_state $code}]
     set grid {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95}
@@ -409,7 +468,7 @@ proc dynamic_parameters {folder parameters static} {
         set code [lindex $step_codes $k]
         if {$code == [lindex $step_codes $k-1]} {
             set level [measure::value_at $times $vdiff [expr {[lindex $windows $k 1] - 1e-9}]]
-            set held [expr {max($held, abs($level - [lindex $static $code]))}]
+            set held [expr {max($held, abs($level - [dict get $static $code]))}]
         }
     }
     return [list $parameters $residual $largest $held]
@@ -433,37 +492,22 @@ proc write_parameters {path parameters} {
 # Runs the model in Icarus; returns the sine's update values and the static sweep
 proc run_model {folder parameter_file} {
     global root sine_updates sine_cycles
-    set sources [list $root/benches/model_tb.sv $root/model/dac_analog_model.sv \
-        $root/model/hunt_octal_model.sv $root/rtl/dac_logic.sv]
-    set binary [file join $folder model_tb.vvp]
-    if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
-        error "iverilog: $message"
-    }
     set sine [file join $folder model_sine.dat]
     set sweep [file join $folder model_sweep.dat]
-    if {[catch {exec vvp -n $binary +model_params=$parameter_file +sine=$sine +sweep=$sweep \
-            +samples=$sine_updates +cycles=$sine_cycles} output] || ![string match "*model_tb: done*" $output]} {
-        error "vvp: $output"
-    }
+    measure::model_testbench $root $folder model_tb +model_params=$parameter_file +sine=$sine \
+        +sweep=$sweep +samples=$sine_updates +cycles=$sine_cycles
     set values {}
-    foreach line [split [string trim [read_file $sine]] \n] {
+    foreach line [split [string trim [measure::read_text $sine]] \n] {
         lappend values [lindex $line 2]
     }
     set static {}
-    foreach line [split [string trim [read_file $sweep]] \n] {
+    foreach line [split [string trim [measure::read_text $sweep]] \n] {
         lappend static [lindex $line 1]
     }
     if {[llength $values] != $sine_updates || [llength $static] != 1024} {
         error "the model wrote [llength $values] sine updates and [llength $static] codes"
     }
     return [list $values $static]
-}
-
-proc read_file {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
 }
 
 if {[catch {
@@ -475,9 +519,11 @@ if {[catch {
     set header [measure::environment_file SIGNOFF_HEADER]
     set netlist [measure::environment_file SIGNOFF_NETLIST]
 
-    static_deck $folder $header $netlist
+    # the model's INL is compared with the transistors' at typical alone
+    set full [expr {![info exists ::env(SIGNOFF_CORNER)] || $::env(SIGNOFF_CORNER) eq "tt"}]
+    static_deck $folder $header $netlist $full
     set static_text [run_ngspice $folder model_static.sp]
-    lassign [static_parameters $folder $static_text] parameters transistor_static
+    lassign [static_parameters $folder $static_text $full] parameters transistor_static
 
     steps_deck $folder $header $netlist
     run_ngspice $folder model_steps.sp
@@ -485,11 +531,13 @@ if {[catch {
     write_parameters [file join $folder model_params.txt] $parameters
 
     lassign [run_model $folder [file join $folder model_params.txt]] sine model_static
-    set sfdr [measure::sfdr_db $sine $sine_cycles]
-    set gap [measure::inl_gap $model_static $transistor_static]
-    set lsb [expr {([lindex $transistor_static 1023] - [lindex $transistor_static 0]) / 1023.0}]
-
     set power [measure::power_spectrum $sine]
+    set sfdr [measure::spectrum_sfdr_db $power $sine_cycles]
+    set lsb [expr {([dict get $transistor_static 1023] - [dict get $transistor_static 0]) / 1023.0}]
+    if {$full} {
+        set gap [measure::inl_gap $model_static [dict values $transistor_static]]
+    }
+
     set signal [lindex $power $sine_cycles]
     set f [open [file join $folder model_spectrum.dat] w]
     puts $f "# bin frequency_hz power_dbc, written by benches/model.tcl"
@@ -505,7 +553,9 @@ if {[catch {
 }
 
 puts "sfdr_db = [format %.4f $sfdr]"
-puts "inl_gap_lsb = [format %.6g $gap]"
+if {$full} {
+    puts "inl_gap_lsb = [format %.6g $gap]"
+}
 puts "dynamic_fit_lsb = [format %.6g [expr {$residual / $lsb}]]"
 puts "dynamic_largest_lsb = [format %.6g [expr {$largest / $lsb}]]"
 puts "held_level_lsb = [format %.6g [expr {$held / $lsb}]]"

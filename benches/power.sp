@@ -1,4 +1,4 @@
-* power: a full-scale sine at 10/21 of the update rate, coherent over its 21 updates
+* power: a full-scale sine at 8/17 of the update rate, coherent over its 17 updates
 
 .include build/stim/power.spice
 .include benches/fixture.sp

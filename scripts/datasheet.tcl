@@ -15,16 +15,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "no such file $path"
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 proc write_text {path text} {
     set f [open $path w]
     puts -nonewline $f $text
@@ -49,7 +39,7 @@ proc spec_rows {path} {
     set row {}
     set section ""
     set line_number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         incr line_number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -120,7 +110,7 @@ proc limit_text {row} {
 
 # values.csv as a list of dicts {row where value unit netlist}
 proc read_values {path} {
-    set lines [split [string trim [read_text $path]] \n]
+    set lines [split [string trim [measure::read_text $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: unexpected header \"[lindex $lines 0]\""
     }
@@ -176,7 +166,7 @@ proc csv_fields {line} {
 # table.md as a dict from each row's description to {limit worst unit where status}
 proc read_table {path} {
     set table [dict create]
-    set lines [split [string trim [read_text $path]] \n]
+    set lines [split [string trim [measure::read_text $path]] \n]
     if {![string match "| Row | Limit | Worst | Unit | Where |*Status |" [lindex $lines 0]]} {
         error "$path: unexpected header \"[lindex $lines 0]\""
     }
@@ -204,7 +194,7 @@ proc read_run {folder} {
     set verdict "none (a single bench)"
     set report [file join $folder report.json]
     if {[file isfile $report]} {
-        if {![regexp {"verdict":\s*"(\w+)"} [read_text $report] -> verdict]} {
+        if {![regexp {"verdict":\s*"(\w+)"} [measure::read_text $report] -> verdict]} {
             error "$report: no verdict"
         }
     }
@@ -216,7 +206,7 @@ proc read_run {folder} {
 # open items of the project, key to reason
 proc read_pending {path} {
     set pending [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         if {[regexp {^(\S+)\s+(.*\S)} $line -> key reason] && [string index $key 0] ne "#"} {
             dict set pending $key $reason
         }
@@ -286,7 +276,7 @@ proc source_tag {figure netlist folder} {
     if {$netlist ni {schematic configured}} {
         error "$figure: unknown netlist \"$netlist\" in values.csv"
     }
-    set cells [read_text [file join $folder cells.spice]]
+    set cells [measure::read_text [file join $folder cells.spice]]
     if {[regexp -line {^\.include\s+"?\S*dac_core\.ext\.spice"?\s*$} $cells]} {
         return "extracted core"
     }
@@ -403,7 +393,7 @@ proc plot_settle {run points tag} {
 
         # the deck's first listed update is the 511 to 512 capture, as its post-script takes it
         if {![regexp -line {^\.csparam\s+listed_start\s*=\s*([0-9.eE+-]+)n\s*$} \
-                [read_text [file join $folder run.sp]] -> edge_ns]} {
+                [measure::read_text [file join $folder run.sp]] -> edge_ns]} {
             error "$folder/run.sp: no listed_start"
         }
         set edge [expr {$edge_ns * 1e-9}]
@@ -448,7 +438,7 @@ proc plot_spectrum {folder title limit_db} {
     set path [file join $folder model_spectrum.dat]
     set lines {}
     set signal ""
-    foreach line [split [string trim [read_text $path]] \n] {
+    foreach line [split [string trim [measure::read_text $path]] \n] {
         if {[string index $line 0] eq "#"} {
             continue
         }
@@ -654,7 +644,7 @@ if {[catch {
 # row figures are read from the bench's own log.
 set nominal [file join [point_folder $model model tt] command.log]
 if {[file isfile $nominal]} {
-    set log [read_text $nominal]
+    set log [measure::read_text $nominal]
     foreach row $rows {
         set figure [dict get $row figure]
         if {[bench_of $figure] ne "model" || [dict exists $figures $figure tt]} {
@@ -793,7 +783,7 @@ if {[catch {
         lappend plots "The sign-off run has no power figure at tt, so there is no power plot."
     } else {
         set total [dict get $figures power.p_uw tt value]
-        set log [read_text [file join [point_folder $main power tt] run.log]]
+        set log [measure::read_text [file join [point_folder $main power tt] run.log]]
         if {[regexp -line {^p_vdda_uw\s*=\s*(\S+)} $log -> vdda] && [regexp -line {^p_vddd_uw\s*=\s*(\S+)} $log -> vddd]} {
             set png [plot_power [list VDDA $vdda VDDD $vddd total $total] [row_limit power max] [dict get $figures power.p_uw tt tag]]
             set note "Power at tt by supply (VDDA and VDDD) and in total."

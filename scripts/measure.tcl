@@ -20,18 +20,24 @@ proc measure::environment_file {name} {
     return $path
 }
 
-# ngspice wrdata files
-
-# Reads a file written by wrdata after "set wr_singlescale" and "set wr_vecnames".
-# Returns a dict of column name to list of values, the scale first.
-proc measure::read_wrdata {path} {
-    variable number_pattern
+# Whole text of a file
+proc measure::read_text {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
     set f [open $path r]
     set text [read $f]
     close $f
+    return $text
+}
+
+# ngspice wrdata files
+
+# Reads a file written by wrdata after "set wr_singlescale" and "set wr_vecnames".
+# Returns a dict of column name to list of values, the scale first.
+proc measure::read_wrdata {path} {
+    variable number_pattern
+    set text [read_text $path]
 
     set lines {}
     foreach line [split $text \n] {
@@ -98,15 +104,10 @@ proc measure::scale {data} {
     return [lindex [dict values $data] 0]
 }
 
-# Reads a .codes file from scripts/stimulus.tcl into a list of {time code group}
+# Reads a .codes file from scripts/stimulus.tcl into a list of {time code groups}
 proc measure::read_codes {path} {
     variable number_pattern
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
+    set text [read_text $path]
     set updates {}
     set line_number 0
     foreach line [split $text \n] {
@@ -396,8 +397,9 @@ proc measure::is_kick_step {code_a code_b group} {
     return 1
 }
 
-# Largest move of the watched group's cascode node over the kick steps among the updates.
-# cascodes maps each group to its VC samples at times; updates is a list of {edge code group}.
+# Largest move of the watched groups' cascode nodes over the kick steps among the updates.
+# cascodes maps each group to its VC samples at times; updates is a list of {edge code groups},
+# the groups joined by commas.
 proc measure::kick_peak {times cascodes updates} {
     set record_end [lindex $times end]
     set worst 0.0
@@ -416,16 +418,19 @@ proc measure::kick_peak {times cascodes updates} {
 
         # The next update may switch cells inside the watched group, so the window of a step
         # closes at the next capturing edge.
-        if {$previous_code ne "" && [is_kick_step $previous_code $code $group]} {
-            if {![dict exists $cascodes $group]} {
-                error "kick_peak: no cascode record for group $group"
+        if {$n + 1 < $count} {
+            set window_end [lindex $updates $n+1 0]
+        } else {
+            set window_end $record_end
+        }
+        foreach watched [split $group ,] {
+            if {$previous_code eq "" || ![is_kick_step $previous_code $code $watched]} {
+                continue
             }
-            if {$n + 1 < $count} {
-                set window_end [lindex $updates $n+1 0]
-            } else {
-                set window_end $record_end
+            if {![dict exists $cascodes $watched]} {
+                error "kick_peak: no cascode record for group $watched"
             }
-            set move [peak_deviation $times [dict get $cascodes $group] $edge $window_end]
+            set move [peak_deviation $times [dict get $cascodes $watched] $edge $window_end]
             set worst [expr {max($worst, $move)}]
             incr steps
         }
@@ -615,6 +620,23 @@ proc measure::session_kill {session_name} {
 
 # Spectrum and model fitting
 
+# Compiles the model's testbench into folder/NAME.vvp and runs it with the plusargs given.
+# Returns the simulator's output, which must end in the testbench's own done line.
+proc measure::model_testbench {root folder name args} {
+    set sources {}
+    foreach source {benches/model_tb.sv model/dac_analog_model.sv model/hunt_octal_model.sv rtl/dac_logic.sv} {
+        lappend sources [file join $root $source]
+    }
+    set binary [file join $folder $name.vvp]
+    if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
+        error "iverilog: $message"
+    }
+    if {[catch {exec vvp -n $binary {*}$args} output] || ![string match "*model_tb: done*" $output]} {
+        error "vvp: $output"
+    }
+    return $output
+}
+
 # Discrete Fourier transform of a real record whose length is a power of two.
 # Returns the power of each bin from 0 to N/2.
 proc measure::power_spectrum {values} {
@@ -665,12 +687,12 @@ proc measure::power_spectrum {values} {
     return $power
 }
 
-# SFDR in dB of a coherent record: the signal bin against the largest other bin, DC excluded
-proc measure::sfdr_db {values signal_bin} {
-    set power [power_spectrum $values]
+# SFDR in dB from the power spectrum of a coherent record: the signal bin against the largest
+# other bin, DC excluded
+proc measure::spectrum_sfdr_db {power signal_bin} {
     set last [expr {[llength $power] - 1}]
     if {$signal_bin < 1 || $signal_bin >= $last} {
-        error "sfdr_db: signal bin $signal_bin is outside 1 to [expr {$last - 1}]"
+        error "spectrum_sfdr_db: signal bin $signal_bin is outside 1 to [expr {$last - 1}]"
     }
     set signal [lindex $power $signal_bin]
     set spur 0.0
@@ -680,7 +702,7 @@ proc measure::sfdr_db {values signal_bin} {
         }
     }
     if {$signal <= 0 || $spur <= 0} {
-        error "sfdr_db: no signal or no spur power"
+        error "spectrum_sfdr_db: no signal or no spur power"
     }
     return [expr {10 * log10($signal / $spur)}]
 }

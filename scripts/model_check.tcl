@@ -47,21 +47,13 @@ if {[catch {
     set transistor [measure::window_means $times $vdiff $windows]
 
     # model: the same codes after the same warm-up
-    set binary [file join $model_run model_check.vvp]
-    exec iverilog -g2012 -o $binary $root/benches/model_tb.sv $root/model/dac_analog_model.sv \
-        $root/model/hunt_octal_model.sv $root/rtl/dac_logic.sv
     set listed [file join $model_run model_listed.dat]
-    set output [exec vvp -n $binary +model_params=[file join $model_run model_params.txt] \
-        +codes=$codes_file +listed=$listed]
-    if {![string match "*model_tb: done*" $output]} {
-        error "vvp: $output"
-    }
-    set f [open $listed r]
+    measure::model_testbench $root $model_run model_check \
+        +model_params=[file join $model_run model_params.txt] +codes=$codes_file +listed=$listed
     set model {}
-    foreach line [split [string trim [read $f]] \n] {
+    foreach line [split [string trim [measure::read_text $listed]] \n] {
         lappend model [lindex $line 1]
     }
-    close $f
     if {[llength $model] != [llength $transistor]} {
         error "[llength $model] model updates against [llength $transistor] transistor updates"
     }

@@ -9,9 +9,9 @@ namespace eval stimulus {
     variable reset_release 100e-9
     variable warmup 4
 
-    # 10 cycles in 21 updates: 952 kHz, coherent, and no window needed
-    variable power_cycles 10
-    variable power_updates 21
+    # 8 cycles in 17 updates: 941 kHz, coherent, and no window needed
+    variable power_cycles 8
+    variable power_updates 17
 
     # settle: time points no further apart than this from the step's edge on
     variable guard_step 1e-9
@@ -58,14 +58,44 @@ proc stimulus::sequence {bench} {
             }
             lappend updates {*}[lrepeat [expr {$warmup - 1}] [list [lindex $steps 0 1] {} 0]]
 
-            # each group's rise and fall held one update; moving on to the next group's
-            # low code switches cells inside that group, so it is never counted
+            # Each group's rise is held one update, and the way down to the next group's low
+            # code is the fall of both groups, so four groups take eight updates.
+            set codes {}
             foreach step $steps {
-                lassign $step group low high
-                if {![lindex $updates end 2] || [lindex $updates end 0] != $low} {
-                    lappend updates [list $low $group 1]
+                lappend codes [lindex $step 1] [lindex $step 2]
+            }
+            set previous {}
+            foreach code $codes {
+                set watched {}
+                foreach step $steps {
+                    set group [lindex $step 0]
+                    if {$previous eq "" || [measure::is_kick_step $previous $code $group]} {
+                        lappend watched $group
+                    }
                 }
-                lappend updates [list $high $group 1] [list $low $group 1]
+                if {$previous eq ""} {
+                    set watched [lrange $watched 0 0]
+                } elseif {[llength $watched] == 0} {
+                    error "the kick sequence steps from $previous to $code, which no group watches"
+                }
+                lappend updates [list $code [join $watched ,] 1]
+                set previous $code
+            }
+
+            # every group needs a rise and a fall
+            foreach step $steps {
+                set group [lindex $step 0]
+                set directions {}
+                for {set k 1} {$k < [llength $codes]} {incr k} {
+                    set before [lindex $codes $k-1]
+                    set after [lindex $codes $k]
+                    if {[measure::is_kick_step $before $after $group]} {
+                        lappend directions [expr {$after > $before ? "rise" : "fall"}]
+                    }
+                }
+                if {"rise" ni $directions || "fall" ni $directions} {
+                    error "the kick sequence has no rise or no fall outside group $group"
+                }
             }
         }
         power {

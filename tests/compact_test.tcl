@@ -7,13 +7,7 @@ set script [file join $root scripts compact_netlist.tcl]
 source $script
 
 source [file join $root tests harness.tcl]
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root scripts measure.tcl]
 
 proc spill {path text} {
     set channel [open $path w]
@@ -74,22 +68,22 @@ check merge_shorted {set shorted} 0
 
 # The schematic flattened
 
-lassign [compact::read_schematic [slurp $cases/compact_schematic.spice] pair] ports wanted
+lassign [compact::read_schematic [measure::read_text $cases/compact_schematic.spice] pair] ports wanted
 check schematic_ports {set ports} {VDD OUT IN}
 check schematic_devices {lmap device $wanted {lindex $device 0}} {xleft_XM1 xleft_XM2 xright_XM1 xright_XM2 XC}
 check schematic_nets {lindex $wanted 1 1} {OUT IN xleft_mid VDD}
-check_error schematic_missing {compact::read_schematic [slurp $cases/compact_schematic.spice] nokit} {*no .subckt nokit*}
+check_error schematic_missing {compact::read_schematic [measure::read_text $cases/compact_schematic.spice] nokit} {*no .subckt nokit*}
 
 # The known case: parallel fingers in both orientations, shorted dummies, capacitors in both orders
 
-set expected [slurp $cases/compact_expected.spice]
+set expected [measure::read_text $cases/compact_expected.spice]
 set output_path [file join $scratch known.out.spice]
 lassign [run -param pre_layout=0 pair $cases/compact_schematic.spice $cases/compact_extracted.spice $output_path] status output
 check known_exit {set status} 0
 check known_summary {set output} "compact_netlist: pair, 10 devices to 6 (2 shorted, 4 named as in the schematic),\
     3 capacitors of 2 fF"
 if {$status == 0} {
-    set netlist [slurp $output_path]
+    set netlist [measure::read_text $output_path]
     check known_output {set netlist} $expected
     set lines [split $netlist \n]
     check merged_fingers {lsearch -inline $lines xleft_XM1*} \
@@ -104,13 +98,13 @@ if {$status == 0} {
 }
 
 # The same extraction with its elements in the opposite order must give the same netlist.
-set text [slurp $cases/compact_extracted.spice]
+set text [measure::read_text $cases/compact_extracted.spice]
 set elements [lsearch -all -inline -regexp [split $text \n] {^[XC]}]
 set header [lsearch -all -inline -not -regexp [split $text \n] {^[XC]|^\.ends}]
 lassign [compact_text reversed [join [list {*}$header {*}[lreverse $elements] .ends ""] \n] -param pre_layout=0] status
 check reversed_exit {set status} 0
 if {$status == 0} {
-    check reversed_output {slurp [file join $scratch reversed.out.spice]} $expected
+    check reversed_output {measure::read_text [file join $scratch reversed.out.spice]} $expected
 }
 
 # Garbled and unfit inputs must fail.
@@ -129,7 +123,7 @@ foreach {name from to pattern} {
     name_clash {C2 xleft.mid vdd 0.2f} {C2 xleft_mid vdd 0.2f} {*would both be named xleft_mid*}
     lost_port { OUT } { OUT2 } {*port OUT is on no net*}
 } {
-    set text [string map [list $from $to] [slurp $cases/compact_extracted.spice]]
+    set text [string map [list $from $to] [measure::read_text $cases/compact_extracted.spice]]
     lassign [compact_text $name $text] status output
     check ${name}_exit {set status} 1
     check ${name}_message {string match $pattern $output} 1

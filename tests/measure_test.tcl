@@ -195,6 +195,20 @@ check kick_window_record_end {kick_on g00 {160 160 768} {2.45e-6 -1.2e-3}} 1.2e-
 check kick_inside_group {kick_on g10 {192 800 160 768} {1.52e-6 1e-3 2.02e-6 2e-3 2.52e-6 3e-3}} 1e-3 1e-9
 check kick_small_step {kick_on g00 {160 768 256 272} {1.52e-6 1e-3 2.02e-6 0.5e-3 2.52e-6 3e-3}} 1e-3 1e-9
 
+# one update can watch two groups, each on its own record
+proc kick_two_groups {bumped_group} {
+    lassign [bumped_record 2.5e-6 {}] times flat
+    lassign [bumped_record 2.5e-6 {2.02e-6 3e-3}] times bumped
+    set cascodes [dict create g00 $flat g10 $flat]
+    dict set cascodes $bumped_group $bumped
+    return [measure::kick_peak $times $cascodes {{1e-6 160 g00} {1.5e-6 768 g00} {2e-6 192 g00,g10}}]
+}
+check kick_second_group {kick_two_groups g10} 3e-3 1e-9
+check kick_first_group {kick_two_groups g00} 3e-3 1e-9
+check_error kick_two_groups_one_record {
+    lassign [bumped_record 2.5e-6 {}] times flat
+    measure::kick_peak $times [dict create g00 $flat] {{1e-6 160 g00} {1.5e-6 768 g00} {2e-6 192 g00,g10}}
+} {*no cascode record for group g10*}
 check_error kick_no_step {kick_on g00 {160 176 160} {}} {*no kick step*}
 check_error kick_no_group {kick_on {} {160 768} {}} {*names no group*}
 check_error kick_no_record {
@@ -298,33 +312,36 @@ check kick_first_edge {lindex $codes 0 0} 2.0e-6 1e-15
 check kick_first_step {lindex $codes 1 0} 2.5e-6 1e-15
 check kick_spacing {edges_spaced $codes} ok
 check kick_watched {lsearch -all -exact [lmap update $codes {lindex $update 2}] {}} {}
+check kick_count {llength $codes} 8
 check kick_step_list {
     set found {}
     set previous {}
     foreach update $codes {
-        lassign $update edge code group
-        if {$previous ne "" && [measure::is_kick_step $previous $code $group]} {
-            lappend found [list $group $previous $code]
+        lassign $update edge code groups
+        foreach group [split $groups ,] {
+            if {$previous ne "" && [measure::is_kick_step $previous $code $group]} {
+                lappend found [list $group [expr {$code > $previous ? "rise" : "fall"}]]
+            }
         }
         set previous $code
     }
-    lsort $found
+    lsort -unique $found
 } [lsort [concat {*}[lmap step [measure::kick_steps] {
-    lassign $step group low high
-    list [list $group $low $high] [list $group $high $low]
+    set group [lindex $step 0]
+    list [list $group fall] [list $group rise]
 }]]]
 
 set codes [measure::read_codes $stim/power.codes]
-check power_count {llength $codes} 21
-check power_codes {lmap update [lrange $codes 0 4] {lindex $update 1}} {512 588 361 733 223}
+check power_count {llength $codes} 17
+check power_codes {lmap update [lrange $codes 0 4] {lindex $update 1}} {512 605 327 781 167}
 
-# 10 cycles over the 21 updates: the codes sum to 21 times mid-scale within rounding
+# 8 cycles over the 17 updates: the codes sum to 17 times mid-scale within rounding
 check power_coherent {
     set sum 0
     foreach update $codes {
         incr sum [lindex $update 1]
     }
-    expr {abs($sum - 21 * 511.5) < 6}
+    expr {abs($sum - 17 * 511.5) < 6}
 } 1
 
 check stimulus_tstop {
@@ -447,25 +464,26 @@ lappend rows [list [stimulus::capture_time [llength $updates]] $level]
 write_dat $scratch/sim.dat {time vdiff} $rows
 check sim_post {figure [lindex [run_post sim] 1] max_error_lsb} 0.3 1e-6
 
-# kick: counted bumps of 1 mV on g10's rise and -1.5 mV on g30's fall. The larger ones on g10
-# where its codes begin and on g00 during g10's rise must not count.
+# kick: counted bumps of 1 mV on g10's rise and -1.5 mV on g30's fall. The larger ones on g00
+# during g10's rise and on g20 during g30's rise must not count.
 set codes [measure::read_codes $stim/kick.codes]
 set previous {}
 foreach update $codes {
-    lassign $update edge code group
-    if {$group eq "g10" && ![info exists g10_entry]} {
-        set g10_entry $edge
-    }
-    if {$group eq "g10" && $previous == 192 && $code == 800 && ![info exists g10_rise]} {
+    lassign $update edge code groups
+    set watched [split $groups ,]
+    if {"g10" in $watched && $previous == 192 && $code == 800} {
         set g10_rise $edge
     }
-    if {$group eq "g30" && $previous == 864 && $code == 256 && ![info exists g30_fall]} {
+    if {"g30" in $watched && $previous == 832 && $code == 256} {
         set g30_fall $edge
+    }
+    if {"g30" in $watched && $previous == 256 && $code == 864} {
+        set g30_rise $edge
     }
     set previous $code
 }
-set bumps [list vc_g10 $g10_entry 5.0e-3 vc_g10 $g10_rise 1.0e-3 vc_g00 $g10_rise 3.0e-3 \
-    vc_g30 $g30_fall -1.5e-3]
+set bumps [list vc_g10 $g10_rise 1.0e-3 vc_g00 $g10_rise 3.0e-3 vc_g30 $g30_fall -1.5e-3 \
+    vc_g20 $g30_rise 5.0e-3]
 set columns {vc_g00 vc_g10 vc_g20 vc_g30}
 set rows {}
 set record_end [expr {[lindex $codes end 0] + 500e-9}]
@@ -566,15 +584,15 @@ proc tone {n bins amplitudes} {
     }
     return $values
 }
-check sfdr_third {measure::sfdr_db [tone 4096 {1945 1739} {1 1e-3}] 1945} 60.0 0.01
-check sfdr_larger_second {measure::sfdr_db [tone 4096 {1945 100 900} {1 1e-3 2e-3}] 1945} 53.979 0.01
-check sfdr_larger_first {measure::sfdr_db [tone 4096 {1945 100 900} {1 2e-3 1e-3}] 1945} 53.979 0.01
-check sfdr_dc_left_out {measure::sfdr_db [lmap v [tone 4096 {1945 7} {1 1e-2}] {expr {$v + 0.5}}] 1945} 40.0 0.01
+check sfdr_third {measure::spectrum_sfdr_db [measure::power_spectrum [tone 4096 {1945 1739} {1 1e-3}]] 1945} 60.0 0.01
+check sfdr_larger_second {measure::spectrum_sfdr_db [measure::power_spectrum [tone 4096 {1945 100 900} {1 1e-3 2e-3}]] 1945} 53.979 0.01
+check sfdr_larger_first {measure::spectrum_sfdr_db [measure::power_spectrum [tone 4096 {1945 100 900} {1 2e-3 1e-3}]] 1945} 53.979 0.01
+check sfdr_dc_left_out {measure::spectrum_sfdr_db [measure::power_spectrum [lmap v [tone 4096 {1945 7} {1 1e-2}] {expr {$v + 0.5}}]] 1945} 40.0 0.01
 check spectrum_constant {lrange [measure::power_spectrum {1 1 1 1 1 1 1 1}] 0 1} {64.0 0.0}
 check_error spectrum_length {measure::power_spectrum [lrepeat 12 0.0]} {*power of two*}
-check_error sfdr_bin_outside {measure::sfdr_db [tone 64 {3} {1}] 32} {*outside*}
-check_error sfdr_garbled {measure::sfdr_db [lreplace [tone 64 {3 5} {1 0.1}] 4 4 x] 3} *
-check_error sfdr_no_spur {measure::sfdr_db [tone 64 {3} {0}] 3} {*no signal*}
+check_error sfdr_bin_outside {measure::spectrum_sfdr_db [measure::power_spectrum [tone 64 {3} {1}]] 32} {*outside*}
+check_error sfdr_garbled {measure::spectrum_sfdr_db [measure::power_spectrum [lreplace [tone 64 {3 5} {1 0.1}] 4 4 x]] 3} *
+check_error sfdr_no_spur {measure::spectrum_sfdr_db [measure::power_spectrum [tone 64 {3} {0}]] 3} {*no signal*}
 
 # Update means and latch openings
 check window_mean_ramp {measure::window_means {0 10} {0 10} {{2 4}}} 3.0 1e-12
@@ -609,6 +627,19 @@ set ::env(MEASURE_TEST_FILE) [file join $cases none.dat]
 check_error environment_missing_file {measure::environment_file MEASURE_TEST_FILE} {*no such file*}
 unset ::env(MEASURE_TEST_FILE)
 check_error environment_unset {measure::environment_file MEASURE_TEST_FILE} {*not set*}
+
+# Whole files, and the model's testbench in Icarus
+check read_text {string length [measure::read_text [file join $cases wrdata_good.dat]]} \
+    [file size [file join $cases wrdata_good.dat]]
+check_error read_text_missing {measure::read_text [file join $cases none.dat]} {*no such file*}
+check model_testbench_sweep {
+    measure::model_testbench $root $scratch model_test +sine=$scratch/sine.dat +samples=64 \
+        +cycles=3 +sweep=$scratch/sweep.dat
+    llength [split [string trim [measure::read_text $scratch/sweep.dat]] \n]
+} 1024
+check_error model_testbench_no_parameters {
+    measure::model_testbench $root $scratch model_test +model_params=$scratch/none.txt +sine=$scratch/sine.dat
+} {*vvp*cannot open*}
 
 file delete -force $scratch
 puts "$passed passed, $failed failed"
