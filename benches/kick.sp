@@ -1,4 +1,4 @@
-* kick: cascode bias of each left group during steps that switch 38 cells outside it
+* kick: cascode bias of each left group during steps that switch 32 or more cells outside it
 
 .include build/stim/kick.spice
 .include benches/fixture.sp

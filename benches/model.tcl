@@ -124,13 +124,13 @@ proc static_codes {full} {
     return $codes
 }
 
-# Dynamic run: the analog part with the codes changed a quarter period before their capturing
-# edges. The cells of one group and the binary bits switch through their own latches, each
-# driven by a kit buffer as the logic drives it. Every other cell's switches follow ideal
-# latches, sources that take the new level as CLKD rises, the falling gate a little ahead as in
-# the latch, which saves four fifths of the devices. The trim buffers, trim mirror,
-# distribution, core and loads come first and in the static fixture's order, so that this run
-# draws the same mismatch sample as the static sweep.
+# Dynamic run: the analog part with its latches, each driven by a kit buffer as the logic drives
+# it, and the codes changed a quarter period before their capturing edges. Inputs with the same
+# history through the run share one buffer and one latch of multiplier m, whose outputs drive
+# all their cells' switches, so each latch sees the load of one cell. That takes the 67 latches
+# down to a few instances at the same edges. The trim buffers, trim mirror, distribution, core
+# and loads come first and in the static fixture's order, so that this run draws the same
+# mismatch sample as the static sweep.
 proc steps_deck {folder header netlist} {
     global root period step_codes
     set updates [llength $step_codes]
@@ -169,9 +169,7 @@ xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 v
 + bias_dist
 }
     set states [lmap code $step_codes {code_state $code}]
-    set latched_group [measure::cell_group [lindex [measure::unary_switched [lindex $step_codes 1] [lindex $step_codes 2]] 0]]
     set core "xcore vdda 0 outp outn vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31"
-    set latched {}
     set classes {}
     for {set input 0} {$input < 67} {incr input} {
         set levels {}
@@ -183,18 +181,12 @@ xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 v
                 lappend levels [expr {($binary >> ($input - 63)) & 1}]
             }
         }
-        if {$input >= 63 || [measure::cell_group $input] eq $latched_group} {
-            set name [expr {$input < 63 ? "u$input" : "b[expr {$input - 63}]"}]
-            set switch [expr {$input < 63 ? "sp$input sn$input" : "bp[expr {$input - 63}] bn[expr {$input - 63}]"}]
-            lappend latched [list $name $switch $levels]
-        } else {
-            # cells with the same history share one ideal latch
-            if {![dict exists $classes $levels]} {
-                dict set classes $levels [dict size $classes]
-            }
-            set switch "ideal_p[dict get $classes $levels] ideal_n[dict get $classes $levels]"
+        if {![dict exists $classes $levels]} {
+            dict set classes $levels 0
         }
-        append core " $switch"
+        dict incr classes $levels
+        set class [lsearch [dict keys $classes] $levels]
+        append core " sp_class$class sn_class$class"
     }
     append core " dac_core"
     set lines [list {}]
@@ -221,38 +213,17 @@ cwclkd clkd 0 250f
 }
 
     puts $f [stimulus::pwl vclk stim_clk "{vddd}" $clock_changes]
-    foreach entry $latched {
-        lassign $entry input switch levels
+    set class 0
+    dict for {levels count} $classes {
         set changes {}
         for {set k 1} {$k < $updates} {incr k} {
             lappend changes [list [expr {$period * ($k + 1) - $period / 4}] [expr {[lindex $levels $k] ? "{vddd}" : 0}]]
         }
-        puts $f [stimulus::pwl vd$input stim_$input [expr {[lindex $levels 0] ? "{vddd}" : 0}] $changes]
-        puts $f "xb$input $input stim_$input vbuf 0 sg13g2_buf_1"
-        puts $f "cw$input $input 0 20f"
-        puts $f "xlatch$input vddd 0 $input clkd $switch retime_latch"
-    }
-
-    # Ideal latches: data changes while CLKD is low, and the held level follows it while CLKD is
-    # high, so the gate is held + (data - held) * s(CLKD) without any memory.
-    puts $f ".func opening(x, at) {0.5 * (1 + tanh((x - at * vddd) / (0.03 * vddd)))}"
-    dict for {levels class} $classes {
-        set data_changes {}
-        set held_changes {}
-        for {set k 1} {$k < $updates} {incr k} {
-            set level [expr {[lindex $levels $k] ? "{vddd}" : 0}]
-            lappend data_changes [list [expr {$period * ($k + 1) - $period / 4}] $level]
-            lappend held_changes [list [expr {$period * ($k + 1) + 100e-9}] $level]
-        }
-        set initial [expr {[lindex $levels 0] ? "{vddd}" : 0}]
-        puts $f [stimulus::pwl vdata$class data$class $initial $data_changes]
-        puts $f [stimulus::pwl vheld$class held$class $initial $held_changes]
-        set data "v(data$class)"
-        set held "v(held$class)"
-        set early "opening(v(clkd), 0.4)"
-        set late "opening(v(clkd), 0.6)"
-        puts $f "bideal_p$class ideal_p$class 0 v = {vddd} - $held - ($data - $held) * ($data > $held ? $early : $late)"
-        puts $f "bideal_n$class ideal_n$class 0 v = $held + ($data - $held) * ($data > $held ? $late : $early)"
+        puts $f [stimulus::pwl vd_class$class stim_class$class [expr {[lindex $levels 0] ? "{vddd}" : 0}] $changes]
+        puts $f "xb_class$class d_class$class stim_class$class vbuf 0 sg13g2_buf_1 m=$count"
+        puts $f "cw_class$class d_class$class 0 [expr {20 * $count}]f"
+        puts $f "xlatch_class$class vddd 0 d_class$class clkd sp_class$class sn_class$class retime_latch m=$count"
+        incr class
     }
 
     puts $f ".save v(outp) v(outn) v(clkd)"

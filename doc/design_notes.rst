@@ -166,14 +166,17 @@ share benches/fixture.sp.
 A run of the OSDI models in ngspice 45 ends at the first Newton attempt that fails, because the
 retry evaluates the devices at the failed iterate and never recovers. We met such stops at the
 latch clock's switching (13 to 14 ns after a clock edge), at the falling CLKD and at the
-stimulus buffers' edges. The fixture now uses Gear integration with reltol = 1e-4, KLU, a
-10 GOhm shunt from every node to ground, and the 10 pF supply decoupling. The attempts that led
-there are listed under the design failures below.
+stimulus buffers' edges. The fixture now uses Gear integration with reltol = 1e-4, a
+truncation-error factor of 3, KLU, a 10 GOhm shunt from every node to ground, and the 10 pF
+supply decoupling. The attempts that led there are listed under the design failures below.
 
 The settle bench caps the time step at 1 ns for 450 ns after the 511 to 512 edge, with
 breakpoints of a source that drives only its own resistor, so that the band crossing is not
-interpolated across a long step. The power bench runs 21 updates of a sine of 10 cycles
-(952 kHz), which is coherent, so its average needs no window.
+interpolated across a long step. The power bench runs 17 updates of a sine of 8 cycles
+(941 kHz), which is coherent, so its average needs no window. The kick bench steps each left
+group's cells up and then down to the next group's low code, which switches 32 or more cells
+outside both groups, so one falling step serves two groups and the four groups take eight
+updates.
 
 Every transient bench ran to its end at tt, slow and fast in one run of .ci/run on a clean
 clone, with the extracted core:
@@ -236,19 +239,24 @@ differential output:
 The model bench (benches/model.tcl) takes every parameter from the same corner and mismatch
 sample that signoff gives it:
 
-* The static sweep of the linearity bench (same fixture, so the same draws) with both outputs
+* The static sweep of the linearity bench (same circuit, so the same draws) with both outputs
   kept. Each cell's current follows from the outputs at codes 16j and 16(j + 1), and each bit's
   from codes 1, 2, 4 and 8 against code 0. A 10 uA probe into each output at codes 0 and 1023
   gives R and G. Each probe point continues from a solved point at the same code, because fresh
   operating points with the probes on failed at the slow corner. The probed G holds the load's
   own voltage coefficient too, so it can come out slightly negative, and we keep it as measured.
-* A dynamic run of the analog part (trim mirror, distribution, drawn core, latch clock, the 67
-  latches and the loads) with every latch input driven by a kit buffer, through the codes 512,
-  512, 544, 576, 0, 1023, 1023 and 256, one update each. The 32-code steps switch two cells of
-  one group each (g01, then g11), the others swing the whole array. The mean of each update,
-  from one latch opening to the next, less the transistors' static level at its code, is fitted
-  by least squares for a_rise, a_fall, c and a_t at every pair of memories m and m_t on a grid
-  from 0 to 0.95.
+  Only at typical, where the model's INL is compared with the transistors', does the sweep take
+  all 1024 codes. At slow and fast it takes the 69 codes that fix the currents (0, 1, 2, 4, 8,
+  the multiples of 16 and 1023), in about a tenth of the time.
+* A dynamic run of the analog part (trim mirror, distribution, drawn core, latch clock, latches
+  and loads) through the codes 512, 512, 544, 576, 0, 1023, 1023 and 256, one update each. The
+  32-code steps switch two cells of one group each (g01, then g11), the others swing the whole
+  array. Latch inputs with the same history through these codes share one kit buffer and one
+  latch instance of multiplier m that drives all their cells' switches, so each latch still
+  sees one cell's load. The run then holds five latches instead of 67 and takes about a minute.
+  The mean of each update, from one latch opening to the next, less the transistors' static
+  level at its code, is fitted by least squares for a_rise, a_fall, c and a_t at every pair of
+  memories m and m_t on a grid from 0 to 0.95.
 
 The model then runs in Icarus over 4096 updates of a full-scale sine of 1945 cycles
 (949.7 kHz), which is coherent, so the spectrum needs no window, and over every code held for
