@@ -80,6 +80,7 @@ proc static_deck {folder header netlist full} {
     puts $f "dc vcode -0.6666666666666666 $last.7 0.3333333333333333"
     puts $f [string map [list @STEPS@ [expr {$last + 1}]] {let sweep_p = v(outp)
 let sweep_n = v(outn)
+let sweep_x = v(code)
 let last = length(sweep_p) - 1
 let zero_probe_p = sweep_p[1]
 let zero_probe_n = sweep_n[1]
@@ -95,7 +96,7 @@ let k = 0
 while k < @STEPS@
   let vp[k] = {$sweep_plot}.sweep_p[3 * k + 2]
   let vn[k] = {$sweep_plot}.sweep_n[3 * k + 2]
-  let step[k] = k
+  let step[k] = {$sweep_plot}.sweep_x[3 * k + 2]
   let k = k + 1
 end
 setscale step
@@ -250,10 +251,12 @@ proc static_parameters {folder text full} {
     if {[llength $vp] != [llength $codes]} {
         error "model_static.dat: [llength $vp] steps, expected [llength $codes]"
     }
+    set index 0
     foreach step $steps code $codes p $vp n $vn {
-        if {abs($step - [lsearch $codes $code]) > 1e-6} {
-            error "model_static.dat: step $step out of order"
+        if {abs($step - $index) > 1e-6} {
+            error "model_static.dat: row [expr {$index + 1}] was taken at step $step"
         }
+        incr index
         set level_p($code) $p
         set level_n($code) $n
     }

@@ -99,7 +99,7 @@ Crossing        Process, temp, supply     Least margin    Trim code, error (befo
 slow_cold       ss, -40 C, 1.08 V         63.4 mV         14, -0.07 % (+1.45 %)      71.0 ns
 fast_hot_low    ff, 85 C, 1.08 V          6.5 mV          16, -0.36 % (-0.36 %)      76.0 ns
 fast_res_high   ff, 85 C, 1.32 V, R wcs   6.1 mV          4, +0.09 % (+9.81 %)       80.5 ns
-slow_res_low    ss, -40 C, 1.08 V, R bcs  63.4 mV         no result                  64.9 ns
+slow_res_low    ss, -40 C, 1.08 V, R bcs  63.4 mV         28, -0.20 % (-8.44 %)      64.9 ns
 sf_cold         sf, -40 C, 1.2 V          73.0 mV         14, +0.09 % (+1.61 %)      68.0 ns
 fs_hot          fs, 85 C, 1.2 V           68.5 mV         14, -0.05 % (+1.41 %)      76.1 ns
 ==============  ========================  ==============  =========================  ==========
@@ -107,9 +107,11 @@ fs_hot          fs, 85 C, 1.2 V           68.5 mV         14, -0.05 % (+1.41 %) 
 Settling and the trim hold wherever they ran. The headroom row misses at the two fast and hot
 crossings: with trim 31 at code 1023 the binary unit's switch keeps 6 mV. There the search
 picks codes 16 and 4, which set the outputs lower, but the row is taken at trim 31 and the
-miss stands in signoff/pending. At slow_res_low one operating point of the trim search gave no
-answer within the session's 600 s while the machine carried about fourteen runs, so that case
-has no result and is listed too.
+miss stands in signoff/pending. At slow_res_low one operating point of the trim search (trim
+24, code 1023) first gave no answer within the session's 600 s, because Sparse stayed in source
+stepping. The static circuit now uses KLU, which solves it in seconds, and the trim row of the
+table comes from a later run of the trim bench alone at each crossing. KLU halved the trim
+search at typical too (22 s of CPU) and moved no result by more than 0.0001 %.
 
 Full scale and supply
 ---------------------
