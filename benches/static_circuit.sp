@@ -26,10 +26,6 @@ xbt0 trim0 stim_trim0 vddd 0 sg13g2_buf_1
 xtrim vdda 0 iref trim4 trim3 trim2 trim1 trim0 nbias ncas trim_mirror
 xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31 bias_dist
 
-* Sparse stayed in source stepping for over ten minutes at one operating point (ss, -40 C,
-* 1.08 V, low sheet resistance, trim 24), which KLU solves in seconds.
-.options klu
-
 * switch gates at the levels of transparent latches, set from vcode
 * A conducting switch has its gate at 0 V, an off one at VDDD. Between two steps of the sweep
 * the fixture takes three points a third of a step apart, make-before-break: first every switch

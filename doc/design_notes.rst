@@ -108,10 +108,12 @@ Settling and the trim hold wherever they ran. The headroom row misses at the two
 crossings: with trim 31 at code 1023 the binary unit's switch keeps 6 mV. There the search
 picks codes 16 and 4, which set the outputs lower, but the row is taken at trim 31 and the
 miss stands in signoff/pending. At slow_res_low one operating point of the trim search (trim
-24, code 1023) first gave no answer within the session's 600 s, because Sparse stayed in source
-stepping. The static circuit now uses KLU, which solves it in seconds, and the trim row of the
-table comes from a later run of the trim bench alone at each crossing. KLU halved the trim
-search at typical too (22 s of CPU) and moved no result by more than 0.0001 %.
+24, code 1023) gives no answer within the session's 600 s, because Sparse stays in source
+stepping. KLU solves that point in seconds and gave the table's trim result there (code 28,
+-0.20 %), from a run of the trim bench alone at each crossing with KLU in the static circuit.
+KLU also halved the trim search at typical. But in a run of .ci/run it failed six of the thirty
+trim samples, where gmin and source stepping both failed, and Sparse solves all thirty. The
+trim search therefore stays on Sparse, and the stall at slow_res_low stands in signoff/pending.
 
 Full scale and supply
 ---------------------

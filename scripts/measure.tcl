@@ -531,22 +531,26 @@ proc measure::session_command {session_name command} {
         }
     }
 
-    # the deck title is printed on loading and may hold any word
     foreach line $lines {
-        if {[string match "Circuit: *" $line]} {
-            continue
-        }
-
-        # The first Newton attempt of an operating point may warn of a singular matrix before
-        # gmin stepping solves it. An operating point that really fails is reported as an error.
-        if {[string match "Warning: singular matrix*" $line]} {
-            continue
-        }
-        if {[regexp -nocase {error|abort|fail|no such|not available|singular|too small|iteration limit} $line]} {
+        if {[session_problem $line]} {
             error "ngspice: \"$command\": $line"
         }
     }
     return $lines
+}
+
+# True if a line of ngspice's answer reports a failure. The deck title is printed on loading and
+# may hold any word. The first Newton attempt of an operating point may warn of a singular
+# matrix, and a gmin stepping may fail and hand over to the next method. An operating point that
+# really fails ends in a failed source stepping or an error.
+proc measure::session_problem {line} {
+    if {[string match "Circuit: *" $line]} {
+        return 0
+    }
+    if {[regexp {^Warning: (singular matrix|Dynamic gmin stepping failed|True gmin stepping failed)} $line]} {
+        return 0
+    }
+    return [regexp -nocase {error|abort|fail|no such|not available|singular|too small|iteration limit} $line]
 }
 
 # Blocking reads cannot time out in Tcl, so the line is collected with fileevent and a timer

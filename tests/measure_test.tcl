@@ -526,6 +526,16 @@ check kick_missing {lindex [run_post kick] 0} 1
 write_file $scratch/sim.dat " time vdiff\n 0 0.1\n 1e-9 0.2 0.3\n"
 check sim_garbled {lindex [run_post sim] 0} 1
 
+# ngspice's answers: warnings on the way to an operating point pass, failures do not
+check session_gmin_dynamic {measure::session_problem "Warning: Dynamic gmin stepping failed"} 0
+check session_gmin_true {measure::session_problem "Warning: True gmin stepping failed"} 0
+check session_singular {measure::session_problem "Warning: singular matrix:  check node vdda"} 0
+check session_title {measure::session_problem "Circuit: * a failed deck"} 0
+check session_source {measure::session_problem "Warning: source stepping failed"} 1
+check session_op_error {measure::session_problem "Error: The operating point could not be simulated successfully."} 1
+check session_too_small {measure::session_problem "doAnalyses: TRAN:  Timestep too small"} 1
+check session_gmin_inside {measure::session_problem "Note: gmin stepping failed, aborting"} 1
+
 # ngspice session on the stand-in trim circuit
 
 set env(SIGNOFF_HEADER) [file join $cases trim_header.sp]
