@@ -183,18 +183,21 @@ outside both groups, so one falling step serves two groups and the four groups t
 updates.
 
 Every transient bench ran to its end at tt, slow and fast in one run of .ci/run on a clean
-clone, with the extracted core:
+clone at commit 7d4d2e1, with the extracted core:
 
 ==============================  ===========  ===========  ===========  ==========
 Figure                          tt           slow         fast         Limit
 ==============================  ===========  ===========  ===========  ==========
 sim, max_error_lsb              0.079        0.095        0.069        0.5
 settle, t_settle_ns             71.9         77.2         67.4         400
-kick, dv_casc_mv                1.62         1.21         1.87         2
-power, p_uw                     97.7                                   140
+kick, dv_casc_mv                1.53         1.13         1.77         2
+power, p_uw                     97.9                                   140
 ==============================  ===========  ===========  ===========  ==========
 
-Of the 97.7 uW, VDDA draws 89.1 uW and VDDD 8.6 uW. The full sim deck (105 updates, every
+Of the 97.9 uW, VDDA draws 89.1 uW and VDDD 8.9 uW. The kick and power figures moved from
+1.62, 1.21, 1.87 mV and 97.7 uW when the kick steps were shared between groups (the falls now
+end at the next group's low code) and the power window went from 21 to 17 updates. The sim and
+settle figures did not move with the truncation-error factor of 3. The full sim deck (105 updates, every
 multiple of 16 through the logic) ran to its end at the kit's mixed corners, about 140
 CPU-minutes each beside other runs: max_error_lsb = 0.079 LSB at ss, -40 C, 1.2 V (make sim
 CORNER=ss TEMP=-40) and 0.062 LSB at fs, 85 C, 1.2 V (make sim CORNER=fs TEMP=85). The same run gave INL from 0.23 to 0.87 LSB and DNL from 0.13 to 0.23 LSB over the ten samples
@@ -264,32 +267,40 @@ sample that signoff gives it:
 
 The model then runs in Icarus over 4096 updates of a full-scale sine of 1945 cycles
 (949.7 kHz), which is coherent, so the spectrum needs no window, and over every code held for
-six updates. The bench prints sfdr_db, inl_gap_lsb (the largest difference between the model's
-INL and the transistors' from the same sweep) and the fit's own figures.
+six updates. The bench prints sfdr_db, the fit's own figures and, at typical, inl_gap_lsb
+(the largest difference between the model's INL and the transistors' from the same sweep).
 
-Ten samples at each corner, from the run of .ci/run on a clean clone that signed off this
-design, gave:
+Ten samples at each corner, from the run of .ci/run on a clean clone at commit 7d4d2e1, gave:
 
 ===========  ==================  ===================  ======================
 Corner       sfdr_db             inl_gap_lsb          held_level_lsb
 ===========  ==================  ===================  ======================
-tt           64.7 to 76.2        0.0027 to 0.0030     1.07 to 1.09
-slow         63.7 to 79.8        0.0038 to 0.0042     1.50 to 1.52
-fast         65.1 to 73.6        0.0003 to 0.0023     0.61 to 0.62
+tt           64.7 to 76.0        0.0027 to 0.0030     1.07 to 1.09
+slow         63.7 to 79.6        not run              1.50 to 1.52
+fast         65.1 to 73.7        not run              0.61 to 0.62
 ===========  ==================  ===================  ======================
 
-The fit leaves 0.08 to 0.13 LSB against terms of up to 41 LSB. The largest term is the output pole's lag
-(16 ns into 500 ns, about 0.55 LSB for each unary cell switched), which is linear in the code,
-so it makes no spur. The fit finds no group state carried into the next update (m = 0), but a
-slow tail with m_t = 0.95 at tt and slow and 0.8 to 0.95 at fast, the end of the grid. After
-the step from 0 to 1023 held a second update, the transistors still sit 0.6 to 1.5 LSB from
-their static level (held_level_lsb). The settle row's 511 to 512 step is
-far too small to show this tail. The largest spurs come from the cells' mismatch and from the
-asymmetry of the rising and falling terms (about 6 %).
+Seven of the thirty samples stay under the 66 dB of sfdr_stretch. The fit leaves 0.10 to
+0.14 LSB against terms of up to 37 LSB. The largest term is the output pole's lag (16 ns into
+500 ns, about 0.55 LSB for each unary cell switched), which is linear in the code, so it makes
+no spur. The fit finds no group state carried into the next update (m = 0), but a slow tail
+with m_t = 0.95, the end of the grid, in every sample. After the step from 0 to 1023 held a
+second update, the transistors still sit 0.6 to 1.5 LSB from their static level
+(held_level_lsb). The settle row's 511 to 512 step is far too small to show this tail. The
+largest spurs come from the cells' mismatch and from the asymmetry of the rising and falling
+terms (about 5 %).
 
-At typical without mismatch, make sfdr gives 76.5 dB, and make model-check compares the model's
-update averages with the power bench's transistor run over its 21 updates: the largest
-difference is 0.68 LSB, at the update from 35 to 1010. Before the tail term it was 2.4 LSB.
+At typical without mismatch the model gives 77.7 dB in the same run (project row sfdr_typical).
+scripts/model_check.tcl (make model-check) compared that model run's update averages with a
+power bench run at typical over its 17 updates: the largest difference is 0.47 LSB, at the
+update to 605. Before the tail term it was 2.4 LSB.
+
+Two cheaper dynamic runs were tried first. With every latch of its own, driven straight from
+its source outside one buffered group, the run took about 2.3 minutes and the check gave
+0.48 LSB. With real latches for one group and the binary bits, and ideal switch drives for the
+rest, it took about a minute, but the check gave 1.26 LSB, because the ideal edges misplace
+the switching of most of the array, and the fitted tail fell to m_t = 0.1 to 0.2. The shared
+latches keep the latch's own edges and take about a minute, like the ideal drives.
 
 Logic verification
 ------------------
@@ -497,33 +508,48 @@ Every gate runs vertically and no unit is mirrored. The layout's problems on the
 Simulation cost
 ---------------
 
-Every run uses one ngspice thread. The times below come from one run of .ci/run on a clean clone
-on the 8-core machine, where signoff ran up to eight benches side by side, so they are wall
-times of runs that shared the machine. Alone, the sim bench at tt took 18 minutes of CPU.
+Every run uses one ngspice thread. The first column below is the CPU time of one run, each
+measured beside one to ten other runs on the 8-core machine. The second is the wall time of all
+of a bench's runs in the run of .ci/run at commit 7d4d2e1, where signoff ran eight benches side
+by side.
 
-============  ==========================  ===============================
-Bench         Runs                        Time of one run
-============  ==========================  ===============================
-sim           tt, slow, fast (33 updates) 22.8, 22.3, 22.8 min
-kick          tt, slow, fast (16 updates) 12.3, 12.2, 11.8 min
-settle        tt, slow, fast (6 updates)  5.9, 5.7, 5.8 min
-power         tt (25 updates)             23.3 min
-linearity     30 samples                  75 to 100 s
-trim          30 samples                  about 35 s
-headroom      tt, slow, fast              about 8 s
-fs_supply     tt                          19 s
-model         30 samples                  about 4.5 min (signoff sim ... model)
-flow          one run                     66 s
-logic         one run                     about 1 s
-============  ==========================  ===============================
+============  ============================  ==================================  ============
+Bench         Runs in CI                    CPU of one run                      All runs
+============  ============================  ==================================  ============
+sim           tt, slow, fast (29 updates)   14.2, 16.7, 16.0 min                54 min
+kick          tt, slow, fast (11 updates)   6.2, 6.3, 6.3 min                   20 min
+settle        tt, slow, fast (6 updates)    4.1, 4.0, 4.1 min                   13 min
+power         tt (21 updates)               11.6 min                            13 min
+linearity     30 samples                    1.5 (tt, 1) to 3.0 min (slow, 2)    59 min
+trim          30 samples                    30 s (tt, 3) to 54 s (slow, 4)      25 min
+model         30 samples and the nominal    2.6 to 2.8 min at tt, 1.4 at slow   58 min
+              part at tt                    and fast
+headroom      tt, slow, fast                4 s                                 18 s
+fs_supply     tt                            19 s                                22 s
+flow          one run                       66 s                                58 s
+logic         one run                       about 1 s                           2 s
+============  ============================  ==================================  ============
 
-That run of .ci/run, before the model bench was added, took 43 minutes and 201 CPU-minutes
-(time's user figure). The run that signed off this design, with the model, logic and flow
-benches, took 42.7 minutes and 322 CPU-minutes on the same machine, against the aim of 150
-(180 with the model, the logic and the flow), so the CI time stands as an open item. The transients cost 30 to 55 s of CPU an update with the options that
-keep the OSDI runs going. A truncation-error factor of 3 in place of 1 ran the sim bench at tt
-to its end in 14.2 CPU-minutes instead of 18.2, with the same max_error_lsb (0.079), but it is
-not yet tried at the other corners. The factor of 7 stopped at 4.5 us.
+The two planted faults took 147 s. That run of .ci/run took 35.1 minutes and 247 CPU-minutes
+(time's user and system figures), against 322 and 331 CPU-minutes in the two runs before these
+changes. The aim is 150 CPU-minutes for the circuit benches and 180 with the model, the logic
+and the flow, so the CI time stays an open item. The attempts, each measured on the benches
+above:
 
-The planted fault sink_stack_short reruns the sfdr row, thirty model runs, so it is run with
---release only.
+1. Gear, reltol = 1e-4, trtol = 1 and the shunt, which keep the OSDI runs going (see Transient
+   stops below): 322 and 331 CPU-minutes.
+2. trtol = 3 cut a transient update by 17 to 22 % and moved no figure. The kick steps shared
+   between groups cut the kick deck from 15 to 11 updates, and the power window from 25 to 21
+   updates. The model bench took its static sweep on 69 codes at slow and fast and its dynamic
+   run on five shared latches, from 5.3 to 2.6 minutes at tt and 1.4 at slow and fast.
+   Together: 247 CPU-minutes.
+3. Tried and dropped: reltol = 2e-4 cut a further 18 % but stopped three of ten transient runs;
+   two points a code in the static sweep cut 27 % at tt but sent the slow corner into gmin
+   stepping, and one point a code was slower than three; reltol = 3e-5 in the sweep gained
+   nothing; ideal switch drives in the model's dynamic run spoilt the model's check (1.26 LSB);
+   KLU halved the trim search but failed six of its thirty samples (a run of .ci/run at
+   commit 0d60178, 228 CPU-minutes with those six cut short).
+
+What is left is mostly the whole DAC's transients at about 30 s of CPU an update, with the
+logic, 67 latches and the core as transistors (100 CPU-minutes), and the thirty static sweeps
+of all 1024 codes (59 minutes).

@@ -74,9 +74,10 @@ the covering run exists but the figure is not met or not yet judged.
        averages its output over each update.
      - sfdr row; the model bench; a circuit fault that moves a model figure
      - Built. The dynamic error is mostly the output pole's lag, linear in the code, with rising
-       and falling terms 6 % apart, no group state carried between updates, and a slow tail.
-       sfdr 63.7 to 79.8 dB over ten samples at each corner (met). The planted sink_stack_short fault took
-       SFDR from 76.5 to 41.8 dB at typical.
+       and falling terms about 5 % apart, no group state carried between updates, and a slow
+       tail. sfdr 63.7 to 79.6 dB over ten samples at each corner (met), 77.7 dB for the nominal
+       part at typical (project row sfdr_typical). The planted sink_stack_short fault is held to
+       that row in CI and took it to 41.8 dB.
    * - 7
      - Trim centred at 1.016 with loads of 0.9 to 1.1, a 100 MOhm reference leak and a search
        that can stop a whole step off reached +2.0 % at ff, 85 C, high sheet resistance.
@@ -135,18 +136,19 @@ the covering run exists but the figure is not met or not yet judged.
      - sfdr and model_agrees rows
      - Built. Partial steps of two groups from held fills of the others, each group's state
        carried with a fitted memory (found 0 at typical). make model-check compares the update
-       averages with the power run: 0.68 LSB at most, at typical.
+       averages with the power run: 0.47 LSB at most, at typical.
    * - L1
      - The whole-DAC transients stopped with "timestep too small": ngspice 45 retries the OSDI
        devices from the failed Newton iterate, so one failed attempt at an edge ends the run.
        The sim bench at typical stopped at 12.5 us and the kick bench at fast at 0.25 us.
      - serious
-     - Gear with reltol = 1e-4, trtol = 1, KLU and a 10 GOhm shunt on every node, and 10 pF of
+     - Gear with reltol = 1e-4, trtol = 3, KLU and a 10 GOhm shunt on every node, and 10 pF of
        supply decoupling in the macro. CI's sim deck holds 29 updates, and the walk through
        every multiple of 16 moved to make sim.
      - converts_tt and converts rows; the CPU time of each bench in the design notes
-     - Every transient ran to its end at tt, slow and fast in CI's run: sim 0.079, 0.095 and
-       0.069 LSB, power 97.7 uW (met). CI takes 322 CPU-minutes against 150 (open).
+     - Every transient ran to its end at tt, slow and fast in CI's run, now with trtol = 3:
+       sim 0.079, 0.095 and 0.069 LSB, power 97.9 uW (met). CI takes 247 CPU-minutes against
+       150 (180 with the model, logic and flow), open.
    * - L2
      - The bias_dist sinks ran in weak inversion (gm/Id 18 /V), so a group was off by about
        0.8 %. One sample gave INL 0.97 LSB at typical and 1.23 LSB at slow, peaking at 768.

@@ -65,13 +65,14 @@ or not yet run stands in `signoff/pending` with its reason.
 | INL, all 1024 codes, ten samples a corner (`inl_lsb`) | 1.0 LSB | 0.23 to 0.87 (worst at slow, sample 8) | extracted core | linearity bench |
 | DNL, same samples (`dnl_lsb`) | 0.5 LSB | 0.13 to 0.23 (worst at slow, sample 2) | extracted core | linearity bench |
 | Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 71.9, 77.2, 67.4 ns at tt, slow, fast | extracted core | settle bench |
-| Peak move of a left group's VC (`dv_casc_mv`) | 2 mV | 1.62, 1.21, 1.87 mV at tt, slow, fast | extracted core | kick bench |
-| Power at 1.2 V, 27 C, full-scale sine (`p_uw`) | 140 uW | 97.7 uW (VDDA 89.1, VDDD 8.6) | extracted core | power bench |
+| Peak move of a left group's VC (`dv_casc_mv`) | 2 mV | 1.53, 1.13, 1.77 mV at tt, slow, fast | extracted core | kick bench |
+| Power at 1.2 V, 27 C, full-scale sine (`p_uw`) | 140 uW | 97.9 uW (VDDA 89.1, VDDD 8.9) | extracted core | power bench |
 | Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | -0.31 to +0.34 %, ten samples a corner | extracted core | trim bench |
 | Full-scale error at code 16 (`fs_error_untrimmed_pct`) | reported | -9.87 to +12.55 % | extracted core | trim bench |
 | Full-scale change from 1.2 V to 1.08 / 1.32 V (`fs_supply_pct`) | +/-0.5 % | -0.18 / +0.16 % at tt | extracted core | fs_supply bench |
 | Least saturation margin at code 1023, trim 31 (`margin_mv`) | 50 mV | 100, 63, 59 mV at tt, slow, fast | extracted core | headroom bench |
-| SFDR at 949.7 kHz, ten samples a corner (`sfdr_db`) | 60 dB | 64.7 to 76.2 dB at tt, 63.7 to 79.8 at slow, 65.1 to 73.6 at fast | model | model bench |
+| SFDR at 949.7 kHz, ten samples a corner (`sfdr_db`) | 60 dB | 64.7 to 76.0 dB at tt, 63.7 to 79.6 at slow, 65.1 to 73.7 at fast | model | model bench |
+| SFDR of the nominal part at typical (`sfdr_db`, project row) | 60 dB | 77.7 dB | model | model bench |
 | Model INL against the transistors' (`inl_gap_lsb`) | 0.2 LSB | at most 0.0030 LSB at tt | model | model bench |
 | Logic outputs against the code (`mismatches`), unknown outputs after reset (`unknown_outputs`) | 0, 0 | 0, 0 | synthesised netlist | logic bench |
 | Routed logic: violations, worst setup and hold slack with 5 % derate | 0, 0 ns, 0 ns | 0, 13.42 ns, 1.81 ns | routed | flow bench |
