@@ -5,8 +5,30 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 set target 491.04e-3
 set untrimmed_code 16
 
-# Full scale at one trim code, from two operating points
+# Full scale at one trim code, from two operating points. KLU solves most of them fastest, but
+# some samples fail with it where Sparse holds, and Sparse stalls at ss, -40 C, 1.08 V with low
+# sheet resistance where KLU holds, so a failure with KLU moves the search onto Sparse.
 proc full_scale {trim_code} {
+    global session solver folder
+    if {[catch {operating_points $trim_code} value] && $solver eq "klu"} {
+        puts stderr "trim: KLU failed at trim code $trim_code, going on with Sparse"
+        measure::session_kill session
+        set solver sparse
+        open_session
+        set value [operating_points $trim_code]
+    } elseif {![string is double -strict $value]} {
+        error $value
+    }
+    return $value
+}
+
+proc open_session {} {
+    global session solver folder level
+    set session [measure::session_open trim_$solver.sp $folder]
+    set level [measure::session_value session "@vlevel_probe\[dc\]"]
+}
+
+proc operating_points {trim_code} {
     global session level measured
     if {[dict exists $measured $trim_code]} {
         return [dict get $measured $trim_code]
@@ -36,20 +58,25 @@ if {[catch {
     set folder $::env(SIGNOFF_DIR)
 
     # The trim sources take a number in alter, so the value of vddd is read from a probe source.
-    set f [open [file join $folder trim.sp] w]
-    puts $f "* full-scale trim search"
-    puts $f ".include [measure::environment_file SIGNOFF_HEADER]"
-    puts $f ".include [measure::environment_file SIGNOFF_NETLIST]"
-    puts $f ".include $circuit"
-    puts $f ""
-    puts $f "vlevel_probe level_probe 0 {vddd}"
-    puts $f "rlevel_probe level_probe 0 1meg"
-    puts $f ".end"
-    close $f
+    foreach solver {klu sparse} {
+        set f [open [file join $folder trim_$solver.sp] w]
+        puts $f "* full-scale trim search"
+        puts $f ".include [measure::environment_file SIGNOFF_HEADER]"
+        puts $f ".include [measure::environment_file SIGNOFF_NETLIST]"
+        puts $f ".include $circuit"
+        puts $f ""
+        puts $f "vlevel_probe level_probe 0 {vddd}"
+        puts $f "rlevel_probe level_probe 0 1meg"
+        if {$solver eq "klu"} {
+            puts $f ".options klu"
+        }
+        puts $f ".end"
+        close $f
+    }
 
     set measured [dict create]
-    set session [measure::session_open trim.sp $folder]
-    set level [measure::session_value session "@vlevel_probe\[dc\]"]
+    set solver klu
+    open_session
 
     lassign [measure::trim_search full_scale $target] trim_code trimmed
     set untrimmed [full_scale $untrimmed_code]

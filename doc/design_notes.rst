@@ -108,12 +108,12 @@ Settling and the trim hold wherever they ran. The headroom row misses at the two
 crossings: with trim 31 at code 1023 the binary unit's switch keeps 6 mV. There the search
 picks codes 16 and 4, which set the outputs lower, but the row is taken at trim 31 and the
 miss stands in signoff/pending. At slow_res_low one operating point of the trim search (trim
-24, code 1023) gives no answer within the session's 600 s, because Sparse stays in source
-stepping. KLU solves that point in seconds and gave the table's trim result there (code 28,
--0.20 %), from a run of the trim bench alone at each crossing with KLU in the static circuit.
-KLU also halved the trim search at typical. But in a run of .ci/run it failed six of the thirty
-trim samples, where gmin and source stepping both failed, and Sparse solves all thirty. The
-trim search therefore stays on Sparse, and the stall at slow_res_low stands in signoff/pending.
+24, code 1023) gave no answer within the session's 600 s, because Sparse stayed in source
+stepping. KLU solves that point in seconds and halves the search at typical, but in a run of
+.ci/run it failed six of the thirty trim samples, where gmin and source stepping both failed
+and Sparse holds. The search now starts with KLU and goes on with Sparse after a failure. The
+table's trim column comes from that bench run alone at each crossing, where KLU solved every
+point. The six CI samples that failed with KLU give the same results on Sparse as before.
 
 Full scale and supply
 ---------------------
@@ -521,7 +521,7 @@ kick          tt, slow, fast (11 updates)   6.2, 6.3, 6.3 min                   
 settle        tt, slow, fast (6 updates)    4.1, 4.0, 4.1 min                   13 min
 power         tt (21 updates)               11.6 min                            13 min
 linearity     30 samples                    1.5 (tt, 1) to 3.0 min (slow, 2)    59 min
-trim          30 samples                    30 s (tt, 3) to 54 s (slow, 4)      25 min
+trim          30 samples                    20 s (tt, 1) to 72 s (slow, 4)      25 min
 model         30 samples and the nominal    2.6 to 2.8 min at tt, 1.4 at slow   58 min
               part at tt                    and fast
 headroom      tt, slow, fast                4 s                                 18 s
@@ -547,8 +547,9 @@ above:
    two points a code in the static sweep cut 27 % at tt but sent the slow corner into gmin
    stepping, and one point a code was slower than three; reltol = 3e-5 in the sweep gained
    nothing; ideal switch drives in the model's dynamic run spoilt the model's check (1.26 LSB);
-   KLU halved the trim search but failed six of its thirty samples (a run of .ci/run at
-   commit 0d60178, 228 CPU-minutes with those six cut short).
+   KLU alone halved the trim search but failed six of its thirty samples (a run of .ci/run at
+   commit 0d60178, 228 CPU-minutes with those six cut short), so the search now falls back to
+   Sparse after a failure.
 
 What is left is mostly the whole DAC's transients at about 30 s of CPU an update, with the
 logic, 67 latches and the core as transistors (100 CPU-minutes), and the thirty static sweeps
