@@ -183,7 +183,7 @@ outside both groups, so one falling step serves two groups and the four groups t
 updates.
 
 Every transient bench ran to its end at tt, slow and fast in one run of .ci/run on a clean
-clone at commit 7d4d2e1, with the extracted core:
+clone at commit 72e4c02, with the extracted core:
 
 ==============================  ===========  ===========  ===========  ==========
 Figure                          tt           slow         fast         Limit
@@ -270,7 +270,7 @@ The model then runs in Icarus over 4096 updates of a full-scale sine of 1945 cyc
 six updates. The bench prints sfdr_db, the fit's own figures and, at typical, inl_gap_lsb
 (the largest difference between the model's INL and the transistors' from the same sweep).
 
-Ten samples at each corner, from the run of .ci/run on a clean clone at commit 7d4d2e1, gave:
+Ten samples at each corner, from the run of .ci/run on a clean clone at commit 72e4c02, gave:
 
 ===========  ==================  ===================  ======================
 Corner       sfdr_db             inl_gap_lsb          held_level_lsb
@@ -510,31 +510,33 @@ Simulation cost
 
 Every run uses one ngspice thread. The first column below is the CPU time of one run, each
 measured beside one to ten other runs on the 8-core machine. The second is the wall time of all
-of a bench's runs in the run of .ci/run at commit 7d4d2e1, where signoff ran eight benches side
+of a bench's runs in the run of .ci/run at commit 72e4c02, where signoff ran eight benches side
 by side.
 
 ============  ============================  ==================================  ============
 Bench         Runs in CI                    CPU of one run                      All runs
 ============  ============================  ==================================  ============
-sim           tt, slow, fast (29 updates)   14.2, 16.7, 16.0 min                54 min
-kick          tt, slow, fast (11 updates)   6.2, 6.3, 6.3 min                   20 min
-settle        tt, slow, fast (6 updates)    4.1, 4.0, 4.1 min                   13 min
-power         tt (21 updates)               11.6 min                            13 min
-linearity     30 samples                    1.5 (tt, 1) to 3.0 min (slow, 2)    59 min
-trim          30 samples                    20 s (tt, 1) to 72 s (slow, 4)      25 min
+sim           tt, slow, fast (29 updates)   14.2, 16.7, 16.0 min                45 min
+kick          tt, slow, fast (11 updates)   6.2, 6.3, 6.3 min                   19 min
+settle        tt, slow, fast (6 updates)    4.1, 4.0, 4.1 min                   12 min
+power         tt (21 updates)               11.6 min                            12 min
+linearity     30 samples                    1.5 (tt, 1) to 3.0 min (slow, 2)    49 min
+trim          30 samples                    20 s (tt, 1) to 72 s (slow, 4)      13 min
 model         30 samples and the nominal    2.6 to 2.8 min at tt, 1.4 at slow   58 min
               part at tt                    and fast
-headroom      tt, slow, fast                4 s                                 18 s
-fs_supply     tt                            19 s                                22 s
-flow          one run                       66 s                                58 s
+headroom      tt, slow, fast                4 s                                 16 s
+fs_supply     tt                            19 s                                16 s
+flow          one run                       66 s                                53 s
 logic         one run                       about 1 s                           2 s
 ============  ============================  ==================================  ============
 
-The two planted faults took 147 s. That run of .ci/run took 35.1 minutes and 247 CPU-minutes
-(time's user and system figures), against 322 and 331 CPU-minutes in the two runs before these
-changes. The aim is 150 CPU-minutes for the circuit benches and 180 with the model, the logic
-and the flow, so the CI time stays an open item. The attempts, each measured on the benches
-above:
+The two planted faults took 146 s, and three of the thirty trim searches went on with Sparse
+after KLU failed. That run of .ci/run took 30.8 minutes and 213 CPU-minutes (time's user and
+system figures), against 322 and 331 CPU-minutes in the two runs before these changes. The run
+at commit 7d4d2e1, with the trim search on Sparse alone and other runs sharing the machine,
+took 35.1 minutes and 247 CPU-minutes. The aim is 150 CPU-minutes for the circuit benches and
+180 with the model, the logic and the flow, so the CI time stays an open item. The attempts,
+each measured on the benches above:
 
 1. Gear, reltol = 1e-4, trtol = 1 and the shunt, which keep the OSDI runs going (see Transient
    stops below): 322 and 331 CPU-minutes.
@@ -542,7 +544,7 @@ above:
    between groups cut the kick deck from 15 to 11 updates, and the power window from 25 to 21
    updates. The model bench took its static sweep on 69 codes at slow and fast and its dynamic
    run on five shared latches, from 5.3 to 2.6 minutes at tt and 1.4 at slow and fast.
-   Together: 247 CPU-minutes.
+   Together, with the trim search below: 213 CPU-minutes.
 3. Tried and dropped: reltol = 2e-4 cut a further 18 % but stopped three of ten transient runs;
    two points a code in the static sweep cut 27 % at tt but sent the slow corner into gmin
    stepping, and one point a code was slower than three; reltol = 3e-5 in the sweep gained
@@ -553,4 +555,4 @@ above:
 
 What is left is mostly the whole DAC's transients at about 30 s of CPU an update, with the
 logic, 67 latches and the core as transistors (100 CPU-minutes), and the thirty static sweeps
-of all 1024 codes (59 minutes).
+of all 1024 codes (49 minutes).

@@ -147,7 +147,7 @@ the covering run exists but the figure is not met or not yet judged.
        every multiple of 16 moved to make sim.
      - converts_tt and converts rows; the CPU time of each bench in the design notes
      - Every transient ran to its end at tt, slow and fast in CI's run, now with trtol = 3:
-       sim 0.079, 0.095 and 0.069 LSB, power 97.9 uW (met). CI takes 247 CPU-minutes against
+       sim 0.079, 0.095 and 0.069 LSB, power 97.9 uW (met). CI takes 213 CPU-minutes against
        150 (180 with the model, logic and flow), open.
    * - L2
      - The bias_dist sinks ran in weak inversion (gm/Id 18 /V), so a group was off by about
