@@ -186,7 +186,7 @@ xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 v
             dict set classes $levels 0
         }
         dict incr classes $levels
-        set class [lsearch [dict keys $classes] $levels]
+        set class [lsearch -exact [dict keys $classes] $levels]
         append core " sp_class$class sn_class$class"
     }
     append core " dac_core"

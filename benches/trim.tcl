@@ -9,7 +9,7 @@ set untrimmed_code 16
 # some samples fail with it where Sparse holds, and Sparse stalls at ss, -40 C, 1.08 V with low
 # sheet resistance where KLU holds, so a failure with KLU moves the search onto Sparse.
 proc full_scale {trim_code} {
-    global session solver folder
+    global session solver
     if {[catch {operating_points $trim_code} value] && $solver eq "klu"} {
         puts stderr "trim: KLU failed at trim code $trim_code, going on with Sparse"
         measure::session_kill session

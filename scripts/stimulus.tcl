@@ -65,17 +65,21 @@ proc stimulus::sequence {bench} {
                 lappend codes [lindex $step 1] [lindex $step 2]
             }
             set previous {}
+            set directions [dict create]
             foreach code $codes {
                 set watched {}
                 foreach step $steps {
                     set group [lindex $step 0]
-                    if {$previous eq "" || [measure::is_kick_step $previous $code $group]} {
+                    if {$previous eq ""} {
+                        set watched [list $group]
+                        break
+                    }
+                    if {[measure::is_kick_step $previous $code $group]} {
                         lappend watched $group
+                        dict lappend directions $group [expr {$code > $previous ? "rise" : "fall"}]
                     }
                 }
-                if {$previous eq ""} {
-                    set watched [lrange $watched 0 0]
-                } elseif {[llength $watched] == 0} {
+                if {[llength $watched] == 0} {
                     error "the kick sequence steps from $previous to $code, which no group watches"
                 }
                 lappend updates [list $code [join $watched ,] 1]
@@ -85,15 +89,8 @@ proc stimulus::sequence {bench} {
             # every group needs a rise and a fall
             foreach step $steps {
                 set group [lindex $step 0]
-                set directions {}
-                for {set k 1} {$k < [llength $codes]} {incr k} {
-                    set before [lindex $codes $k-1]
-                    set after [lindex $codes $k]
-                    if {[measure::is_kick_step $before $after $group]} {
-                        lappend directions [expr {$after > $before ? "rise" : "fall"}]
-                    }
-                }
-                if {"rise" ni $directions || "fall" ni $directions} {
+                set seen [expr {[dict exists $directions $group] ? [dict get $directions $group] : {}}]
+                if {"rise" ni $seen || "fall" ni $seen} {
                     error "the kick sequence has no rise or no fall outside group $group"
                 }
             }
