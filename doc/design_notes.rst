@@ -291,8 +291,9 @@ largest spurs come from the cells' mismatch and from the asymmetry of the rising
 terms (about 5 %).
 
 At typical without mismatch the model gives 77.7 dB in the same run (project row sfdr_typical).
-scripts/model_check.tcl (make model-check) compared that model run's update averages with a
-power bench run at typical over its 17 updates: the largest difference is 0.47 LSB, at the
+scripts/model_check.tcl (make model-check) compared the update averages of a model run at
+typical without mismatch with those of the power bench's transistor run (extracted core), both
+made by scripts/run_bench.tcl, over the 17 updates: the largest difference is 0.47 LSB, at the
 update to 605. Before the tail term it was 2.4 LSB.
 
 Two cheaper dynamic runs were tried first. With every latch of its own, driven straight from

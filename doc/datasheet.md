@@ -65,6 +65,7 @@ Other open items, as signoff/pending lists them:
 |---|---|
 | crossings_run | make crossings ran headroom, trim and settle at the six crossings; the headroom row (50 mV at code 1023, trim 31) misses at the fast and hot crossings: 6.5 mV at ff 85 C 1.08 V and 6.1 mV at ff 85 C 1.32 V with high sheet resistance, where the search picks codes 16 and 4, not 31; see the design notes |
 | ci_time | .ci/run on a clean clone took 30.8 minutes and 213 CPU-minutes on 8 cores (322 and 331 before trtol 3, the shorter kick and power decks, the cheaper model bench and KLU in the trim search); the aim is 150 CPU-minutes (180 with the model, logic and flow); the whole-DAC transients cost about 30 s of CPU an update and the thirty static sweeps about an hour, see the design notes |
+| sfdr_stretch_missed | the stretch row sfdr_stretch (66 dB, model) misses in 7 of the 30 samples, worst 63.7 dB at slow, sample 2, in the clean-clone run at 72e4c02; the largest spurs come from the cells' mismatch, see the design notes |
 
 ## Figures
 
