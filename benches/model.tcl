@@ -68,7 +68,7 @@ proc static_deck {folder header netlist full} {
     if {$full} {
         puts $f ".include $root/benches/static_fixture.sp"
     } else {
-        puts $f ".param sparse_codes = 1"
+        puts $f ".param sparse_codes = 1 end_codes = 0"
         puts $f ".include $root/benches/static_circuit.sp"
     }
     set on "(v(code) > -0.5 && v(code) < -0.1) || v(code) > $last.1 ? 1 : 0"

@@ -1,4 +1,4 @@
-* power: a full-scale sine at 8/17 of the update rate, coherent over its 17 updates
+* power: a full-scale sine at 5/11 of the update rate, coherent over its 11 updates
 
 .include build/stim/power.spice
 .include benches/fixture.sp

@@ -33,12 +33,15 @@ xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 v
 * with every other gate at the next code's level, then the next code. We never put both gates of
 * a pair near mid-supply, because that starves the cell's tail and sends the point into gmin
 * stepping. Outside the sweep the gates hold the end codes, so a sweep can run on past either end.
-* Step k is code k. With sparse_codes = 1, set by the deck before this file, the steps are only
-* the codes that fix each cell's current: 0, 1, 2, 4, 8, then every multiple of 16, then 1023.
-.param last_step = {sparse_codes ? 68 : 1023}
+* The deck sets sparse_codes and end_codes before this file. With both 0, step k is code k. With
+* sparse_codes = 1 the steps are only the codes that fix each cell's current: 0, 1, 2, 4, 8, then
+* every multiple of 16, then 1023. With end_codes = 1 there are two steps, codes 0 and 1023, so
+* that a sweep from 0 to 1 gives the full scale from one operating point.
+.param last_step = {sparse_codes ? 68 : end_codes ? 1 : 1023}
 .func step_at(x) {min(max(floor(x + 1e-6), 0), last_step)}
 .func phase_at(x) {x < 0 || x > last_step + 1e-6 ? 0 : 3 * (x - step_at(x))}
-.func code_of(k) {sparse_codes ? (k < 1 ? 0 : k < 5 ? pow(2, k - 1) : k < 68 ? 16 * (k - 4) : 1023) : k}
+.func code_of(k) {sparse_codes ? (k < 1 ? 0 : k < 5 ? pow(2, k - 1) : k < 68 ? 16 * (k - 4) : 1023)
++ : end_codes ? 1023 * min(k, 1) : k}
 .func code_at(x) {code_of(step_at(x))}
 .func next_code(x) {code_of(min(step_at(x) + 1, last_step))}
 

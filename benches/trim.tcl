@@ -5,17 +5,18 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 set target 491.04e-3
 set untrimmed_code 16
 
-# Full scale at one trim code, from two operating points. KLU solves most of them fastest, but
-# some samples fail with it where Sparse holds, and Sparse stalls at ss, -40 C, 1.08 V with low
-# sheet resistance where KLU holds, so a failure with KLU moves the search onto Sparse.
+# Full scale at one trim code, from a sweep from code 0 to code 1023. KLU solves most of them
+# fastest, but some samples fail with it where Sparse holds, and Sparse stalls at ss, -40 C,
+# 1.08 V with low sheet resistance where KLU holds, so a failure with KLU moves the search onto
+# Sparse.
 proc full_scale {trim_code} {
     global session solver
-    if {[catch {operating_points $trim_code} value] && $solver eq "klu"} {
+    if {[catch {full_scale_sweep $trim_code} value] && $solver eq "klu"} {
         puts stderr "trim: KLU failed at trim code $trim_code, going on with Sparse"
         measure::session_kill session
         set solver sparse
         open_session
-        set value [operating_points $trim_code]
+        set value [full_scale_sweep $trim_code]
     } elseif {![string is double -strict $value]} {
         error $value
     }
@@ -28,7 +29,7 @@ proc open_session {} {
     set level [measure::session_value session "@vlevel_probe\[dc\]"]
 }
 
-proc operating_points {trim_code} {
+proc full_scale_sweep {trim_code} {
     global session level measured
     if {[dict exists $measured $trim_code]} {
         return [dict get $measured $trim_code]
@@ -37,12 +38,18 @@ proc operating_points {trim_code} {
         set value [expr {($trim_code >> $b) & 1 ? $level : 0}]
         measure::session_command session "alter vtrim$b dc = $value"
     }
-    foreach code {1023 0} {
-        measure::session_command session "alter vcode dc = $code"
-        measure::session_command session "op"
-        set vdiff($code) [measure::session_value session "v(outp)-v(outn)"]
+    # One operating point at code 0, then three points make-before-break to code 1023, each
+    # from the one before, which costs about half of a second operating point.
+    measure::session_command session "dc vcode 0 1.1 0.3333333333333333"
+    measure::session_command session "let trim_vdiff = v(outp) - v(outn)"
+    measure::session_command session "let trim_points = length(trim_vdiff)"
+    measure::session_command session "let trim_span = trim_vdiff\[3\] - trim_vdiff\[0\]"
+    set points [measure::session_value session trim_points]
+    if {$points != 4} {
+        error "the sweep from code 0 to 1023 at trim code $trim_code gave $points points, expected 4"
     }
-    set span [expr {$vdiff(1023) - $vdiff(0)}]
+    set span [measure::session_value session trim_span]
+    measure::session_command session "destroy all"
     dict set measured $trim_code $span
     return $span
 }

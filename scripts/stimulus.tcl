@@ -9,9 +9,9 @@ namespace eval stimulus {
     variable reset_release 100e-9
     variable warmup 4
 
-    # 8 cycles in 17 updates: 941 kHz, coherent, and no window needed
-    variable power_cycles 8
-    variable power_updates 17
+    # 5 cycles in 11 updates: 909 kHz, coherent, and no window needed
+    variable power_cycles 5
+    variable power_updates 11
 
     # settle: time points no further apart than this from the step's edge on
     variable guard_step 1e-9

@@ -332,16 +332,16 @@ check kick_step_list {
 }]]]
 
 set codes [measure::read_codes $stim/power.codes]
-check power_count {llength $codes} 17
-check power_codes {lmap update [lrange $codes 0 4] {lindex $update 1}} {512 605 327 781 167}
+check power_count {llength $codes} 11
+check power_codes {lmap update [lrange $codes 0 4] {lindex $update 1}} {512 656 235 898 46}
 
-# 8 cycles over the 17 updates: the codes sum to 17 times mid-scale within rounding
+# 5 cycles over the 11 updates: the codes sum to 11 times mid-scale within rounding
 check power_coherent {
     set sum 0
     foreach update $codes {
         incr sum [lindex $update 1]
     }
-    expr {abs($sum - 17 * 511.5) < 6}
+    expr {abs($sum - 11 * 511.5) < 6}
 } 1
 
 check stimulus_tstop {
@@ -558,7 +558,7 @@ set deck [file join $scratch session.sp]
 write_file $deck "* session check\n.include [file join $cases trim_header.sp]\n.include [file join $cases trim_netlist.sp]\n.include [file join $cases trim_divider.sp]\n.end\n"
 set session [measure::session_open $deck $scratch 60]
 check session_level {
-    measure::session_command session "alter vcode dc = 1023"
+    measure::session_command session "alter vcode dc = 1"
     measure::session_command session "alter vtrim4 dc = 1.2"
     measure::session_command session "op"
     measure::session_value session "v(outp)-v(outn)"
