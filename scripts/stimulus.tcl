@@ -142,15 +142,7 @@ proc stimulus::pwl {name node initial changes} {
         set level $new_level
     }
 
-    set lines [list "$name $node 0 pwl("]
-    foreach {t v} $points {
-        if {[string length [lindex $lines end]] > 90} {
-            lappend lines "+ "
-        }
-        lset lines end "[lindex $lines end] $t $v"
-    }
-    lset lines end "[lindex $lines end] )"
-    return [join $lines \n]
+    return [pwl_source $name $node $points]
 }
 
 # PWL source toggling at each of the given times, so that each one is a breakpoint
@@ -166,7 +158,13 @@ proc stimulus::guard_source {times tstop} {
         lappend points [format %.3fn [expr {$t * 1e9}]] $level
         set previous $t
     }
-    set lines [list "vguard step_guard 0 pwl("]
+    return [pwl_source vguard step_guard $points]
+}
+
+# A PWL voltage source to ground from a flat list of time and level, in lines of about 90
+# characters
+proc stimulus::pwl_source {name node points} {
+    set lines [list "$name $node 0 pwl("]
     foreach {t v} $points {
         if {[string length [lindex $lines end]] > 90} {
             lappend lines "+ "
