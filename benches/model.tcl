@@ -11,7 +11,7 @@ set probe 10e-6
 
 # The dynamic run: codes held one update each through the whole latch and cell chain. The
 # 32-code steps switch two cells of one group (g01, then g11), the others swing the whole array.
-set step_codes {512 512 544 576 0 1023 1023 256}
+set step_codes {512 544 576 0 1023 1023 256}
 
 proc run_ngspice {folder deck} {
     set base [file join $folder [file rootname $deck]]
@@ -493,8 +493,12 @@ if {[catch {
     set header [measure::environment_file SIGNOFF_HEADER]
     set netlist [measure::environment_file SIGNOFF_NETLIST]
 
-    # the model's INL is compared with the transistors' at typical alone
-    set full [expr {![info exists ::env(SIGNOFF_CORNER)] || $::env(SIGNOFF_CORNER) eq "tt"}]
+    # The model's INL is compared with the transistors' where model_agrees judges it, on the
+    # mismatch samples at typical, and in any run outside signoff (no SIGNOFF_CORNER). The
+    # nominal run at typical, which only the sfdr_typical row reads, takes the sparse codes.
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    set full [expr {$corner eq "" || ($corner eq "tt" && $seed ne "")}]
     static_deck $folder $header $netlist $full
     set static_text [run_ngspice $folder model_static.sp]
     lassign [static_parameters $folder $static_text $full] parameters transistor_static

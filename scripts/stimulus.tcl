@@ -48,8 +48,9 @@ proc stimulus::sequence {bench} {
             }
         }
         settle {
+            # the step to 512 and its whole update, whose last 100 ns give the settled level
             lappend updates {*}[lrepeat $warmup {511 {} 0}]
-            lappend updates {*}[lrepeat 2 {512 {} 1}]
+            lappend updates {512 {} 1}
         }
         kick {
             set steps [measure::kick_steps]
