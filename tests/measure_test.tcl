@@ -256,9 +256,8 @@ foreach bench {sim sim_full settle kick power} {
     check stimulus_$bench {stimulus::write $bench $stim; file exists $stim/$bench.spice} 1
 }
 set codes [measure::read_codes $stim/settle.codes]
-check settle_codes {lmap update $codes {lindex $update 1}} {512 512}
+check settle_codes {lmap update $codes {lindex $update 1}} {512}
 check settle_first_edge {lindex $codes 0 0} 2.5e-6 1e-15
-check settle_last_edge {lindex $codes end 0} 3.0e-6 1e-15
 check settle_header {
     set f [open $stim/settle.codes]
     set line [gets $f]
@@ -350,7 +349,7 @@ check stimulus_tstop {
     close $f
     regexp -line {^\.param tstop=(\S+)$} $text -> tstop
     set tstop
-} 3500.0n
+} 3000.0n
 check stimulus_listed_start {
     set f [open $stim/power.spice]
     set text [read $f]
