@@ -55,13 +55,13 @@ spreads.tcl on the linearity data). Each unary cell is the step between codes 16
 each bit is its code against code 0, and the group spread is the spread of the eight group
 means.
 
-=====================================  ===========  ==========  ==========  ==========
-Run                                    Unary sigma  Group sigma  INL (LSB)  DNL (LSB)
-=====================================  ===========  ==========  ==========  ==========
-make mc SEED=7 (tt)                    0.153 %      0.116 %     0.202       0.087
-signoff sim ... linearity, slow, 1     0.181 %      0.116 %     0.138       0.119
-signoff sim ... linearity, slow, 2     0.200 %      0.118 %     0.315       0.123
-=====================================  ===========  ==========  ==========  ==========
+=====================================  ===========  ===========  ==========  ==========
+Run                                    Unary sigma  Group sigma  INL (LSB)   DNL (LSB)
+=====================================  ===========  ===========  ==========  ==========
+make mc SEED=7 (tt)                    0.153 %      0.116 %      0.202       0.087
+signoff sim ... linearity, slow, 1     0.181 %      0.116 %      0.138       0.119
+signoff sim ... linearity, slow, 2     0.200 %      0.118 %      0.315       0.123
+=====================================  ===========  ===========  ==========  ==========
 
 Without mismatch the sweep gives INL 0.034, 0.037 and 0.030 LSB and DNL 0.038, 0.039 and 0.035
 LSB at tt, slow and fast (signoff sim ... linearity --samples 0).
@@ -114,6 +114,12 @@ stepping. KLU solves that point in seconds and halves the search at typical, but
 and Sparse holds. The search now starts with KLU and goes on with Sparse after a failure. The
 table's trim column comes from that bench run alone at each crossing, where KLU solved every
 point. The six CI samples that failed with KLU give the same results on Sparse as before.
+Each full scale of the search now comes from one sweep, an operating point at code 0 and then
+the static circuit's three make-before-break points to code 1023, each solved from the one
+before, in place of two operating points. The trim bench run alone at each crossing with this
+search (scripts/run_bench.tcl trim, at commit 7849fdb) gave the table's codes and errors again,
+and signoff sim ... trim at tt, slow and fast moved no trim code and no error by more than
+0.001 %.
 
 Full scale and supply
 ---------------------
@@ -135,8 +141,8 @@ sf, -40 C, 1.2 V  +1.61 %             +0.091 %          14
 
 (signoff sim ... trim --samples 0; the mixed corners by make trim CORNER=fs TEMP=85 and make trim
 CORNER=sf TEMP=-40). The slow and fast corners carry the loads' sheet resistance
-corners, which the trim corrects. The drawn core's current path at code 16 is 1.021, 1.025 and
-0.999 of nominal at tt, slow and fast (signoff run signoff/dac_core.toml, extracted core), inside
+corners, which the trim corrects. The drawn core's current path at code 16 is 1.021, 1.028 and
+0.996 of nominal at tt, slow and fast (signoff run signoff/dac_core.toml, extracted core), inside
 the window of 0.994 to 1.037 that the trim range can correct at every crossing.
 
 First operating point
@@ -176,32 +182,39 @@ supply decoupling. The attempts that led there are listed under the design failu
 
 The settle bench caps the time step at 1 ns for 450 ns after the 511 to 512 edge, with
 breakpoints of a source that drives only its own resistor, so that the band crossing is not
-interpolated across a long step. The power bench runs 17 updates of a sine of 8 cycles
-(941 kHz), which is coherent, so its average needs no window. The kick bench steps each left
-group's cells up and then down to the next group's low code, which switches 32 or more cells
-outside both groups, so one falling step serves two groups and the four groups take eight
+interpolated across a long step. Its deck ends with the update of the step, whose last 100 ns
+give the settled level (a second update at 512 was dropped: 71.94 ns at tt with and without it,
+signoff sim ... settle --corner tt). The power bench runs 11 updates of a sine of 5 cycles
+(909 kHz), which is coherent, so its average needs no window. The power row asks for a sine near
+0.95 MHz: at 909 kHz the mean code step of an update, which sets the logic's and the latches'
+switching, is 0.7 % smaller than at 950 kHz (it goes as sin(pi f / 2 MHz)), and the power came
+out 97.88 uW against 97.94 uW with the 17-update window at 941 kHz. The kick bench steps each
+left group's cells up and then down to the next group's low code, which switches 32 or more
+cells outside both groups, so one falling step serves two groups and the four groups take eight
 updates.
 
 Every transient bench ran to its end at tt, slow and fast in one run of .ci/run on a clean
-clone at commit 72e4c02, with the extracted core:
+clone at commit a6915e7, with the extracted core:
 
 ==============================  ===========  ===========  ===========  ==========
 Figure                          tt           slow         fast         Limit
 ==============================  ===========  ===========  ===========  ==========
 sim, max_error_lsb              0.079        0.095        0.069        0.5
-settle, t_settle_ns             71.9         77.2         67.4         400
+settle, t_settle_ns             71.9         77.1         67.4         400
 kick, dv_casc_mv                1.53         1.13         1.77         2
 power, p_uw                     97.9                                   140
 ==============================  ===========  ===========  ===========  ==========
 
-Of the 97.9 uW, VDDA draws 89.1 uW and VDDD 8.9 uW. The kick and power figures moved from
-1.62, 1.21, 1.87 mV and 97.7 uW when the kick steps were shared between groups (the falls now
-end at the next group's low code) and the power window went from 21 to 17 updates. The sim and
-settle figures did not move with the truncation-error factor of 3. The full sim deck (105 updates, every
-multiple of 16 through the logic) ran to its end at the kit's mixed corners, about 140
-CPU-minutes each beside other runs: max_error_lsb = 0.079 LSB at ss, -40 C, 1.2 V (make sim
-CORNER=ss TEMP=-40) and 0.062 LSB at fs, 85 C, 1.2 V (make sim CORNER=fs TEMP=85). The same run gave INL from 0.23 to 0.87 LSB and DNL from 0.13 to 0.23 LSB over the ten samples
-at each corner (worst INL 0.867 LSB at slow, sample 8; worst DNL 0.232 LSB at slow, sample 2).
+Of the 97.9 uW, VDDA draws 89.1 uW and VDDD 8.8 uW. The kick and power figures moved from 1.62,
+1.21, 1.87 mV and 97.7 uW when the kick steps were shared between groups (the falls now end at
+the next group's low code) and the power window went from 21 to 17 updates; the window of 11
+updates gives 97.9 uW as the one of 17 did. The sim and settle figures did not move with the
+truncation-error factor of 3, nor settle with its deck one update shorter. The full sim deck
+(105 updates, every multiple of 16 through the logic) ran to its end at the kit's mixed corners,
+about 140 CPU-minutes each beside other runs: max_error_lsb = 0.079 LSB at ss, -40 C, 1.2 V
+(make sim CORNER=ss TEMP=-40) and 0.062 LSB at fs, 85 C, 1.2 V (make sim CORNER=fs TEMP=85). The
+same run gave INL from 0.23 to 0.87 LSB and DNL from 0.13 to 0.23 LSB over the ten samples at
+each corner (worst INL 0.867 LSB at slow, sample 8; worst DNL 0.232 LSB at slow, sample 2).
 
 Static sweep
 ------------
@@ -252,11 +265,13 @@ sample that signoff gives it:
   gives R and G. Each probe point continues from a solved point at the same code, because fresh
   operating points with the probes on failed at the slow corner. The probed G holds the load's
   own voltage coefficient too, so it can come out slightly negative, and we keep it as measured.
-  Only at typical, where the model's INL is compared with the transistors', does the sweep take
-  all 1024 codes. At slow and fast it takes the 69 codes that fix the currents (0, 1, 2, 4, 8,
-  the multiples of 16 and 1023), in about a tenth of the time.
+  Only on the mismatch samples at typical, where model_agrees compares the model's INL with the
+  transistors', and in runs outside signoff (make sfdr, make model-check), does the sweep take
+  all 1024 codes. At slow and fast, and for the nominal part at typical, which only the
+  sfdr_typical row reads, it takes the 69 codes that fix the currents (0, 1, 2, 4, 8, the
+  multiples of 16 and 1023), in about a tenth of the time.
 * A dynamic run of the analog part (trim mirror, distribution, drawn core, latch clock, latches
-  and loads) through the codes 512, 512, 544, 576, 0, 1023, 1023 and 256, one update each. The
+  and loads) through the codes 512, 544, 576, 0, 1023, 1023 and 256, one update each. The
   32-code steps switch two cells of one group each (g01, then g11), the others swing the whole
   array. Latch inputs with the same history through these codes share one kit buffer and one
   latch instance of multiplier m that drives all their cells' switches, so each latch still
@@ -265,12 +280,19 @@ sample that signoff gives it:
   level at its code, is fitted by least squares for a_rise, a_fall, c and a_t at every pair of
   memories m and m_t on a grid from 0 to 0.95.
 
+Before commit 1c0e8c4 the dynamic run began with two updates at 512. Both give rows of zeros
+to the fit, so the first was dropped: the nominal part at typical then gave 77.6599 dB against
+77.6605 dB, the same fit residual to 1e-5 LSB and the same model check (scripts/run_bench.tcl
+model tt 27 1.2). In .ci/run the runs at slow and fast took 64 to 81 s, against 68 to 90 s at
+commit 7849fdb.
+
 The model then runs in Icarus over 4096 updates of a full-scale sine of 1945 cycles
 (949.7 kHz), which is coherent, so the spectrum needs no window, and over every code held for
-six updates. The bench prints sfdr_db, the fit's own figures and, at typical, inl_gap_lsb
-(the largest difference between the model's INL and the transistors' from the same sweep).
+six updates. The bench prints sfdr_db, the fit's own figures and, where the sweep took every
+code, inl_gap_lsb (the largest difference between the model's INL and the transistors' from
+the same sweep).
 
-Ten samples at each corner, from the run of .ci/run on a clean clone at commit 72e4c02, gave:
+Ten samples at each corner, from the run of .ci/run on a clean clone at commit a6915e7, gave:
 
 ===========  ==================  ===================  ======================
 Corner       sfdr_db             inl_gap_lsb          held_level_lsb
@@ -280,28 +302,44 @@ slow         63.7 to 79.6        not run              1.50 to 1.52
 fast         65.1 to 73.7        not run              0.61 to 0.62
 ===========  ==================  ===================  ======================
 
-Seven of the thirty samples stay under the 66 dB of sfdr_stretch. The fit leaves 0.10 to
-0.14 LSB against terms of up to 37 LSB. The largest term is the output pole's lag (16 ns into
-500 ns, about 0.55 LSB for each unary cell switched), which is linear in the code, so it makes
-no spur. The fit finds no group state carried into the next update (m = 0), but a slow tail
-with m_t = 0.95, the end of the grid, in every sample. After the step from 0 to 1023 held a
+Seven of the thirty samples stay under the 66 dB of sfdr_stretch. The fit leaves 0.08 to
+0.14 LSB against terms of up to 42 LSB (slow). The largest term is the output pole's lag (16 ns
+into 500 ns, about 0.55 LSB for each unary cell switched), which is linear in the code, so it
+makes no spur. The fit finds no group state carried into the next update (m = 0), but a slow
+tail with m_t = 0.95, the end of the grid, in every sample. After the step from 0 to 1023 held a
 second update, the transistors still sit 0.6 to 1.5 LSB from their static level
 (held_level_lsb). The settle row's 511 to 512 step is far too small to show this tail. The
 largest spurs come from the cells' mismatch and from the asymmetry of the rising and falling
 terms (about 5 %).
 
 At typical without mismatch the model gives 77.7 dB in the same run (project row sfdr_typical).
-scripts/model_check.tcl (make model-check) compared the update averages of a model run at
-typical without mismatch with those of the power bench's transistor run (extracted core), both
-made by scripts/run_bench.tcl, over the 17 updates: the largest difference is 0.47 LSB, at the
-update to 605. Before the tail term it was 2.4 LSB.
+scripts/model_check.tcl (make model-check) compares the update averages of a model run at
+typical without mismatch with those of the power bench's transistor run (extracted core). On the
+power bench's earlier window of 17 updates (8 cycles), both runs made by scripts/run_bench.tcl,
+the largest difference was 0.47 LSB, at the update to 605; before the tail term it was 2.4 LSB.
+On the window of 11 updates (5 cycles) that the power bench now runs, with the transistor run of
+signoff sim ... power --corner tt at commit 7849fdb and a model run by scripts/run_bench.tcl, it
+is 1.21 LSB, at the update from 977 to 125, the same with the model of commit 1c0e8c4. The
+differences, model less transistors, are -0.07, -0.11, +0.67, -0.66, +0.78, -0.73, +0.17, -0.85,
++1.21, -0.63 and +0.33 LSB over the codes 512, 656, 235, 898, 46, 1018, 5, 977, 125, 788 and
+367, so they alternate with the step's direction. The 17-update window, run again on the power
+deck of .ci/run at commit a6915e7 with its old stimulus and checked against the same model run,
+gives 0.47 LSB again (at 605, every other update within 0.44 LSB), though it too holds seven
+steps of more than 850 codes. So the larger figure comes from the codes of the window and not
+from how the runs were made; what in the 11-update sequence the model misses was not found. A
+fit with the tail's memory allowed up to 0.99 (the fit picks 0.95, the end of the grid, in every
+sample) took 0.99, left the check at 1.21 LSB and moved sfdr_typical from 77.7 to 76.6 dB, so
+the grid stays as it is. The check is printed, not judged; the sfdr row holds with 3.7 dB to
+spare at its worst sample, but the model's dynamic terms can be off by about 1 LSB an update on
+such a sequence of codes.
 
-Two cheaper dynamic runs were tried first. With every latch of its own, driven straight from
-its source outside one buffered group, the run took about 2.3 minutes and the check gave
-0.48 LSB. With real latches for one group and the binary bits, and ideal switch drives for the
-rest, it took about a minute, but the check gave 1.26 LSB, because the ideal edges misplace
-the switching of most of the array, and the fitted tail fell to m_t = 0.1 to 0.2. The shared
-latches keep the latch's own edges and take about a minute, like the ideal drives.
+Two cheaper dynamic runs were tried first, both checked on the 17-update window. With every
+latch of its own, driven straight from its source outside one buffered group, the run took about
+2.3 minutes and the check gave 0.48 LSB. With real latches for one group and the binary bits,
+and ideal switch drives for the rest, it took about a minute, but the check gave 1.26 LSB,
+because the ideal edges misplace the switching of most of the array, and the fitted tail fell to
+m_t = 0.1 to 0.2. The shared latches keep the latch's own edges and take about a minute, like
+the ideal drives.
 
 Logic verification
 ------------------
@@ -509,51 +547,83 @@ Every gate runs vertically and no unit is mirrored. The layout's problems on the
 Simulation cost
 ---------------
 
-Every run uses one ngspice thread. The first column below is the CPU time of one run, each
-measured beside one to ten other runs on the 8-core machine. The second is the wall time of all
-of a bench's runs in the run of .ci/run at commit 72e4c02, where signoff ran eight benches side
-by side.
+Every run uses one ngspice thread. The table gives the runs of .ci/run on a clean clone at
+commit a6915e7, with an empty HOME, on the 8-core machine, where signoff ran eight runs side by
+side. A run's time is taken from its folder, from the command file to the last file written;
+with one thread a run and no more runs than cores it is close to the run's CPU time, and the
+runs add up to 174.8 minutes against the 176.6 CPU-minutes of the whole of .ci/run.
 
 ============  ============================  ==================================  ============
-Bench         Runs in CI                    CPU of one run                      All runs
+Bench         Runs in CI                    One run                             All runs
 ============  ============================  ==================================  ============
-sim           tt, slow, fast (29 updates)   14.2, 16.7, 16.0 min                45 min
-kick          tt, slow, fast (11 updates)   6.2, 6.3, 6.3 min                   19 min
-settle        tt, slow, fast (6 updates)    4.1, 4.0, 4.1 min                   12 min
-power         tt (21 updates)               11.6 min                            12 min
-linearity     30 samples                    1.5 (tt, 1) to 3.0 min (slow, 2)    49 min
-trim          30 samples                    20 s (tt, 1) to 72 s (slow, 4)      13 min
-model         30 samples and the nominal    2.6 to 2.8 min at tt, 1.4 at slow   58 min
-              part at tt                    and fast
-headroom      tt, slow, fast                4 s                                 16 s
-fs_supply     tt                            19 s                                16 s
-flow          one run                       66 s                                53 s
-logic         one run                       about 1 s                           2 s
+sim           tt, slow, fast (29 updates)   14.1, 14.3, 14.1 min                42.5 min
+kick          tt, slow, fast (11 updates)   5.8, 5.7, 5.8 min                   17.2 min
+settle        tt, slow, fast (5 updates)    3.5, 3.3, 3.5 min                   10.4 min
+power         tt (15 updates)               8.0 min                             8.0 min
+linearity     30 samples                    65 s (tt) to 176 s (slow, 2)        43.0 min
+headroom      tt, slow, fast                4 to 6 s                            15 s
+fs_supply     tt                            18 s                                18 s
+(circuit)                                                                       121.6 min
+trim          30 samples                    8 s (fast) to 43 s (slow, 4)        6.0 min
+model         30 samples and the nominal    123 to 145 s (tt samples), 66 s     46.4 min
+              part at tt                    (nominal), 64 to 81 s (slow, fast)
+flow          one run                       52 s                                52 s
+logic         one run                       2 s                                 2 s
 ============  ============================  ==================================  ============
 
-The two planted faults took 146 s, and three of the thirty trim searches went on with Sparse
-after KLU failed. That run of .ci/run took 30.8 minutes and 213 CPU-minutes (time's user and
-system figures), against 322 and 331 CPU-minutes in the two runs before these changes. The run
-at commit 7d4d2e1, with the trim search on Sparse alone and other runs sharing the machine,
-took 35.1 minutes and 247 CPU-minutes. The aim is 150 CPU-minutes for the circuit benches and
-180 with the model, the logic and the flow, so the CI time stays an open item. The attempts,
-each measured on the benches above:
+The dac_core configuration (DRC, LVS, extraction and the core_path bench) took about half a
+minute, and the two planted faults 61 s. One of the thirty trim searches (slow, sample 4) went
+on with Sparse after KLU failed. That run of .ci/run took 23.9 minutes and 176.6 CPU-minutes
+(time's user and system figures): the circuit benches 121.6 minutes, within the 150 set for
+them, and the whole, with the model, the logic and the flow, within the 180 set for it. The
+margin is small: the run before it, at commit 7849fdb, took 180.4 CPU-minutes, and three runs
+at nearly the same code (commits 72e4c02, ac2d2cb and 5e01082) took 213, 213 and 210. The
+earliest runs took 322 and 331 CPU-minutes. The attempts, each measured on the benches above:
 
 1. Gear, reltol = 1e-4, trtol = 1 and the shunt, which keep the OSDI runs going (see Transient
    stops below): 322 and 331 CPU-minutes.
 2. trtol = 3 cut a transient update by 17 to 22 % and moved no figure. The kick steps shared
    between groups cut the kick deck from 15 to 11 updates, and the power window from 25 to 21
    updates. The model bench took its static sweep on 69 codes at slow and fast and its dynamic
-   run on five shared latches, from 5.3 to 2.6 minutes at tt and 1.4 at slow and fast.
-   Together, with the trim search below: 213 CPU-minutes.
+   run on five shared latches, from 5.3 to 2.6 minutes at tt and 1.4 at slow and fast. The
+   trim search started with KLU. Together: 213 CPU-minutes.
 3. Tried and dropped: reltol = 2e-4 cut a further 18 % but stopped three of ten transient runs;
    two points a code in the static sweep cut 27 % at tt but sent the slow corner into gmin
    stepping, and one point a code was slower than three; reltol = 3e-5 in the sweep gained
    nothing; ideal switch drives in the model's dynamic run spoilt the model's check (1.26 LSB);
    KLU alone halved the trim search but failed six of its thirty samples (a run of .ci/run at
-   commit 0d60178, 228 CPU-minutes with those six cut short), so the search now falls back to
+   commit 0d60178, 228 CPU-minutes with those six cut short), so the search falls back to
    Sparse after a failure.
+4. Kept: each full scale of the trim search from one sweep, code 0 to 1023, instead of two
+   operating points (trim from 12.9 to 6.0 minutes); the power window of 11 updates (12.1 to
+   8.0 minutes); the nominal model run at typical on the sparse codes and the dynamic run from
+   one update at 512 (model from 55.0 to 46.4 minutes); the settle deck one update shorter.
+   Together: 180.4 CPU-minutes at commit 7849fdb with the first two, 176.6 at a6915e7.
+5. Tried and dropped, each on one deck run alone:
 
-What is left is mostly the whole DAC's transients at about 30 s of CPU an update, with the
-logic, 67 latches and the core as transistors (100 CPU-minutes), and the thirty static sweeps
-of all 1024 codes (49 minutes).
+   * The static sweep in a reflected Gray order, so that each step switches one cell, with
+     one or two points a step: at slow, sample 2, each fell into gmin stepping 15 times in its
+     first 2.5 minutes and was stopped there; the three-point sweep of that sample needs it
+     only at its first operating point.
+   * Gate levels that ramp linearly between the sweep's points, so that Newton's first
+     iteration at a point already sees the new gates (the step-wise levels take one iteration
+     to follow the code): 45 and 36 gmin steppings in the first 2 minutes at tt, sample 1, and
+     slow, sample 2, where the step-wise sweep has one to three in all; stopped there.
+   * reltol = 1e-4 in the static sweep: 23915 iterations and 109 s against 19175 and 86 s at
+     1e-5 (tt, sample 1), with gmin stepping.
+   * Two points a step in the model's full sweep at typical: tt, sample 1, was still in its
+     sweep after 10 minutes, in gmin stepping.
+   * Stimulus edges of one segment instead of four: the settle deck stopped at slow and fast
+     after 112 and 52 time points. Two segments: 3 % fewer points and 2 % fewer iterations.
+   * trtol = 7, reltol = 2e-4 or 3e-4, or the trapezoidal rule in the model's dynamic run:
+     5 to 10 % faster on one sample, but the whole DAC's decks stop with trtol = 7, reltol =
+     2e-4 and the trapezoidal rule, so the dynamic run keeps the fixture's options.
+
+A profile of the settle deck at tt (rusage) shows where the transients go: 4090 accepted time
+points, 3.4 Newton iterations a point and about 16 ms an iteration, 89 % of it in loading the
+devices. An update without a code change takes about 285 points, about 240 of them at its two
+clock edges (the input buffer's edge and, 13 to 17 ns later, the latch clock's switching, in
+steps of 15 to 20 ps). The model's dynamic run spends its points the same way. The static sweep
+takes 6.2 iterations a point. A further large cut would need the model's dynamic run on one
+group with its bias cell and latches, as the plan has it, which would also have to carry the
+array's tail term; that was not attempted.

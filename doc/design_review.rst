@@ -136,7 +136,8 @@ the covering run exists but the figure is not met or not yet judged.
      - sfdr and model_agrees rows
      - Built. Partial steps of two groups from held fills of the others, each group's state
        carried with a fitted memory (found 0 at typical). make model-check compares the update
-       averages with the power run: 0.47 LSB at most, at typical.
+       averages with the power run at typical: 0.47 LSB at most on the earlier 17-update window,
+       1.21 LSB on the 11-update window that the power bench now runs (design notes, Model).
    * - L1
      - The whole-DAC transients stopped with "timestep too small": ngspice 45 retries the OSDI
        devices from the failed Newton iterate, so one failed attempt at an edge ends the run.
@@ -147,8 +148,9 @@ the covering run exists but the figure is not met or not yet judged.
        every multiple of 16 moved to make sim.
      - converts_tt and converts rows; the CPU time of each bench in the design notes
      - Every transient ran to its end at tt, slow and fast in CI's run, now with trtol = 3:
-       sim 0.079, 0.095 and 0.069 LSB, power 97.9 uW (met). CI takes 213 CPU-minutes against
-       150 (180 with the model, logic and flow), open.
+       sim 0.079, 0.095 and 0.069 LSB, power 97.9 uW (met). CI took 176.6 CPU-minutes at
+       commit a6915e7, the circuit benches 121.6 of them, within 150 for those and 180 in
+       all.
    * - L2
      - The bias_dist sinks ran in weak inversion (gm/Id 18 /V), so a group was off by about
        0.8 %. One sample gave INL 0.97 LSB at typical and 1.23 LSB at slow, peaking at 768.
@@ -188,7 +190,7 @@ the covering run exists but the figure is not met or not yet judged.
      - minor
      - Equal densities (0.3/4.8 um).
      - project headroom row, now at least 50 mV at every corner; crossings
-     - Met: 98, 65 and 63 mV at tt, slow and fast.
+     - Met: 100, 63 and 59 mV at tt, slow and fast.
    * - L7
      - The kick tests passed with only rising steps counted, and with abs dropped (111 of 111).
      - minor

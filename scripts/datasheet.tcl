@@ -58,14 +58,14 @@ proc spec_rows {path} {
         if {$section eq "" && $key eq "include"} {
             lappend rows {*}[spec_rows [file join $::root [toml_string $value $path $line_number]]]
         }
-        if {$section ne "spec" || $key ni {name figure about unit min max stretch}} {
+        if {$section ne "spec" || $key ni {name figure about unit min max stretch samples}} {
             continue
         }
         switch -- $key {
             name - figure - about - unit {
                 dict set row $key [toml_string $value $path $line_number]
             }
-            min - max {
+            min - max - samples {
                 regsub {\s*#.*$} $value "" value
                 if {![string is double -strict $value]} {
                     error "$path:$line_number: $key is not a number"
@@ -641,13 +641,15 @@ if {[catch {
 }
 
 # The model's nominal typical run (signoff sim --samples 0) puts no row in values.csv, so its
-# row figures are read from the bench's own log.
+# row figures are read from the bench's own log. Rows judged on mismatch samples alone are left
+# out: the nominal run does not compute inl_gap_lsb, which model_agrees judges on the samples.
 set nominal [file join [point_folder $model model tt] command.log]
 if {[file isfile $nominal]} {
     set log [measure::read_text $nominal]
     foreach row $rows {
         set figure [dict get $row figure]
-        if {[bench_of $figure] ne "model" || [dict exists $figures $figure tt]} {
+        if {[bench_of $figure] ne "model" || [dict exists $figures $figure tt]
+            || [dict exists $row samples]} {
             continue
         }
         set name [lindex [split $figure .] 1]

@@ -53,20 +53,21 @@ retiming latches.
 
 ## Results
 
-Transistor figures come from one run of `.ci/run` on a clean clone (`signoff run
-signoff/hunt_octal.toml`), with the drawn dac_core extracted by Magic (capacitance only) and
+Transistor figures come from one run of `.ci/run` on a clean clone at commit a6915e7 (`signoff
+run signoff/hunt_octal.toml`), with the drawn dac_core extracted by Magic (capacitance only) and
 compacted by scripts/compact_netlist.tcl, and the other blocks as schematics. Model figures come
-from the model bench in the same run, ten samples at each corner. Every row not met
-or not yet run stands in `signoff/pending` with its reason.
+from the model bench in the same run, ten samples at each corner. That run took 23.9 minutes and
+176.6 CPU-minutes on 8 cores; the design notes give each bench's share. Every row not met or not
+yet run stands in `signoff/pending` with its reason.
 
 | Figure | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
 | Settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | 0.079, 0.095, 0.069 at tt, slow, fast | extracted core | sim bench |
 | INL, all 1024 codes, ten samples a corner (`inl_lsb`) | 1.0 LSB | 0.23 to 0.87 (worst at slow, sample 8) | extracted core | linearity bench |
 | DNL, same samples (`dnl_lsb`) | 0.5 LSB | 0.13 to 0.23 (worst at slow, sample 2) | extracted core | linearity bench |
-| Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 71.9, 77.2, 67.4 ns at tt, slow, fast | extracted core | settle bench |
+| Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 71.9, 77.1, 67.4 ns at tt, slow, fast | extracted core | settle bench |
 | Peak move of a left group's VC (`dv_casc_mv`) | 2 mV | 1.53, 1.13, 1.77 mV at tt, slow, fast | extracted core | kick bench |
-| Power at 1.2 V, 27 C, full-scale sine (`p_uw`) | 140 uW | 97.9 uW (VDDA 89.1, VDDD 8.9) | extracted core | power bench |
+| Power at 1.2 V, 27 C, full-scale sine (`p_uw`) | 140 uW | 97.9 uW (VDDA 89.1, VDDD 8.8) | extracted core | power bench |
 | Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | -0.31 to +0.34 %, ten samples a corner | extracted core | trim bench |
 | Full-scale error at code 16 (`fs_error_untrimmed_pct`) | reported | -9.87 to +12.55 % | extracted core | trim bench |
 | Full-scale change from 1.2 V to 1.08 / 1.32 V (`fs_supply_pct`) | +/-0.5 % | -0.18 / +0.16 % at tt | extracted core | fs_supply bench |
@@ -76,7 +77,7 @@ or not yet run stands in `signoff/pending` with its reason.
 | Model INL against the transistors' (`inl_gap_lsb`) | 0.2 LSB | at most 0.0030 LSB at tt | model | model bench |
 | Logic outputs against the code (`mismatches`), unknown outputs after reset (`unknown_outputs`) | 0, 0 | 0, 0 | synthesised netlist | logic bench |
 | Routed logic: violations, worst setup and hold slack with 5 % derate | 0, 0 ns, 0 ns | 0, 13.42 ns, 1.81 ns | routed | flow bench |
-| Current path of the core at code 16 (`path_gain`) | 0.994 to 1.037 | 1.021, 1.025, 0.999 | extracted core | `signoff run signoff/dac_core.toml` |
+| Current path of the core at code 16 (`path_gain`) | 0.994 to 1.037 | 1.021, 1.028, 0.996 | extracted core | `signoff run signoff/dac_core.toml` |
 | Core area | 62,500 um2 | 60,086 um2 | layout | same run, DRC and LVS clean |
 
 The datasheet (doc/datasheet.md, written by `make datasheet`) collects every figure with its run.
