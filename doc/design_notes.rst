@@ -575,13 +575,24 @@ The dac_core configuration (DRC, LVS, extraction and the core_path bench) took a
 minute, and the two planted faults 61 s. One of the thirty trim searches (slow, sample 4) went
 on with Sparse after KLU failed. That run of .ci/run took 23.9 minutes and 176.6 CPU-minutes
 (time's user and system figures): the circuit benches 121.6 minutes, within the 150 set for
-them, and the whole, with the model, the logic and the flow, within the 180 set for it. The
-margin is small: the run before it, at commit 7849fdb, took 180.4 CPU-minutes, and three runs
-at nearly the same code (commits 72e4c02, ac2d2cb and 5e01082) took 213, 213 and 210. The
-earliest runs took 322 and 331 CPU-minutes. The attempts, each measured on the benches above:
+them, and the whole, with the model, the logic and the flow, within the 180 set for it.
+
+The same benches run again are not that fast every time. A run of .ci/run on a clean clone at
+commit 5b7b5f4, whose benches are those of a6915e7, took 30.5 minutes and 224.4 CPU-minutes,
+with nothing else running in the machine: every bench took 20 to 25 % longer (sim 1013 to 1057 s
+a run against 844 to 858 s; linearity 53.1, model 63.4, kick 21.4, settle 12.8, power 9.9, trim
+8.0 minutes in all), so the machine, a virtual one, ran slower for the whole run. The circuit
+benches took 149.5 minutes there. So the 150 for the circuit benches held in both runs, the
+second time with almost nothing to spare, and the 180 for the whole held in one run of the two
+and cannot be counted on. Earlier runs: 180.4 CPU-minutes at commit 7849fdb (trim search and
+power window of attempt 4 below), 213, 213 and 210 at nearly the same code (commits 72e4c02,
+ac2d2cb and 5e01082), and 322 and 331 at first. The sim bench, which did not change between
+them, took 47.4 minutes in all in the run at ac2d2cb, against 42.5 at a6915e7 and 51.7 at
+5b7b5f4; scaled by that ratio to the speed of the run at ac2d2cb, the benches of a6915e7 would
+take about 197 CPU-minutes. The attempts, each measured on the benches above:
 
 1. Gear, reltol = 1e-4, trtol = 1 and the shunt, which keep the OSDI runs going (see Transient
-   stops below): 322 and 331 CPU-minutes.
+   stops above): 322 and 331 CPU-minutes.
 2. trtol = 3 cut a transient update by 17 to 22 % and moved no figure. The kick steps shared
    between groups cut the kick deck from 15 to 11 updates, and the power window from 25 to 21
    updates. The model bench took its static sweep on 69 codes at slow and fast and its dynamic
@@ -598,7 +609,8 @@ earliest runs took 322 and 331 CPU-minutes. The attempts, each measured on the b
    operating points (trim from 12.9 to 6.0 minutes); the power window of 11 updates (12.1 to
    8.0 minutes); the nominal model run at typical on the sparse codes and the dynamic run from
    one update at 512 (model from 55.0 to 46.4 minutes); the settle deck one update shorter.
-   Together: 180.4 CPU-minutes at commit 7849fdb with the first two, 176.6 at a6915e7.
+   Together: 180.4 CPU-minutes at commit 7849fdb with the first two, 176.6 at a6915e7, and
+   224.4 for the same benches at 5b7b5f4 on the slower machine.
 5. Tried and dropped, each on one deck run alone:
 
    * The static sweep in a reflected Gray order, so that each step switches one cell, with
