@@ -577,19 +577,21 @@ on with Sparse after KLU failed. That run of .ci/run took 23.9 minutes and 176.6
 (time's user and system figures): the circuit benches 121.6 minutes, within the 150 set for
 them, and the whole, with the model, the logic and the flow, within the 180 set for it.
 
-The same benches run again are not that fast every time. A run of .ci/run on a clean clone at
-commit 5b7b5f4, whose benches are those of a6915e7, took 30.5 minutes and 224.4 CPU-minutes,
-with nothing else running in the machine: every bench took 20 to 25 % longer (sim 1013 to 1057 s
-a run against 844 to 858 s; linearity 53.1, model 63.4, kick 21.4, settle 12.8, power 9.9, trim
-8.0 minutes in all), so the machine, a virtual one, ran slower for the whole run. The circuit
-benches took 149.5 minutes there. So the 150 for the circuit benches held in both runs, the
-second time with almost nothing to spare, and the 180 for the whole held in one run of the two
-and cannot be counted on. Earlier runs: 180.4 CPU-minutes at commit 7849fdb (trim search and
-power window of attempt 4 below), 213, 213 and 210 at nearly the same code (commits 72e4c02,
-ac2d2cb and 5e01082), and 322 and 331 at first. The sim bench, which did not change between
-them, took 47.4 minutes in all in the run at ac2d2cb, against 42.5 at a6915e7 and 51.7 at
-5b7b5f4; scaled by that ratio to the speed of the run at ac2d2cb, the benches of a6915e7 would
-take about 197 CPU-minutes. The attempts, each measured on the benches above:
+The same benches run again are not that fast every time. Two more runs of .ci/run on clean
+clones, at commits 5b7b5f4 and 2bd3967, whose benches are those of a6915e7, took 30.5 minutes
+and 224.4 CPU-minutes, and 26.9 minutes and 195.6 CPU-minutes, with nothing else running in the
+machine. In the first of them every bench took 20 to 25 % longer (sim 1013 to 1057 s a run
+against 844 to 858 s; linearity 53.1, model 63.4, kick 21.4, settle 12.8, power 9.9, trim
+8.0 minutes in all), so the machine, a virtual one, ran slower for the whole run; in the second
+the sim runs took 909 to 952 s. The circuit benches took 149.5 and 133.2 minutes there. So the
+150 for the circuit benches held in all three runs, once with almost nothing to spare, and the
+180 for the whole held in one run of the three and cannot be counted on. Earlier runs:
+180.4 CPU-minutes at commit 7849fdb (trim search and power window of attempt 4 below), 213, 213
+and 210 at nearly the same code (commits 72e4c02, ac2d2cb and 5e01082), and 322 and 331 at
+first. The sim bench, which did not change between them, took 47.4 minutes in all in the run at
+ac2d2cb, against 42.5 at a6915e7; scaled by that ratio to the speed of the run at ac2d2cb, the
+benches of a6915e7 would take about 197 CPU-minutes. The attempts, each measured on the benches
+above:
 
 1. Gear, reltol = 1e-4, trtol = 1 and the shunt, which keep the OSDI runs going (see Transient
    stops above): 322 and 331 CPU-minutes.
@@ -610,7 +612,7 @@ take about 197 CPU-minutes. The attempts, each measured on the benches above:
    8.0 minutes); the nominal model run at typical on the sparse codes and the dynamic run from
    one update at 512 (model from 55.0 to 46.4 minutes); the settle deck one update shorter.
    Together: 180.4 CPU-minutes at commit 7849fdb with the first two, 176.6 at a6915e7, and
-   224.4 for the same benches at 5b7b5f4 on the slower machine.
+   224.4 and 195.6 for the same benches at 5b7b5f4 and 2bd3967.
 5. Tried and dropped, each on one deck run alone:
 
    * The static sweep in a reflected Gray order, so that each step switches one cell, with

@@ -149,9 +149,10 @@ the covering run exists but the figure is not met or not yet judged.
      - converts_tt and converts rows; the CPU time of each bench in the design notes
      - Every transient ran to its end at tt, slow and fast in CI's run, now with trtol = 3:
        sim 0.079, 0.095 and 0.069 LSB, power 97.9 uW (met). CI took 176.6 CPU-minutes at
-       commit a6915e7 (circuit benches 121.6) and 224.4 for the same benches at 5b7b5f4
-       (149.5), with the machine slower: within 150 for the circuit benches in both, within
-       180 in all only in the first, so the CI time stays open.
+       commit a6915e7 (circuit benches 121.6), and 224.4 and 195.6 for the same benches at
+       5b7b5f4 and 2bd3967 (149.5 and 133.2), with the machine slower: within 150 for the
+       circuit benches in all three, within 180 in all only in the first, so the CI time stays
+       open.
    * - L2
      - The bias_dist sinks ran in weak inversion (gm/Id 18 /V), so a group was off by about
        0.8 %. One sample gave INL 0.97 LSB at typical and 1.23 LSB at slow, peaking at 768.

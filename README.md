@@ -57,7 +57,7 @@ Transistor figures come from one run of `.ci/run` on a clean clone at commit a69
 run signoff/hunt_octal.toml`), with the drawn dac_core extracted by Magic (capacitance only) and
 compacted by scripts/compact_netlist.tcl, and the other blocks as schematics. Model figures come
 from the model bench in the same run, ten samples at each corner. That run took 23.9 minutes and
-176.6 CPU-minutes on 8 cores, and a later run of the same benches 30.5 minutes and 224.4
+176.6 CPU-minutes on 8 cores; two later runs of the same benches took 224.4 and 195.6
 CPU-minutes, with the virtual machine running slower; the design notes give each bench's share.
 Every row not met or not yet run stands in `signoff/pending` with its reason.
 

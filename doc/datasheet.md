@@ -64,7 +64,7 @@ Other open items, as signoff/pending lists them:
 | Item | signoff/pending |
 |---|---|
 | crossings_run | make crossings ran headroom, trim and settle at the six crossings; the headroom row (50 mV at code 1023, trim 31) misses at the fast and hot crossings: 6.5 mV at ff 85 C 1.08 V and 6.1 mV at ff 85 C 1.32 V with high sheet resistance, where the search picks codes 16 and 4, not 31; see the design notes |
-| ci_time | .ci/run on a clean clone took 176.6 CPU-minutes at a6915e7 and 224.4 CPU-minutes at 5b7b5f4 with the same benches, every bench 20 to 25 % slower in the second run because the virtual machine ran slower; the circuit benches took 121.6 and 149.5 against their 150, and the whole is within its 180 in the first run only; scaled to the run at ac2d2cb the benches take about 197; see the design notes |
+| ci_time | .ci/run on a clean clone took 176.6 CPU-minutes at a6915e7, and 224.4 and 195.6 CPU-minutes at 5b7b5f4 and 2bd3967 with the same benches, every bench slower in the later runs because the virtual machine ran slower; the circuit benches took 121.6, 149.5 and 133.2 against their 150, and the whole is within its 180 in the first run only; scaled to the run at ac2d2cb the benches take about 197; see the design notes |
 | sfdr_stretch_missed | the stretch row sfdr_stretch (66 dB, model) misses in 7 of the 30 samples, worst 63.7 dB at slow, sample 2, in the clean-clone run at a6915e7; the largest spurs come from the cells' mismatch, see the design notes |
 
 ## Figures
