@@ -258,6 +258,7 @@ foreach bench {sim sim_full settle kick power} {
 set codes [measure::read_codes $stim/settle.codes]
 check settle_codes {lmap update $codes {lindex $update 1}} {512}
 check settle_first_edge {lindex $codes 0 0} 2.5e-6 1e-15
+check settle_last_edge {lindex $codes end 0} 2.5e-6 1e-15
 check settle_header {
     set f [open $stim/settle.codes]
     set line [gets $f]
