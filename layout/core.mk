@@ -17,7 +17,7 @@ build/core/dac_core.gds: layout/dac_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_core.tcl > build/core/magic.log 2>&1 || { tail -20 build/core/magic.log; exit 1; }
 	@grep -q '^dac_core bbox' build/core/magic.log || { echo "magic did not finish dac_core" >&2; tail -20 build/core/magic.log; exit 1; }
 
-# Parallel fingers merged with m and the dummy ring dropped, for simulation. The wiring
+# Parallel fingers merged in the kit's finger form and the dummy ring dropped, for simulation. The wiring
 # capacitance is extracted, so the models' pre-layout estimate of it is turned off (pre_layout=0),
 # as signoff does for its own extraction.
 build/core/dac_core.ext.spice: build/core/dac_core.gds build/core/dac_core.spice layout/extract_core.tcl scripts/compact_netlist.tcl

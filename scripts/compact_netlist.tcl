@@ -1,4 +1,4 @@
-# Magic's flat extraction made compact for simulation, with parallel transistors merged and shorted ones dropped
+# Magic's flat extraction made compact for simulation, with parallel transistors merged into fingers and shorted ones dropped
 # usage: tclsh scripts/compact_netlist.tcl ?-param KEY=VALUE ...? CELL SCHEMATIC EXTRACTED OUTPUT
 
 namespace eval compact {
@@ -248,9 +248,8 @@ proc compact::swap_ends {totals} {
     dict create as [dict get $totals ad] ad [dict get $totals as] ps [dict get $totals pd] pd [dict get $totals ps]
 }
 
-# Transistors that share all four nodes and every size become one with m, and their junction
-# areas and perimeters are kept as totals over the group. Widths are never added up, because
-# the narrow-width effect of each finger must stay in the model. Returns the devices as
+# Transistors that share all four nodes and every size become one multi-finger device, and
+# their junction areas and perimeters are kept as totals over the group. Returns the devices as
 # {nodes model params totals count} and the number of shorted ones dropped.
 proc compact::merge {devices} {
     variable areas
@@ -395,23 +394,36 @@ proc compact::compare_devices {first second} {
     string compare {*}$keys
 }
 
+# Merged fingers are written in the kit's own form, w the sum of the widths and ng the number of
+# fingers, because the kit draws its width and length mismatch once per instance: with m=N every
+# finger would share one finger's width error, N times the real one.
 proc compact::device_line {device renamed extra} {
     variable areas
     lassign $device name nodes model params totals count
-    if {[dict size $totals] > 0} {
-        set params [dict merge $params $extra]
-    }
     set words [list $name {*}[lmap node $nodes {expr {[dict exists $renamed $node] ? [dict get $renamed $node] : $node}}] $model]
+    if {[dict size $totals] == 0} {
+        dict for {key value} $params {
+            lappend words $key=$value
+        }
+        return [join $words]
+    }
+
+    set params [dict merge $params $extra]
+    if {$count != 1} {
+        if {$count != round($count) || ![dict exists $params w]} {
+            error "$name: $count parallel devices can't be written as fingers"
+        }
+        set fingers [expr {[dict exists $params ng] ? [number [dict get $params ng]] : 1}]
+        dict set params w [format_value [expr {$count * [number [dict get $params w]]}]]
+        dict set params ng [format %.6g [expr {$count * $fingers}]]
+    }
     dict for {key value} $params {
         if {$key in $areas} {
-            set value [format_value [expr {[dict get $totals $key] / $count}]]
+            set value [format_value [dict get $totals $key]]
         } elseif {$key eq "m"} {
             continue
         }
         lappend words $key=$value
-    }
-    if {$count != 1} {
-        lappend words m=[format %.6g $count]
     }
     return [join $words]
 }
@@ -473,7 +485,7 @@ proc compact::compact {cell schematic text {extra {}}} {
     set partnered [llength [lsearch -all -not -regexp [lmap device $devices {lindex $device 0}] {^X[0-9]+$}]]
     set summary "[llength [dict get $extraction devices]] devices to [llength $devices] ($shorted shorted,\
         $partnered named as in the schematic), [dict size $pairs] capacitors of [format %.4g [expr {$total * 1e15}]] fF"
-    set text [join [list "* $cell, extracted by Magic with capacitance, parallel transistors merged with m" \
+    set text [join [list "* $cell, extracted by Magic with capacitance, parallel transistors merged into fingers" \
         ".subckt $cell [join $ports]" {*}$lines ".ends $cell" ""] \n]
     return [list $text $summary]
 }

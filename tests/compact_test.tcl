@@ -86,8 +86,10 @@ if {$status == 0} {
     set netlist [measure::read_text $output_path]
     check known_output {set netlist} $expected
     set lines [split $netlist \n]
+    # two 1 um fingers in the kit's form, areas summed over both
     check merged_fingers {lsearch -inline $lines xleft_XM1*} \
-        "xleft_XM1 xleft_mid IN VDD VDD sg13_lv_pmos ad=150f pd=1.3u as=400f ps=2.8u w=1u l=1u pre_layout=0 m=2"
+        "xleft_XM1 xleft_mid IN VDD VDD sg13_lv_pmos ad=300f pd=2.6u as=800f ps=5.6u w=2u l=1u pre_layout=0 ng=2"
+    check no_multiplier {lsearch -all -inline $lines "* sg13_lv_pmos * m=*"} {}
     check reversed_device {lsearch -inline $lines xleft_XM2*} \
         "xleft_XM2 OUT IN xleft_mid VDD sg13_lv_pmos ad=350f pd=2.5u as=250f ps=1.5u w=1u l=1u pre_layout=0"
     check narrow_apart {llength [lsearch -all $lines "* xright_mid VDD sg13_lv_pmos *"]} 2
@@ -122,6 +124,7 @@ foreach {name from to pattern} {
     second_cell {.ends} ".ends\n.subckt other\n.ends" {*second subcircuit*}
     name_clash {C2 xleft.mid vdd 0.2f} {C2 xleft_mid vdd 0.2f} {*would both be named xleft_mid*}
     lost_port { OUT } { OUT2 } {*port OUT is on no net*}
+    half_finger {as=0.25p ps=1.5u w=1u l=1u} {as=0.25p ps=1.5u w=1u l=1u m=1.5} {*can't be written as fingers*}
 } {
     set text [string map [list $from $to] [measure::read_text $cases/compact_extracted.spice]]
     lassign [compact_text $name $text] status output
