@@ -145,7 +145,7 @@ proc steps_deck {folder header netlist} {
     puts $f "* model: code steps through the latches and cells"
     puts $f ".include $header"
     puts $f ".include $netlist"
-    puts $f ".options klu method=gear reltol=1e-4 trtol=3 rshunt=1e10"
+    puts $f ".options klu method=gear reltol=1e-4 trtol=3"
     puts $f {
 vsupa supa 0 {vdd}
 rsupa supa vdda 2

@@ -1,9 +1,10 @@
 # Run one bench, a deck or a command, at a corner that the signoff configuration does not define
-# usage: tclsh scripts/run_bench.tcl [-seed N] [-passive typ|bcs|wcs] BENCH PROCESS TEMP VDD [POST ...]
+# usage: tclsh scripts/run_bench.tcl [-seed N] [-passive typ|bcs|wcs] [-core extracted|schematic] BENCH PROCESS TEMP VDD [POST ...]
 
-set usage "usage: tclsh scripts/run_bench.tcl \[-seed N\] \[-passive typ|bcs|wcs\] BENCH PROCESS TEMP VDD \[POST ...\]"
+set usage "usage: tclsh scripts/run_bench.tcl \[-seed N\] \[-passive typ|bcs|wcs\] \[-core extracted|schematic\] BENCH PROCESS TEMP VDD \[POST ...\]"
 set seed ""
 set passive ""
+set core extracted
 while {[string match -* [lindex $argv 0]]} {
     set option [lindex $argv 0]
     set value [lindex $argv 1]
@@ -22,6 +23,13 @@ while {[string match -* [lindex $argv 0]]} {
                 exit 2
             }
             set passive $value
+        }
+        -core {
+            if {$value ni {extracted schematic}} {
+                puts stderr "unknown core netlist \"$value\" (extracted or schematic)"
+                exit 2
+            }
+            set core $value
         }
         default {
             puts stderr $usage
@@ -54,6 +62,9 @@ if {$passive eq ""} {
 if {$seed ne ""} {
     append name "-seed$seed"
 }
+if {$core eq "schematic"} {
+    append name "-schematic"
+}
 set deck [file join $root benches $bench.sp]
 set command [file join $root benches $bench.tcl]
 if {![file isfile $deck] && ![file isfile $command]} {
@@ -80,9 +91,13 @@ set netlist {}
 foreach cell [lsort [glob [file join $root build cells *.spice]]] {
     lappend netlist ".include $cell"
 }
-lappend netlist ".include [file join $root build core dac_core.ext.spice]"
+if {$core eq "schematic"} {
+    lappend netlist ".include [file join $root spice dac_core.spice]" ".include [file join $root spice source_array.spice]"
+} else {
+    lappend netlist ".include [file join $root build core dac_core.ext.spice]"
+}
 lappend netlist ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
-set title "($process, $temp C, $vdd V, passives $passive[expr {$seed ne "" ? ", seed $seed" : ""}])"
+set title "($process, $temp C, $vdd V, passives $passive[expr {$seed ne "" ? ", seed $seed" : ""}], $core core)"
 
 if {[file isfile $deck]} {
     set f [open $deck r]
