@@ -39,11 +39,12 @@ build/logic/dac_logic.v: rtl/dac_logic.sv scripts/synth.tcl $(STDCELL)/lib/sg13g
 build/logic/dac_logic.spice: build/logic/dac_logic.v scripts/verilog_to_spice.tcl $(STDCELL)/spice/sg13g2_stdcell.spice
 	tclsh scripts/verilog_to_spice.tcl build/logic/dac_logic.v build/logic/dac_logic.spice
 
-build/stim/%.spice: scripts/stimulus.tcl scripts/measure.tcl
+build/stim/%.spice: scripts/stimulus.tcl scripts/measure.tcl spice/switching_order.txt
 	tclsh scripts/stimulus.tcl $* build/stim
 
 test-measure:
 	tclsh tests/measure_test.tcl
+	tclsh tests/order_test.tcl
 	tclsh tests/spreads_test.tcl
 	tclsh tests/compact_test.tcl
 

@@ -10,8 +10,9 @@ set sine_cycles 1945
 set probe 10e-6
 
 # The dynamic run: codes held one update each through the whole latch and cell chain. The
-# 32-code steps switch two cells of one group (g01, then g11), the others swing the whole array.
-set step_codes {512 544 576 0 1023 1023 256}
+# 32-code steps switch one cell each of g00 and g30, then two cells of g21, and the others
+# swing the whole array.
+set step_codes {480 512 544 0 1023 1023 256}
 
 proc run_ngspice {folder deck} {
     set base [file join $folder [file rootname $deck]]

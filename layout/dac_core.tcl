@@ -1,6 +1,8 @@
 # dac_core layout: eight bias cells, the 8x8 unary matrix with its dummy ring and the binary block.
 # Run from the project root with Magic and the kit's magicrc; writes build/core/dac_core.gds.
 
+source scripts/measure.tcl
+
 # Magic names a cell after the path it is saved to, so work inside the output folder.
 file mkdir build/core
 cd build/core
@@ -339,7 +341,6 @@ set slot 18.0
 set xring 32.8
 set yring 62.0
 set ytop 244.6
-set order {0 1 4 5 6 7 2 3}
 
 # cell origin of slot (r, c), rows -1 and 8 and columns -1 and 8 being the dummy ring
 proc cell_x {c} { global xring slot; expr {$xring + ($c + 1) * $slot + 0.275} }
@@ -400,14 +401,15 @@ for {set r -1} {$r <= 8} {incr r} {
     }
 }
 
-# Metal3 column tracks: 0 VDDA, 1 OUTP, 2 OUTN, 3-10 switch pairs, 11-18 binary bits, 19 binary VC
+# Metal3 column tracks: 0 VDDA, 1 OUTP, 2 OUTN, 3-10 switch pairs, 11-18 binary bits, 19 binary VC.
+# Each cell's switch pair carries the pins of its unary index in the switching order.
 for {set r 0} {$r <= 7} {incr r} {
     set q [expr {$r % 4}]
     for {set c 0} {$c <= 7} {incr c} {
         if {$r == 7 && $c == 3} continue
         set x [cell_x $c]
         set y [cell_y $r]
-        set k [expr {[lsearch $order $c] * 8 + $r}]
+        set k [measure::cell_at $r $c]
         via2 [track $c 1] [expr {$y + 13.3}]
         via2 [track $c 2] [expr {$y + 9.5}]
         foreach {net dy t} [list SP 12.33 [expr {3 + 2 * $q}] SN 10.48 [expr {4 + 2 * $q}]] {

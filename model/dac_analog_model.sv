@@ -21,18 +21,8 @@ module dac_analog_model (
   localparam int GROUPS = 8;
   localparam real PERIOD_NS = 500.0;
 
-  // logical column j lies at physical column 0, 1, 4, 5, 6, 7, 2, 3
-  function automatic int column_at(int j);
-    case (j)
-      2: return 4;
-      3: return 5;
-      4: return 6;
-      5: return 7;
-      6: return 2;
-      7: return 3;
-      default: return j;
-    endcase
-  endfunction
+  // position of each unary cell in the matrix, from the switching order's wiring table
+  `include "switching_order.svh"
 
   // design values, replaced by the extracted ones when a parameter file is given
   real unary_amps[UNARY];
@@ -57,7 +47,7 @@ module dac_analog_model (
   logic clkd;
 
   function automatic int group_of(int u);
-    return 2 * ((u % 8) / 2) + column_at(u / 8) / 4;
+    return 2 * (cell_row(u) / 2) + cell_column(u) / 4;
   endfunction
 
   // binary cells sit at row 7 of column 3, in group 30

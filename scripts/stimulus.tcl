@@ -53,47 +53,10 @@ proc stimulus::sequence {bench} {
             lappend updates {512 {} 1}
         }
         kick {
-            set steps [measure::kick_steps]
-            if {[llength $steps] == 0} {
-                error "no kick steps in the switching order"
-            }
-            lappend updates {*}[lrepeat [expr {$warmup - 1}] [list [lindex $steps 0 1] {} 0]]
-
-            # Each group's rise is held one update, and the way down to the next group's low
-            # code is the fall of both groups, so four groups take eight updates.
-            set codes {}
-            foreach step $steps {
-                lappend codes [lindex $step 1] [lindex $step 2]
-            }
-            set previous {}
-            set directions [dict create]
-            foreach code $codes {
-                set watched {}
-                foreach step $steps {
-                    set group [lindex $step 0]
-                    if {$previous eq ""} {
-                        set watched [list $group]
-                        break
-                    }
-                    if {[measure::is_kick_step $previous $code $group]} {
-                        lappend watched $group
-                        dict lappend directions $group [expr {$code > $previous ? "rise" : "fall"}]
-                    }
-                }
-                if {[llength $watched] == 0} {
-                    error "the kick sequence steps from $previous to $code, which no group watches"
-                }
-                lappend updates [list $code [join $watched ,] 1]
-                set previous $code
-            }
-
-            # every group needs a rise and a fall
-            foreach step $steps {
-                set group [lindex $step 0]
-                set seen [expr {[dict exists $directions $group] ? [dict get $directions $group] : {}}]
-                if {"rise" ni $seen || "fall" ni $seen} {
-                    error "the kick sequence has no rise or no fall outside group $group"
-                }
+            set walk [kick_walk]
+            lappend updates {*}[lrepeat [expr {$warmup - 1}] [list [lindex $walk 0 0] {} 0]]
+            foreach step $walk {
+                lappend updates [list {*}$step 1]
             }
         }
         power {
@@ -109,6 +72,95 @@ proc stimulus::sequence {bench} {
         }
     }
     return $updates
+}
+
+# Shortest walk over multiples of 16 in which every group that has kick steps sees one each
+# way. A step that is no kick step bridges two groups' runs; it names the groups of the next
+# kick step, as the start does, and the kick figure passes over it. Returns a list of
+# {code groups}.
+proc stimulus::kick_walk {} {
+    set groups [lmap step [measure::kick_steps] {lindex $step 0}]
+    if {[llength $groups] == 0} {
+        error "no kick steps in the switching order"
+    }
+    set codes {}
+    for {set m 0} {$m < $measure::unary_cells} {incr m} {
+        lappend codes [expr {16 * $m}]
+    }
+
+    # steps between the codes, each with its watched groups and the bits of what it covers
+    set moves [dict create]
+    foreach from $codes {
+        set list {}
+        foreach to $codes {
+            if {$from == $to} {
+                continue
+            }
+            set watched {}
+            set bits 0
+            set index 0
+            foreach group $groups {
+                if {[measure::is_kick_step $from $to $group]} {
+                    lappend watched $group
+                    set bits [expr {$bits | (1 << (2 * $index + ($to > $from)))}]
+                }
+                incr index
+            }
+            lappend list [list $to $bits [join $watched ,]]
+        }
+        dict set moves $from $list
+    }
+
+    # breadth-first over {code covered} from every start at once, lowest code first, and at
+    # each depth kick steps before bridges
+    set complete [expr {(1 << (2 * [llength $groups])) - 1}]
+    set parent [dict create]
+    set frontier {}
+    foreach code $codes {
+        dict set parent [list $code 0] {}
+        lappend frontier [list $code 0]
+    }
+    set goal {}
+    while {[llength $frontier] > 0 && $goal eq ""} {
+        set next {}
+        foreach bridges {0 1} {
+            foreach state $frontier {
+                lassign $state code covered
+                foreach move [dict get $moves $code] {
+                    lassign $move to bits watched
+                    if {($bits == 0) != $bridges} {
+                        continue
+                    }
+                    set reached [list $to [expr {$covered | $bits}]]
+                    if {[dict exists $parent $reached]} {
+                        continue
+                    }
+                    dict set parent $reached [list $state $watched]
+                    lappend next $reached
+                    if {[lindex $reached 1] == $complete && $goal eq ""} {
+                        set goal $reached
+                    }
+                }
+            }
+        }
+        set frontier $next
+    }
+    if {$goal eq ""} {
+        error "no walk of kick steps watches [join $groups {, }] both ways"
+    }
+
+    set walk {}
+    set state $goal
+    set named ""
+    while {[dict get $parent $state] ne ""} {
+        lassign [dict get $parent $state] previous watched
+        if {$watched ne ""} {
+            set named $watched
+        }
+        set walk [linsert $walk 0 [list [lindex $state 0] $named]]
+        set state $previous
+    }
+    return [linsert $walk 0 [list [lindex $state 0] $named]]
 }
 
 # Capturing edge of update k

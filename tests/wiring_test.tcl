@@ -64,19 +64,19 @@ expect project {trace} 0 {*78 paths traced*, 0 mismatches}
 # wiring faults
 
 expect miswired_cell5 {trace -spice [patched $cases/miswired_cell5.patch]} 1 \
-    {*u5: drives no retiming latch*u6: xlatch5 -> xr5c0 at row 5, column 0, group 20; expected row 6, column 0, group 30*}
+    {*u5: drives no retiming latch*u6: xlatch5 -> xr2c5 at row 2, column 5, group 11; expected row 5, column 2, group 20*}
 expect swapped_switch {trace -spice [patched $cases/wiring_swapped_switch.patch]} 1 \
-    {*u18: xr2c4 has SWP and SWN exchanged*1 mismatch}
+    {*u51: xr2c4 has SWP and SWN exchanged*1 mismatch}
 expect wrong_group {trace -spice [patched $cases/wiring_wrong_group.patch]} 1 \
-    {*u27: xlatch27 -> xr3c5 at row 3, column 5, group 01; expected row 3, column 5, group 11*}
+    {*u24: xlatch24 -> xr3c5 at row 3, column 5, group 01; expected row 3, column 5, group 11*}
 expect outputs_swapped {trace -spice [patched $cases/wiring_outputs_swapped.patch]} 1 \
-    {*u32: xr0c6 has OUTP on outn and OUTN on outp*}
+    {*u21: xr0c6 has OUTP on outn and OUTN on outp*}
 expect shared_switch {trace -spice [patched $cases/wiring_shared_switch.patch]} 1 \
-    {*u8: xlatch8 switches no cell*xr0c0 and xr0c1 share the switch nets*}
+    {*u30: xlatch30 switches no cell*xr0c0 and xr0c1 share the switch nets*}
 expect binary_unit {trace -spice [patched $cases/wiring_binary_unit.patch]} 1 \
     {*b3: xlatchb3 switches 7 cells*expected 8*}
 expect core_bias {trace -spice [patched $cases/wiring_core_bias.patch]} 1 \
-    {*u0: xlatch0 -> xr0c0 at row 0, column 0, group ? (VG on xanalog.vg01 but VC on xanalog.vc00)*}
+    {*u37: xlatch37 -> xr0c0 at row 0, column 0, group ? (VG on xanalog.vg01 but VC on xanalog.vc00)*}
 
 # files the trace cannot read
 

@@ -11,51 +11,51 @@
 + BP3 BN3
 
 * unary cells by physical position, row r and column c (xr<r>c<c>)
-* columns fill in the order 0 1 4 5 6 7 2 3, rows 0 to 7 within a column
+* each cell takes the switch nets of its unary index in the switching order (switching_order.txt)
 
 * row 0
-xr0c0 VDDA VG00 VC00 SP0 SN0 OUTP OUTN cell_unary
-xr0c1 VDDA VG00 VC00 SP8 SN8 OUTP OUTN cell_unary
-xr0c2 VDDA VG00 VC00 SP48 SN48 OUTP OUTN cell_unary
-xr0c3 VDDA VG00 VC00 SP56 SN56 OUTP OUTN cell_unary
-xr0c4 VDDA VG01 VC01 SP16 SN16 OUTP OUTN cell_unary
-xr0c5 VDDA VG01 VC01 SP24 SN24 OUTP OUTN cell_unary
-xr0c6 VDDA VG01 VC01 SP32 SN32 OUTP OUTN cell_unary
-xr0c7 VDDA VG01 VC01 SP40 SN40 OUTP OUTN cell_unary
+xr0c0 VDDA VG00 VC00 SP37 SN37 OUTP OUTN cell_unary
+xr0c1 VDDA VG00 VC00 SP30 SN30 OUTP OUTN cell_unary
+xr0c2 VDDA VG00 VC00 SP2 SN2 OUTP OUTN cell_unary
+xr0c3 VDDA VG00 VC00 SP19 SN19 OUTP OUTN cell_unary
+xr0c4 VDDA VG01 VC01 SP22 SN22 OUTP OUTN cell_unary
+xr0c5 VDDA VG01 VC01 SP55 SN55 OUTP OUTN cell_unary
+xr0c6 VDDA VG01 VC01 SP21 SN21 OUTP OUTN cell_unary
+xr0c7 VDDA VG01 VC01 SP14 SN14 OUTP OUTN cell_unary
 
 * row 1
-xr1c0 VDDA VG00 VC00 SP1 SN1 OUTP OUTN cell_unary
-xr1c1 VDDA VG00 VC00 SP9 SN9 OUTP OUTN cell_unary
-xr1c2 VDDA VG00 VC00 SP49 SN49 OUTP OUTN cell_unary
-xr1c3 VDDA VG00 VC00 SP57 SN57 OUTP OUTN cell_unary
-xr1c4 VDDA VG01 VC01 SP17 SN17 OUTP OUTN cell_unary
-xr1c5 VDDA VG01 VC01 SP25 SN25 OUTP OUTN cell_unary
-xr1c6 VDDA VG01 VC01 SP33 SN33 OUTP OUTN cell_unary
-xr1c7 VDDA VG01 VC01 SP41 SN41 OUTP OUTN cell_unary
+xr1c0 VDDA VG00 VC00 SP26 SN26 OUTP OUTN cell_unary
+xr1c1 VDDA VG00 VC00 SP61 SN61 OUTP OUTN cell_unary
+xr1c2 VDDA VG00 VC00 SP17 SN17 OUTP OUTN cell_unary
+xr1c3 VDDA VG00 VC00 SP47 SN47 OUTP OUTN cell_unary
+xr1c4 VDDA VG01 VC01 SP15 SN15 OUTP OUTN cell_unary
+xr1c5 VDDA VG01 VC01 SP60 SN60 OUTP OUTN cell_unary
+xr1c6 VDDA VG01 VC01 SP58 SN58 OUTP OUTN cell_unary
+xr1c7 VDDA VG01 VC01 SP8 SN8 OUTP OUTN cell_unary
 
 * row 2
-xr2c0 VDDA VG10 VC10 SP2 SN2 OUTP OUTN cell_unary
-xr2c1 VDDA VG10 VC10 SP10 SN10 OUTP OUTN cell_unary
-xr2c2 VDDA VG10 VC10 SP50 SN50 OUTP OUTN cell_unary
-xr2c3 VDDA VG10 VC10 SP58 SN58 OUTP OUTN cell_unary
-xr2c4 VDDA VG11 VC11 SP18 SN18 OUTP OUTN cell_unary
-xr2c5 VDDA VG11 VC11 SP26 SN26 OUTP OUTN cell_unary
-xr2c6 VDDA VG11 VC11 SP34 SN34 OUTP OUTN cell_unary
-xr2c7 VDDA VG11 VC11 SP42 SN42 OUTP OUTN cell_unary
+xr2c0 VDDA VG10 VC10 SP40 SN40 OUTP OUTN cell_unary
+xr2c1 VDDA VG10 VC10 SP49 SN49 OUTP OUTN cell_unary
+xr2c2 VDDA VG10 VC10 SP43 SN43 OUTP OUTN cell_unary
+xr2c3 VDDA VG10 VC10 SP1 SN1 OUTP OUTN cell_unary
+xr2c4 VDDA VG11 VC11 SP51 SN51 OUTP OUTN cell_unary
+xr2c5 VDDA VG11 VC11 SP5 SN5 OUTP OUTN cell_unary
+xr2c6 VDDA VG11 VC11 SP27 SN27 OUTP OUTN cell_unary
+xr2c7 VDDA VG11 VC11 SP48 SN48 OUTP OUTN cell_unary
 
 * row 3
-xr3c0 VDDA VG10 VC10 SP3 SN3 OUTP OUTN cell_unary
-xr3c1 VDDA VG10 VC10 SP11 SN11 OUTP OUTN cell_unary
-xr3c2 VDDA VG10 VC10 SP51 SN51 OUTP OUTN cell_unary
-xr3c3 VDDA VG10 VC10 SP59 SN59 OUTP OUTN cell_unary
-xr3c4 VDDA VG11 VC11 SP19 SN19 OUTP OUTN cell_unary
-xr3c5 VDDA VG11 VC11 SP27 SN27 OUTP OUTN cell_unary
-xr3c6 VDDA VG11 VC11 SP35 SN35 OUTP OUTN cell_unary
-xr3c7 VDDA VG11 VC11 SP43 SN43 OUTP OUTN cell_unary
+xr3c0 VDDA VG10 VC10 SP52 SN52 OUTP OUTN cell_unary
+xr3c1 VDDA VG10 VC10 SP7 SN7 OUTP OUTN cell_unary
+xr3c2 VDDA VG10 VC10 SP3 SN3 OUTP OUTN cell_unary
+xr3c3 VDDA VG10 VC10 SP62 SN62 OUTP OUTN cell_unary
+xr3c4 VDDA VG11 VC11 SP35 SN35 OUTP OUTN cell_unary
+xr3c5 VDDA VG11 VC11 SP24 SN24 OUTP OUTN cell_unary
+xr3c6 VDDA VG11 VC11 SP13 SN13 OUTP OUTN cell_unary
+xr3c7 VDDA VG11 VC11 SP46 SN46 OUTP OUTN cell_unary
 
 * row 4
-xr4c0 VDDA VG20 VC20 SP4 SN4 OUTP OUTN cell_unary
-xr4c1 VDDA VG20 VC20 SP12 SN12 OUTP OUTN cell_unary
-xr4c2 VDDA VG20 VC20 SP52 SN52 OUTP OUTN cell_unary
-xr4c3 VDDA VG20 VC20 SP60 SN60 OUTP OUTN cell_unary
+xr4c0 VDDA VG20 VC20 SP50 SN50 OUTP OUTN cell_unary
+xr4c1 VDDA VG20 VC20 SP11 SN11 OUTP OUTN cell_unary
+xr4c2 VDDA VG20 VC20 SP54 SN54 OUTP OUTN cell_unary
+xr4c3 VDDA VG20 VC20 SP39 SN39 OUTP OUTN cell_unary
 xr4c4 VDDA VG21 VC21 S
