@@ -130,10 +130,13 @@ check_error inl_dnl_reversed {measure::inl_dnl [lreverse $transfer]} {*not posit
 
 # Switching order
 
-check position_first {measure::cell_position 0} {0 0}
-check position_third_column {measure::cell_position 17} {1 4}
-check position_seventh_column {measure::cell_position 48} {0 2}
-check position_last {measure::cell_position 62} {6 3}
+# positions typed in from the wiring table
+check position_first {measure::cell_position 0} {5 7}
+check position_middle {measure::cell_position 17} {1 2}
+check position_late {measure::cell_position 48} {2 7}
+check position_last {measure::cell_position 62} {3 3}
+check cell_at_corner {measure::cell_at 0 0} 37
+check cell_at_binary {measure::cell_at 7 3} -1
 check_error position_binary {measure::cell_position 63} {*no unary cell*}
 check group_binary {measure::group_of 7 3} g30
 check group_corner {measure::group_of 0 7} g01
@@ -142,12 +145,16 @@ check on_zero {measure::unary_on 15} {}
 check on_some {measure::unary_on 47} {0 1}
 check on_full {llength [measure::unary_on 1023]} 63
 check switched_down {measure::unary_switched 800 192} [lrange [measure::unary_on 800] 12 end]
-check kick_steps {measure::kick_steps} {{g00 160 768} {g10 192 800} {g20 224 832} {g30 256 864}}
-check kick_step_up {measure::is_kick_step 160 768 g00} 1
-check kick_step_down {measure::is_kick_step 768 160 g00} 1
-check kick_step_inside {measure::is_kick_step 160 768 g10} 0
-check kick_step_small {measure::is_kick_step 256 272 g00} 0
-check kick_step_32 {measure::is_kick_step 768 256 g00} 1
+
+# Group 10 sits at cells 1 3 7 40 43 49 52 62 and group 01 at 8 14 15 21 22 55 58 60, so each
+# keeps a run of exactly 32 cells (8 to 39 and 23 to 54). No other group has one.
+check kick_steps {measure::kick_steps} {{g01 368 880} {g10 128 640}}
+check kick_step_up {measure::is_kick_step 128 640 g10} 1
+check kick_step_down {measure::is_kick_step 640 128 g10} 1
+check kick_step_inside {measure::is_kick_step 128 640 g01} 0
+check kick_step_small {measure::is_kick_step 256 272 g10} 0
+check kick_step_32 {measure::is_kick_step 880 368 g01} 1
+check kick_step_31 {measure::is_kick_step 384 880 g01} 0
 
 # Kick steps on made-up cascode records: 0.5 V with 20 ns wide bumps, one update every 500 ns
 # from 1 us, the record ending one update after the last
@@ -180,46 +187,50 @@ proc kick_on {group codes bumps} {
 }
 
 # rise at 1.5 us and fall at 2 us, or the reverse
-check kick_fall_larger_last {kick_on g00 {160 768 160 160} {1.52e-6 1e-3 2.02e-6 2e-3}} 2e-3 1e-9
-check kick_fall_larger_first {kick_on g00 {768 160 768 768} {1.52e-6 2e-3 2.02e-6 1e-3}} 2e-3 1e-9
-check kick_negative_rise_first {kick_on g00 {160 768 160 160} {1.52e-6 -2e-3 2.02e-6 1e-3}} 2e-3 1e-9
-check kick_negative_rise_last {kick_on g00 {768 160 768 768} {1.52e-6 1e-3 2.02e-6 -2e-3}} 2e-3 1e-9
-check kick_negative_fall_last {kick_on g00 {160 768 160 160} {1.52e-6 1e-3 2.02e-6 -2e-3}} 2e-3 1e-9
-check kick_negative_fall_first {kick_on g00 {768 160 768 768} {1.52e-6 -2e-3 2.02e-6 1e-3}} 2e-3 1e-9
+check kick_fall_larger_last {kick_on g10 {128 640 128 128} {1.52e-6 1e-3 2.02e-6 2e-3}} 2e-3 1e-9
+check kick_fall_larger_first {kick_on g10 {640 128 640 640} {1.52e-6 2e-3 2.02e-6 1e-3}} 2e-3 1e-9
+check kick_negative_rise_first {kick_on g10 {128 640 128 128} {1.52e-6 -2e-3 2.02e-6 1e-3}} 2e-3 1e-9
+check kick_negative_rise_last {kick_on g10 {640 128 640 640} {1.52e-6 1e-3 2.02e-6 -2e-3}} 2e-3 1e-9
+check kick_negative_fall_last {kick_on g10 {128 640 128 128} {1.52e-6 1e-3 2.02e-6 -2e-3}} 2e-3 1e-9
+check kick_negative_fall_first {kick_on g10 {640 128 640 640} {1.52e-6 -2e-3 2.02e-6 1e-3}} 2e-3 1e-9
 
 # the window closes at the next capturing edge, even when that update holds the code
-check kick_window_next_edge {kick_on g00 {160 768 768 160 160} {1.95e-6 1e-3 2.2e-6 3e-3 2.52e-6 0.5e-3}} 1e-3 1e-9
-check kick_window_record_end {kick_on g00 {160 160 768} {2.45e-6 -1.2e-3}} 1.2e-3 1e-9
+check kick_window_next_edge {kick_on g10 {128 640 640 128 128} {1.95e-6 1e-3 2.2e-6 3e-3 2.52e-6 0.5e-3}} 1e-3 1e-9
+check kick_window_record_end {kick_on g10 {128 128 640} {2.45e-6 -1.2e-3}} 1.2e-3 1e-9
 
 # steps through the watched group, or of fewer than 32 cells, do not count
-check kick_inside_group {kick_on g10 {192 800 160 768} {1.52e-6 1e-3 2.02e-6 2e-3 2.52e-6 3e-3}} 1e-3 1e-9
-check kick_small_step {kick_on g00 {160 768 256 272} {1.52e-6 1e-3 2.02e-6 0.5e-3 2.52e-6 3e-3}} 1e-3 1e-9
+check kick_inside_group {kick_on g01 {368 880 128 640} {1.52e-6 1e-3 2.02e-6 2e-3 2.52e-6 3e-3}} 1e-3 1e-9
+check kick_small_step {kick_on g10 {128 640 256 272} {1.52e-6 1e-3 2.02e-6 0.5e-3 2.52e-6 3e-3}} 1e-3 1e-9
 
-# one update can watch two groups, each on its own record
-proc kick_two_groups {bumped_group} {
-    lassign [bumped_record 2.5e-6 {}] times flat
-    lassign [bumped_record 2.5e-6 {2.02e-6 3e-3}] times bumped
-    set cascodes [dict create g00 $flat g10 $flat]
+# Updates can name two groups, each read on its own record at its own steps. The rise of g10
+# is no step of g01, and the bridge from 640 to 368 is a step of neither.
+set two_groups {{1e-6 128 g10,g01} {1.5e-6 640 g10,g01} {2e-6 368 g10,g01} {2.5e-6 880 g10,g01}}
+proc kick_two_groups {bumped_group bump_time} {
+    lassign [bumped_record 3e-6 {}] times flat
+    lassign [bumped_record 3e-6 [list $bump_time 3e-3]] times bumped
+    set cascodes [dict create g10 $flat g01 $flat]
     dict set cascodes $bumped_group $bumped
-    return [measure::kick_peak $times $cascodes {{1e-6 160 g00} {1.5e-6 768 g00} {2e-6 192 g00,g10}}]
+    return [measure::kick_peak $times $cascodes $::two_groups]
 }
-check kick_second_group {kick_two_groups g10} 3e-3 1e-9
-check kick_first_group {kick_two_groups g00} 3e-3 1e-9
+check kick_second_group {kick_two_groups g01 2.52e-6} 3e-3 1e-9
+check kick_first_group {kick_two_groups g10 1.52e-6} 3e-3 1e-9
+check kick_other_group {kick_two_groups g01 1.52e-6} 0.0 1e-9
+check kick_bridge {kick_two_groups g10 2.02e-6} 0.0 1e-9
 check_error kick_two_groups_one_record {
-    lassign [bumped_record 2.5e-6 {}] times flat
-    measure::kick_peak $times [dict create g00 $flat] {{1e-6 160 g00} {1.5e-6 768 g00} {2e-6 192 g00,g10}}
-} {*no cascode record for group g10*}
-check_error kick_no_step {kick_on g00 {160 176 160} {}} {*no kick step*}
-check_error kick_no_group {kick_on {} {160 768} {}} {*names no group*}
+    lassign [bumped_record 3e-6 {}] times flat
+    measure::kick_peak $times [dict create g10 $flat] $two_groups
+} {*no cascode record for group g01*}
+check_error kick_no_step {kick_on g10 {128 144 128} {}} {*no kick step*}
+check_error kick_no_group {kick_on {} {128 640} {}} {*names no group*}
 check_error kick_no_record {
     lassign [bumped_record 3e-6 {}] times values
-    measure::kick_peak $times [dict create g10 $values] {{1e-6 160 g00} {1.5e-6 768 g00}}
-} {*group g00*}
+    measure::kick_peak $times [dict create g01 $values] {{1e-6 128 g10} {1.5e-6 640 g10}}
+} {*group g10*}
 check_error kick_time_order {
     lassign [bumped_record 3e-6 {}] times values
-    measure::kick_peak $times [dict create g00 $values] {{1.5e-6 160 g00} {1e-6 768 g00}}
+    measure::kick_peak $times [dict create g10 $values] {{1.5e-6 128 g10} {1e-6 640 g10}}
 } {*does not follow*}
-check_error kick_past_record {measure::kick_peak {0 1e-6} {g00 {0.5 0.5}} {{0.5e-6 160 g00} {1.5e-6 768 g00}}} *outside*
+check_error kick_past_record {measure::kick_peak {0 1e-6} {g10 {0.5 0.5}} {{0.5e-6 128 g10} {1.5e-6 640 g10}}} *outside*
 
 # Trim search on a made-up table: full scale 0.9 + 0.01 * code
 
@@ -306,13 +317,15 @@ for {set code 496} {$code <= 527} {incr code} {
 check sim_full_ramp {expr {[string first " $ramp " " $full_codes "] >= 0}} 1
 check sim_full_tail {lrange $full_codes end-3 end} {0 1023 511 512}
 
-# every left group's step both ways, nothing else counted, each update watching a group
+# every watched group's step both ways, nothing else counted, each update naming a group. The
+# shortest walk is g10's rise and fall, a bridge to g01's low code, then g01's rise and fall.
 set codes [measure::read_codes $stim/kick.codes]
 check kick_first_edge {lindex $codes 0 0} 2.0e-6 1e-15
 check kick_first_step {lindex $codes 1 0} 2.5e-6 1e-15
 check kick_spacing {edges_spaced $codes} ok
 check kick_watched {lsearch -all -exact [lmap update $codes {lindex $update 2}] {}} {}
-check kick_count {llength $codes} 8
+check kick_count {llength $codes} 6
+check kick_codes {lmap update $codes {lindex $update 1}} {128 640 128 368 880 368}
 check kick_step_list {
     set found {}
     set previous {}
@@ -464,27 +477,30 @@ lappend rows [list [stimulus::capture_time [llength $updates]] $level]
 write_dat $scratch/sim.dat {time vdiff} $rows
 check sim_post {figure [lindex [run_post sim] 1] max_error_lsb} 0.3 1e-6
 
-# kick: counted bumps of 1 mV on g10's rise and -1.5 mV on g30's fall. The larger ones on g00
-# during g10's rise and on g20 during g30's rise must not count.
+# kick: counted bumps of 1 mV on g10's rise and -1.5 mV on g01's fall. The larger ones on g01
+# during g10's rise, on g10 during g01's rise and on g10 at the bridge must not count.
 set codes [measure::read_codes $stim/kick.codes]
 set previous {}
 foreach update $codes {
     lassign $update edge code groups
     set watched [split $groups ,]
-    if {"g10" in $watched && $previous == 192 && $code == 800} {
+    if {"g10" in $watched && $previous == 128 && $code == 640} {
         set g10_rise $edge
     }
-    if {"g30" in $watched && $previous == 832 && $code == 256} {
-        set g30_fall $edge
+    if {$previous == 128 && $code == 368} {
+        set bridge $edge
     }
-    if {"g30" in $watched && $previous == 256 && $code == 864} {
-        set g30_rise $edge
+    if {"g01" in $watched && $previous == 368 && $code == 880} {
+        set g01_rise $edge
+    }
+    if {"g01" in $watched && $previous == 880 && $code == 368} {
+        set g01_fall $edge
     }
     set previous $code
 }
-set bumps [list vc_g10 $g10_rise 1.0e-3 vc_g00 $g10_rise 3.0e-3 vc_g30 $g30_fall -1.5e-3 \
-    vc_g20 $g30_rise 5.0e-3]
-set columns {vc_g00 vc_g10 vc_g20 vc_g30}
+set bumps [list vc_g10 $g10_rise 1.0e-3 vc_g01 $g10_rise 3.0e-3 vc_g01 $g01_fall -1.5e-3 \
+    vc_g10 $g01_rise 5.0e-3 vc_g10 $bridge 4.0e-3]
+set columns {vc_g01 vc_g10}
 set rows {}
 set record_end [expr {[lindex $codes end 0] + 500e-9}]
 for {set i 0} {$i <= round($record_end / 5e-9)} {incr i} {
@@ -504,7 +520,7 @@ for {set i 0} {$i <= round($record_end / 5e-9)} {incr i} {
 }
 write_dat $scratch/kick.dat [list time {*}$columns] $rows
 check kick_post {figure [lindex [run_post kick] 1] dv_casc_mv} 1.5 1e-6
-write_dat $scratch/kick.dat {time vc_g00 vc_g10 vc_g20} [lmap row $rows {lrange $row 0 3}]
+write_dat $scratch/kick.dat {time vc_g10} [lmap row $rows {list [lindex $row 0] [lindex $row 2]}]
 check kick_post_no_column {lindex [run_post kick] 0} 1
 
 set rows {}

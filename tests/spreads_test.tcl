@@ -32,12 +32,16 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 file mkdir $scratch
 
-# Made-up array, 10 mV a unary cell. The groups are typed in here from the fill order (physical
-# columns 0 1 4 5 6 7 2 3, rows 0 to 7 within a column), not taken from the measurement code.
+# Made-up array, 10 mV a unary cell. The groups of the logical cells are typed in here from the
+# wiring table's rows and columns, not taken from the measurement code.
 
+set cell_groups {
+    g21 g10 g00 g10 g31 g11 g20 g10 g01 g30 g21 g20 g21 g11 g01 g01 g20 g00 g31 g00 g30 g01 g01
+    g30 g11 g20 g00 g11 g31 g31 g00 g30 g21 g21 g30 g11 g20 g00 g31 g20 g10 g31 g21 g10 g21 g30
+    g11 g00 g11 g10 g20 g11 g10 g31 g20 g01 g30 g31 g01 g21 g01 g00 g10
+}
 proc group_of_cell {j} {
-    set column [lindex {0 1 4 5 6 7 2 3} [expr {$j / 8}]]
-    return "g[expr {($j % 8) / 2}][expr {$column / 4}]"
+    return [lindex $::cell_groups $j]
 }
 
 # Group offsets and each group's within-group pattern, both in % of the cell, and the bit
@@ -78,7 +82,7 @@ proc made_up_transfer {offsets patterns bit_errors} {
 # The offsets sum to zero and g30, the group of seven, has none, so the mean cell is 10 mV.
 set offsets {g00 0.4 g01 -0.1 g10 -0.3 g11 0.2 g20 0 g21 0.1 g30 0 g31 -0.3}
 
-# the largest cell error is late (g21's third cell, logical cell 28) and negative
+# the largest cell error is g21's third cell, logical cell 12, and negative
 set patterns {
     g00 {0.1 -0.1} g01 {0.2 -0.2} g10 {0.15 -0.15} g11 {0.05 -0.05}
     g20 {0.25 -0.25} g21 {0.1 0.3 -0.4} g30 {0.3 -0.3} g31 {0.1 -0.1}
@@ -88,14 +92,14 @@ set report [report_of report_late $transfer]
 
 # sums of squares: cells 2 (0.01 + 0.04 + 0.0225 + 0.0025 + 0.0625 + 0.09 + 0.01) + 0.26 = 0.735
 # over 63 - 8, groups 0.40 over 8 - 1
-check cell_first {lindex [spreads::unary_steps $transfer] 0} 0.01005 1e-12
-check cell_second {lindex [spreads::unary_steps $transfer] 1} 0.01003 1e-12
-check cell_28 {lindex [spreads::unary_steps $transfer] 28} 0.00997 1e-12
+check cell_first {lindex [spreads::unary_steps $transfer] 0} 0.01002 1e-12
+check cell_second {lindex [spreads::unary_steps $transfer] 1} 0.0099850 1e-12
+check cell_12 {lindex [spreads::unary_steps $transfer] 12} 0.00997 1e-12
 check bit_steps {lindex [spreads::bit_steps $transfer] 3} [expr {5e-3 * 0.995}] 1e-12
 check mean_lsb {dict get $report unary_mean_lsb} [expr {1023 / (63 + 14.99 / 16)}] 1e-9
 check unary_sigma {dict get $report unary_sigma_pct} [expr {sqrt(0.735 / 55)}] 1e-9
 check unary_worst {dict get $report unary_worst_pct} -0.4 1e-9
-check unary_worst_cell {dict get $report unary_worst_cell} 28
+check unary_worst_cell {dict get $report unary_worst_cell} 12
 check group_sigma {dict get $report group_sigma_pct} [expr {sqrt(0.40 / 7)}] 1e-9
 foreach {group offset} $offsets {
     check group_$group {dict get $report group_${group}_pct} $offset 1e-9
@@ -113,14 +117,14 @@ set names {
 }
 check names {lmap {name value} $report {set name}} [list {*}$names]
 
-# the largest cell error early (g00's first cell) and positive, the largest bit error last
+# the largest cell error g00's first cell, logical cell 2, and positive, the largest bit error last
 set patterns {
     g00 {0.45 -0.15 -0.3} g01 {0.2 -0.2} g10 {0.15 -0.15} g11 {0.05 -0.05}
     g20 {0.25 -0.25} g21 {0.1 -0.1} g30 {0.3 -0.3} g31 {0.4 -0.4}
 }
 set report [report_of report_early [made_up_transfer $offsets $patterns {0.5 -1 2 -3.5}]]
 check unary_worst_early {dict get $report unary_worst_pct} 0.45 1e-9
-check unary_worst_cell_early {dict get $report unary_worst_cell} 0
+check unary_worst_cell_early {dict get $report unary_worst_cell} 2
 check bit_worst_last {dict get $report bit_worst_error_pct} -3.5 1e-9
 
 # no spread at all
@@ -136,7 +140,7 @@ check largest_first {spreads::largest {-0.5 0.2}} 0
 check largest_tie {spreads::largest {0.3 -0.3 0.1}} 0
 check sigma {spreads::sigma {1 2 3 4}} [expr {sqrt(5 / 3.0)}] 1e-12
 check group_sizes {lmap {group cells} [spreads::group_members] {llength $cells}} {8 8 8 8 8 8 7 8}
-check group_first {dict get [spreads::group_members] g01} {16 17 24 25 32 33 40 41}
+check group_first {dict get [spreads::group_members] g01} {8 14 15 21 22 55 58 60}
 check_error sigma_one {spreads::sigma {1}} {*two values*}
 check_error mean_none {spreads::mean {}} {*no values*}
 check_error largest_none {spreads::largest {}} {*no values*}
@@ -170,7 +174,7 @@ lassign [run_script $scratch $script $good] status output
 check script_exit {set status} 0
 if {$status == 0} {
     check script_worst {figure $output unary_worst_pct} -0.4 1e-5
-    check script_cell {figure $output unary_worst_cell} 28
+    check script_cell {figure $output unary_worst_cell} 12
     check script_bit {figure $output bit1_error_pct} -2 1e-5
 }
 set env(SIGNOFF_DIR) $scratch
