@@ -326,6 +326,11 @@ check kick_spacing {edges_spaced $codes} ok
 check kick_watched {lsearch -all -exact [lmap update $codes {lindex $update 2}] {}} {}
 check kick_count {llength $codes} 6
 check kick_codes {lmap update $codes {lindex $update 1}} {128 640 128 368 880 368}
+# the kick deck records the cascode node of exactly the groups with kick steps
+check kick_deck_records {
+    regexp -line {^wrdata kick.dat (.*)$} [measure::read_text [file join $root benches kick.sp]] -> written
+    expr {[lsort $written] eq [lsort [lmap step [measure::kick_steps] {string cat vc_ [lindex $step 0]}]]}
+} 1
 check kick_step_list {
     set found {}
     set previous {}
