@@ -50,21 +50,87 @@ The budgets are one sigma at the slow corner: 0.25 % for a unary cell and 0.15 %
 0.2 V of overdrive, which gives about 0.11 % with the kit's NMOS coefficient of 3.9 mV um, and
 the replica has 768 um2, about 0.08 %. The unary source has 154 um2, about 0.2 %.
 
-The spreads below were measured from the static sweep of one mismatch sample each (scripts/
-spreads.tcl on the linearity data). Each unary cell is the step between codes 16j and 16(j+1),
-each bit is its code against code 0, and the group spread is the spread of the eight group
-means.
+The kit draws each MOS instance's width and length error once (agauss on w and l, 4 nm and
+2 nm for sg13_lv_pmos), not scaled by the device's area. A 0.8 um finger therefore has a 0.5 %
+width error of its own, and N fingers written as one instance with m = N would share it, N times
+the spread that the drawn device has. The schematics write every multi-finger device in the
+kit's own form (w the total width, ng the number of fingers), and scripts/compact_netlist.tcl
+writes the extraction's parallel fingers the same way (unary source w=6.4u ng=8, replica
+w=32u ng=40). Until it did, the extraction carried m = 8 and m = 40, which put the unary stack at
+0.34 % instead of 0.20 % at slow.
 
-=====================================  ===========  ===========  ==========  ==========
-Run                                    Unary sigma  Group sigma  INL (LSB)   DNL (LSB)
-=====================================  ===========  ===========  ==========  ==========
-make mc SEED=7 (tt)                    0.153 %      0.116 %      0.202       0.087
-signoff sim ... linearity, slow, 1     0.181 %      0.116 %      0.138       0.119
-signoff sim ... linearity, slow, 2     0.200 %      0.118 %      0.315       0.123
-=====================================  ===========  ===========  ==========  ==========
+The spreads below come from the static sweep of one mismatch sample each (scripts/spreads.tcl on
+the linearity data). Each unary cell is the step between codes 16j and 16(j + 1), each bit is
+its code against code 0, and the group spread is the spread of the eight group means. The kit's
+draws follow the order in which the netlist expands its devices, so the same seed gives other
+draws on the schematic and on the extraction, and the two columns are samples of one spread.
+
+Ten samples at slow (make mc SEED=1 to 10 CORNER=ss TEMP=-40 VDD=1.08, with CORE=schematic for
+the schematic column, at commit c26c00b), the spreads taken as the RMS over the samples:
+
+=====================================  ===============  ===============
+Figure                                 Extracted core   Schematic core
+=====================================  ===============  ===============
+Unary sigma                            0.187 %          0.195 %
+Unary sigma, lowest and highest        0.160, 0.204 %   0.164, 0.214 %
+Group sigma                            0.180 %          0.162 %
+Group sigma, lowest and highest        0.125, 0.266 %   0.087, 0.256 %
+Bit error sigma (bits 0 to 3)          0.37, 0.30,      0.47, 0.39,
+                                       0.28, 0.23 %     0.21, 0.17 %
+Bit error mean (bits 0 to 3)           +0.30, +0.29,    +0.10, +0.22,
+                                       +0.36, +0.15 %   +0.16, +0.13 %
+Worst INL, worst DNL                   0.32, 0.23 LSB   0.38, 0.17 LSB
+=====================================  ===============  ===============
+
+The two netlists agree within 11 % on the pooled unary, group and bit spreads. Sample by sample
+they differ by more (the group sigma of seed 1 is 0.176 % extracted and 0.104 % schematic),
+because a group sigma is taken from only eight group means and the draws differ. The first three
+samples alone would have shown the group spread 25 % apart, which is why the table pools ten.
+The unary sigma sits under the 0.25 % budget. The group sigma is above its 0.15 % budget,
+though it still holds INL at a third of the limit with the present switching order.
 
 Without mismatch the sweep gives INL 0.034, 0.037 and 0.030 LSB and DNL 0.038, 0.039 and 0.035
-LSB at tt, slow and fast (signoff sim ... linearity --samples 0).
+LSB at tt, slow and fast (signoff sim ... linearity --samples 0, before the present switching
+order; 0.036 and 0.039 LSB at tt with it).
+
+Switching order
+---------------
+
+The thermometer decoder is plain: output U<k> turns on when the code's six MSBs exceed k. The
+order in which the cells take part lives in the hand-written wiring from the latches to the
+cells, spice/switching_order.txt, which gives the row and column of the cell behind each output.
+spice/source_array.spice, the drawn core (layout/dac_core.tcl), the wiring trace, the kick
+stimulus, the model and the spreads all read their positions from it.
+
+scripts/switching_order.tcl writes that table. It searches the order of the 63 unary cells by
+simulated annealing (seed 7, 100,000 moves, about 95 CPU-seconds) and scores an order by the INL
+that position-dependent errors leave, with an endpoint fit over the 1024 codes and each pattern's
+mean taken out, since a common error is a gain error:
+
+* a linear gradient of 0.1 % across the columns (x) and along the rows (y),
+* a centre-symmetric error, 0.1 % at the corner cells and quadratic in the distance from the
+  middle,
+* a step of 0.2 % between the left and right halves,
+* independent errors of the eight bias groups, as the worst code's INL sigma per unit of group
+  sigma.
+
+The search keeps one constraint that the kick row needs: at least one left and one right group
+must each have a run of 32 or more consecutive cells that holds none of their own cells, so that
+a code step switches 32 cells outside that group and none inside it.
+
+==========================================  ========  ========  ========  ========  ============
+Order                                       x (LSB)   y (LSB)   centre    step      group
+==========================================  ========  ========  ========  ========  ============
+columns 0, 1, 4, 5, 6, 7, 2, 3 (before)     0.110     0.018     0.045     0.260     92 / sigma
+searched, seed 7 (now)                      0.014     0.017     0.011     0.035     40 / sigma
+==========================================  ========  ========  ========  ========  ============
+
+The old order filled a column at a time and a half of the array at a time, so a left/right
+difference went straight into INL. The searched order spreads each group along the code range.
+Groups g10 (cells 8 to 39) and g01 (cells 23 to 54) keep their runs, so the kick steps are 128
+to 640 and 368 to 880, each run in both directions. tests/order_test.tcl holds the old order's
+figures as known answers (the step case in closed form, 16 x 16 x (1 + 1/63) x 0.1 % = 0.260
+LSB), checks the committed table against its aims and rejects broken tables.
 
 Headroom
 --------
@@ -177,8 +243,18 @@ A run of the OSDI models in ngspice 45 ends at the first Newton attempt that fai
 retry evaluates the devices at the failed iterate and never recovers. We met such stops at the
 latch clock's switching (13 to 14 ns after a clock edge), at the falling CLKD and at the
 stimulus buffers' edges. The fixture now uses Gear integration with reltol = 1e-4, a
-truncation-error factor of 3, KLU, a 10 GOhm shunt from every node to ground, and the 10 pF
-supply decoupling. The attempts that led there are listed under the design failures below.
+truncation-error factor of 3, KLU and the 10 pF supply decoupling. The attempts that led there
+are listed under the design failures below.
+
+No solver aid may move a figure by more than 0.01 %. benches/bench_aids.tcl solves the static
+circuit's full scale (code 0, then make-before-break to code 1023) once with the static benches'
+options and once with each aid of the transient fixture. At tt (scripts/run_bench.tcl bench_aids
+tt 27 1.2) the full scale is 0.498394 V, and reltol = 1e-4 and Gear with trtol = 3 move it by
+less than 0.0001 %. The 10 GOhm shunt from every node to ground that the fixture used to carry
+(rshunt) moved it by -0.216 %, because every node near a volt leaks a few tens of pA, so it is
+gone. Without it the kick deck at tt took 22,723 Newton iterations and 4,691 accepted time
+points, against 22,569 and 4,686 with it, and the sim, kick and settle decks ran to their ends
+at tt, slow and fast (scripts/run_bench.tcl, before the present switching order for sim).
 
 The settle bench caps the time step at 1 ns for 450 ns after the 511 to 512 edge, with
 breakpoints of a source that drives only its own resistor, so that the band crossing is not

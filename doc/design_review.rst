@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through it by hand and with small behavioural scripts, and reported only faults
 they could show. A second reading of the plan and the specification added two cases (R1 and R2
 below). A review of the first landing (its netlists traced, its benches rerun at three corners
-and one mismatch sample taken apart) added L1 to L9. The table keeps each finding, the change it
+and one mismatch sample taken apart) added L1 to L9, and a review of the first signed-off
+landing (netlists and layout read, benches rerun, mismatch samples that CI does not use, the
+model refitted outside the project) added S1 to S15. The S rows are listed as each is built. The table keeps each finding, the change it
 caused, the test or run that covers it and where that stands in the current design. "Open" means
 the covering run exists but the figure is not met or not yet judged.
 
@@ -213,3 +215,37 @@ the covering run exists but the figure is not met or not yet judged.
        and the walk kept in make sim.
      - tests/wiring_test.tcl, with the latch of cell 5 wired to output 6 in a patched copy
      - Built. The trace passes on the project and reports the patched copy.
+   * - S1
+     - The compacted extraction wrote parallel fingers as one instance with m (unary source
+       w=0.8u m=8, replica m=40). The kit draws agauss(w, 4 nm) once per instance, so the
+       fingers shared one finger's 0.5 % width error: unary stack 0.342 % against 0.195 % in
+       the schematic's form at slow, and one sample's INL/DNL 0.416/0.263 LSB against
+       0.283/0.134 LSB.
+     - serious
+     - Merged fingers in the kit's form (w the sum, ng = N, no m) in scripts/compact_netlist.tcl.
+     - tests/compact_test.tcl (the form, no m on a transistor, a half finger rejected); the
+       matching table in the design notes
+     - Built. Ten samples at slow on each netlist: unary 0.187 % extracted against 0.195 %
+       schematic, group 0.180 against 0.162 %, bits 0.30 against 0.33 % (pooled).
+   * - S2
+     - rshunt = 1e10 on every node of the transient benches took 0.216 % off full scale, and the
+       model fitted that gain as a slow tail.
+     - serious
+     - No shunt. Each remaining solver aid is checked against the plain static circuit.
+     - benches/bench_aids.tcl (reltol and Gear move full scale by less than 0.0001 %); every
+       transient bench at tt, slow and fast in CI
+     - Built. The kick deck at tt took the same Newton iterations (22,723 against 22,569) and
+       every transient ran to its end without the shunt.
+   * - S3
+     - Columns filled 0, 1, 4, 5, 6, 7, 2, 3, a half at a time: 92 times the group sigma, 0.11
+       LSB for a 0.1 % x-gradient and 0.26 LSB for a 0.2 % left/right step.
+     - serious
+     - A cell-level order from an annealing search (scripts/switching_order.tcl) under the
+       constraint that a left and a right group each keep a run of 32 cells. The wiring table
+       drives the array, the drawn core, the stimulus, the model and the tests.
+     - tests/order_test.tcl; the gradient table in the design notes; inl; kick on groups g10
+       and g01
+     - Built. 40 times the group sigma, 0.014 (x), 0.017 (y), 0.011 (centre) and 0.035 LSB
+       (step).
+KICK_ROW
+HEADROOM_ROWS
