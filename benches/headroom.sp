@@ -73,6 +73,82 @@ let margins[50] = @n.xdist.xmk7.nsg13_lv_nmos[vds] - @n.xdist.xmk7.nsg13_lv_nmos
 let margin_mv = vecmin(margins) * 1e3
 echo "margin_mv = $&margin_mv"
 print margins
+
+* bias chain at the same point: every source and cascode, and each stack's drain-side device.
+* Left out because they run linear by design: the lower devices of every stack (trim_mirror
+* MN2-MN5, MND2-MND5, MB2 under the NCAS diode, MB3-MB7 on NBIAS; bias_dist MB*_2-5, MC*_2-5;
+* bias_cell MS1, MS2) and the trim leg switches MW0-MW4.
+let bias = vector(60)
+
+* trim_mirror: sources, cascode, reference stacks, NCAS diode, level shift
+let bias[0] = @n.xtrim.xmf.nsg13_lv_pmos[vds] - @n.xtrim.xmf.nsg13_lv_pmos[vdss]
+let bias[1] = @n.xtrim.xml0.nsg13_lv_pmos[vds] - @n.xtrim.xml0.nsg13_lv_pmos[vdss]
+let bias[2] = @n.xtrim.xml1.nsg13_lv_pmos[vds] - @n.xtrim.xml1.nsg13_lv_pmos[vdss]
+let bias[3] = @n.xtrim.xml2.nsg13_lv_pmos[vds] - @n.xtrim.xml2.nsg13_lv_pmos[vdss]
+let bias[4] = @n.xtrim.xml3.nsg13_lv_pmos[vds] - @n.xtrim.xml3.nsg13_lv_pmos[vdss]
+let bias[5] = @n.xtrim.xml4.nsg13_lv_pmos[vds] - @n.xtrim.xml4.nsg13_lv_pmos[vdss]
+let bias[6] = @n.xtrim.xmk.nsg13_lv_pmos[vds] - @n.xtrim.xmk.nsg13_lv_pmos[vdss]
+let bias[7] = @n.xtrim.xmc.nsg13_lv_nmos[vds] - @n.xtrim.xmc.nsg13_lv_nmos[vdss]
+let bias[8] = @n.xtrim.xmn1.nsg13_lv_nmos[vds] - @n.xtrim.xmn1.nsg13_lv_nmos[vdss]
+let bias[9] = @n.xtrim.xmnd1.nsg13_lv_nmos[vds] - @n.xtrim.xmnd1.nsg13_lv_nmos[vdss]
+let bias[10] = @n.xtrim.xmb1.nsg13_lv_nmos[vds] - @n.xtrim.xmb1.nsg13_lv_nmos[vdss]
+let bias[11] = @n.xtrim.xmls.nsg13_lv_nmos[vds] - @n.xtrim.xmls.nsg13_lv_nmos[vdss]
+
+* bias_dist: drain-side device of every sink stack, and the VG sink cascodes
+let bias[12] = @n.xdist.xmb0_1.nsg13_lv_nmos[vds] - @n.xdist.xmb0_1.nsg13_lv_nmos[vdss]
+let bias[13] = @n.xdist.xmc0_1.nsg13_lv_nmos[vds] - @n.xdist.xmc0_1.nsg13_lv_nmos[vdss]
+let bias[14] = @n.xdist.xmk0.nsg13_lv_nmos[vds] - @n.xdist.xmk0.nsg13_lv_nmos[vdss]
+let bias[15] = @n.xdist.xmb1_1.nsg13_lv_nmos[vds] - @n.xdist.xmb1_1.nsg13_lv_nmos[vdss]
+let bias[16] = @n.xdist.xmc1_1.nsg13_lv_nmos[vds] - @n.xdist.xmc1_1.nsg13_lv_nmos[vdss]
+let bias[17] = @n.xdist.xmk1.nsg13_lv_nmos[vds] - @n.xdist.xmk1.nsg13_lv_nmos[vdss]
+let bias[18] = @n.xdist.xmb2_1.nsg13_lv_nmos[vds] - @n.xdist.xmb2_1.nsg13_lv_nmos[vdss]
+let bias[19] = @n.xdist.xmc2_1.nsg13_lv_nmos[vds] - @n.xdist.xmc2_1.nsg13_lv_nmos[vdss]
+let bias[20] = @n.xdist.xmk2.nsg13_lv_nmos[vds] - @n.xdist.xmk2.nsg13_lv_nmos[vdss]
+let bias[21] = @n.xdist.xmb3_1.nsg13_lv_nmos[vds] - @n.xdist.xmb3_1.nsg13_lv_nmos[vdss]
+let bias[22] = @n.xdist.xmc3_1.nsg13_lv_nmos[vds] - @n.xdist.xmc3_1.nsg13_lv_nmos[vdss]
+let bias[23] = @n.xdist.xmk3.nsg13_lv_nmos[vds] - @n.xdist.xmk3.nsg13_lv_nmos[vdss]
+let bias[24] = @n.xdist.xmb4_1.nsg13_lv_nmos[vds] - @n.xdist.xmb4_1.nsg13_lv_nmos[vdss]
+let bias[25] = @n.xdist.xmc4_1.nsg13_lv_nmos[vds] - @n.xdist.xmc4_1.nsg13_lv_nmos[vdss]
+let bias[26] = @n.xdist.xmk4.nsg13_lv_nmos[vds] - @n.xdist.xmk4.nsg13_lv_nmos[vdss]
+let bias[27] = @n.xdist.xmb5_1.nsg13_lv_nmos[vds] - @n.xdist.xmb5_1.nsg13_lv_nmos[vdss]
+let bias[28] = @n.xdist.xmc5_1.nsg13_lv_nmos[vds] - @n.xdist.xmc5_1.nsg13_lv_nmos[vdss]
+let bias[29] = @n.xdist.xmk5.nsg13_lv_nmos[vds] - @n.xdist.xmk5.nsg13_lv_nmos[vdss]
+let bias[30] = @n.xdist.xmb6_1.nsg13_lv_nmos[vds] - @n.xdist.xmb6_1.nsg13_lv_nmos[vdss]
+let bias[31] = @n.xdist.xmc6_1.nsg13_lv_nmos[vds] - @n.xdist.xmc6_1.nsg13_lv_nmos[vdss]
+let bias[32] = @n.xdist.xmk6.nsg13_lv_nmos[vds] - @n.xdist.xmk6.nsg13_lv_nmos[vdss]
+let bias[33] = @n.xdist.xmb7_1.nsg13_lv_nmos[vds] - @n.xdist.xmb7_1.nsg13_lv_nmos[vdss]
+let bias[34] = @n.xdist.xmc7_1.nsg13_lv_nmos[vds] - @n.xdist.xmc7_1.nsg13_lv_nmos[vdss]
+let bias[35] = @n.xdist.xmk7.nsg13_lv_nmos[vds] - @n.xdist.xmk7.nsg13_lv_nmos[vdss]
+
+* bias_cell of every group: drain-side source device, replica cascode, VC diode
+let bias[36] = @n.xcore.xbias00_xms3.nsg13_lv_pmos[vds] - @n.xcore.xbias00_xms3.nsg13_lv_pmos[vdss]
+let bias[37] = @n.xcore.xbias00_xmc.nsg13_lv_pmos[vds] - @n.xcore.xbias00_xmc.nsg13_lv_pmos[vdss]
+let bias[38] = @n.xcore.xbias00_xmd.nsg13_lv_pmos[vds] - @n.xcore.xbias00_xmd.nsg13_lv_pmos[vdss]
+let bias[39] = @n.xcore.xbias01_xms3.nsg13_lv_pmos[vds] - @n.xcore.xbias01_xms3.nsg13_lv_pmos[vdss]
+let bias[40] = @n.xcore.xbias01_xmc.nsg13_lv_pmos[vds] - @n.xcore.xbias01_xmc.nsg13_lv_pmos[vdss]
+let bias[41] = @n.xcore.xbias01_xmd.nsg13_lv_pmos[vds] - @n.xcore.xbias01_xmd.nsg13_lv_pmos[vdss]
+let bias[42] = @n.xcore.xbias10_xms3.nsg13_lv_pmos[vds] - @n.xcore.xbias10_xms3.nsg13_lv_pmos[vdss]
+let bias[43] = @n.xcore.xbias10_xmc.nsg13_lv_pmos[vds] - @n.xcore.xbias10_xmc.nsg13_lv_pmos[vdss]
+let bias[44] = @n.xcore.xbias10_xmd.nsg13_lv_pmos[vds] - @n.xcore.xbias10_xmd.nsg13_lv_pmos[vdss]
+let bias[45] = @n.xcore.xbias11_xms3.nsg13_lv_pmos[vds] - @n.xcore.xbias11_xms3.nsg13_lv_pmos[vdss]
+let bias[46] = @n.xcore.xbias11_xmc.nsg13_lv_pmos[vds] - @n.xcore.xbias11_xmc.nsg13_lv_pmos[vdss]
+let bias[47] = @n.xcore.xbias11_xmd.nsg13_lv_pmos[vds] - @n.xcore.xbias11_xmd.nsg13_lv_pmos[vdss]
+let bias[48] = @n.xcore.xbias20_xms3.nsg13_lv_pmos[vds] - @n.xcore.xbias20_xms3.nsg13_lv_pmos[vdss]
+let bias[49] = @n.xcore.xbias20_xmc.nsg13_lv_pmos[vds] - @n.xcore.xbias20_xmc.nsg13_lv_pmos[vdss]
+let bias[50] = @n.xcore.xbias20_xmd.nsg13_lv_pmos[vds] - @n.xcore.xbias20_xmd.nsg13_lv_pmos[vdss]
+let bias[51] = @n.xcore.xbias21_xms3.nsg13_lv_pmos[vds] - @n.xcore.xbias21_xms3.nsg13_lv_pmos[vdss]
+let bias[52] = @n.xcore.xbias21_xmc.nsg13_lv_pmos[vds] - @n.xcore.xbias21_xmc.nsg13_lv_pmos[vdss]
+let bias[53] = @n.xcore.xbias21_xmd.nsg13_lv_pmos[vds] - @n.xcore.xbias21_xmd.nsg13_lv_pmos[vdss]
+let bias[54] = @n.xcore.xbias30_xms3.nsg13_lv_pmos[vds] - @n.xcore.xbias30_xms3.nsg13_lv_pmos[vdss]
+let bias[55] = @n.xcore.xbias30_xmc.nsg13_lv_pmos[vds] - @n.xcore.xbias30_xmc.nsg13_lv_pmos[vdss]
+let bias[56] = @n.xcore.xbias30_xmd.nsg13_lv_pmos[vds] - @n.xcore.xbias30_xmd.nsg13_lv_pmos[vdss]
+let bias[57] = @n.xcore.xbias31_xms3.nsg13_lv_pmos[vds] - @n.xcore.xbias31_xms3.nsg13_lv_pmos[vdss]
+let bias[58] = @n.xcore.xbias31_xmc.nsg13_lv_pmos[vds] - @n.xcore.xbias31_xmc.nsg13_lv_pmos[vdss]
+let bias[59] = @n.xcore.xbias31_xmd.nsg13_lv_pmos[vds] - @n.xcore.xbias31_xmd.nsg13_lv_pmos[vdss]
+
+let bias_margin_mv = vecmin(bias) * 1e3
+echo "bias_margin_mv = $&bias_margin_mv"
+print bias
 .endc
 
 .end
