@@ -5,6 +5,7 @@ set crossings {
     {slow_cold      ss -40 1.08 typ}
     {fast_hot_low   ff  85 1.08 typ}
     {fast_res_high  ff  85 1.32 wcs}
+    {fast_low_res_high ff 85 1.08 wcs}
     {slow_res_low   ss -40 1.08 bcs}
     {sf_cold        sf -40 1.2  typ}
     {fs_hot         fs  85 1.2  typ}
@@ -12,7 +13,7 @@ set crossings {
 
 # bench, its post-scripts, and the figures it prints
 set benches {
-    {headroom {} margin_mv}
+    {headroom {} {margin_mv bias_margin_mv}}
     {trim {} {fs_error_pct fs_error_untrimmed_pct trim_code}}
     {settle benches/settle_post.tcl t_settle_ns}
 }
@@ -86,7 +87,7 @@ foreach run $queue {
     if {$status ne "ok"} {
         incr failures
     }
-    set line [format "%-14s %-3s %4s C %5s V  res/cap %-4s %-9s %s  (%s)" $name $process $temp $vdd $passive $bench [join $values ", "] $status]
+    set line [format "%-17s %-3s %4s C %5s V  res/cap %-4s %-9s %s  (%s)" $name $process $temp $vdd $passive $bench [join $values ", "] $status]
     puts $line
     puts $out $line
 }
