@@ -30,12 +30,12 @@ C {lab_pin.sym} 980 0 0 0 {name=l14 lab=VC}
 C {lab_pin.sym} 1020 -30 0 1 {name=l15 lab=src}
 C {lab_pin.sym} 1020 0 0 1 {name=l16 lab=VDDA}
 T {replica of five cascodes} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=MD l=10u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=MD l=10u w=0.74u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 250 0 1 {name=l17 lab=VC}
 C {lab_pin.sym} 80 220 0 0 {name=l18 lab=VC}
 C {lab_pin.sym} 120 190 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 120 220 0 1 {name=l20 lab=VDDA}
-T {sets source Vsd near Vov + 0.1 V} 40 270 0 0 0.2 0.2 {}
+T {VC as high as the binary source's margin at slow allows} 40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 220 0 0 {name=CG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 190 0 0 {name=l21 lab=VG}
 C {lab_pin.sym} 400 250 0 0 {name=l22 lab=VDDA}

@@ -49,15 +49,15 @@ C {lab_pin.sym} 680 220 0 0 {name=l26 lab=VC}
 C {lab_pin.sym} 720 190 0 1 {name=l27 lab=src}
 C {lab_pin.sym} 720 220 0 1 {name=l28 lab=VDDA}
 T {cascode at the unary density} 640 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 220 0 0 {name=MP l=4.8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 220 0 0 {name=MP l=4.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 250 0 1 {name=l29 lab=OUTP}
 C {lab_pin.sym} 980 220 0 0 {name=l30 lab=SWP}
 C {lab_pin.sym} 1020 190 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 1020 220 0 1 {name=l32 lab=VDDA}
-T {switch at the unary density, so the tail sits as high} 940 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 440 0 0 {name=MN l=4.8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch at the unary density, narrowed at the unit's longest drawable L} 940 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 440 0 0 {name=MN l=4.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 1 {name=l33 lab=OUTN}
 C {lab_pin.sym} 80 440 0 0 {name=l34 lab=SWN}
 C {lab_pin.sym} 120 410 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 120 440 0 1 {name=l36 lab=VDDA}
-T {switch at the unary density} 40 490 0 0 0.2 0.2 {}
+T {switch at the unary density, 0.15 um under the gate only} 40 490 0 0 0.2 0.2 {}

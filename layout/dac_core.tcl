@@ -4,6 +4,9 @@
 # Magic names a cell after the path it is saved to, so work inside the output folder.
 file mkdir build/core
 cd build/core
+
+# Magic's load reads a saved cell and paint only adds to it, so start from no saved cells.
+file delete {*}[glob -nocomplain *.mag]
 drc off
 snap internal
 
@@ -97,20 +100,20 @@ proc draw_unary {dummy} {
 
     # cascode and switch pair on one tail diffusion
     rect pdiff 9.25 9.0 10.95 13.8
-    rect pdiff 10.95 12.8 12.6 13.8
-    rect pdiff 10.95 9.0 12.6 10.0
+    rect pdiff 10.95 13.3 12.6 13.8
+    rect pdiff 10.95 9.0 12.6 9.5
     rect poly 9.7 8.82 10.2 14.6
     rect poly 11.15 12.18 12.15 13.98
     rect poly 11.15 8.82 12.15 10.63
     rect pdc 9.395 9.07 9.555 13.73
-    rect pdc 12.295 12.87 12.455 13.73
-    rect pdc 12.295 9.07 12.455 9.93
+    rect pdc 12.295 13.37 12.455 13.73
+    rect pdc 12.295 9.07 12.455 9.43
     rect pc 9.87 14.3 10.03 14.46
     rect pc 11.57 12.25 11.73 12.41
     rect pc 11.57 10.4 11.73 10.56
     rect m1 8.625 9.02 9.605 13.78
-    rect m1 12.275 12.82 12.475 13.78
-    rect m1 12.275 9.02 12.475 9.98
+    rect m1 12.275 13.32 12.475 13.78
+    rect m1 12.275 9.02 12.475 9.48
     pad m1 9.95 14.38 0.15
     pad m1 11.65 12.33 0.15
     pad m1 11.65 10.48 0.15
@@ -170,8 +173,13 @@ proc draw_binary {} {
         rect m1 9.425 [expr {$y0 + 4.62}] 9.625 [expr {$y0 + 5.63}]
 
         # cascode and SWP switch on one strip, SWN switch below
-        rect pdiff 9.3 [expr {$y0 + 4.6}] 16.05 [expr {$y0 + 4.9}]
-        rect pdiff 10.375 [expr {$y0 + 2.2}] 16.05 [expr {$y0 + 2.5}]
+        # The switches narrow to 0.15 um under their gates only, since a contact needs 0.3 um.
+        foreach {x1 bottom} {9.3 4.6  10.375 2.2} {
+            set y [expr {$y0 + $bottom}]
+            rect pdiff $x1 $y 10.7 [expr {$y + 0.3}]
+            rect pdiff 10.7 $y 15.675 [expr {$y + 0.15}]
+            rect pdiff 15.675 $y 16.05 [expr {$y + 0.3}]
+        }
         rect poly 10.8 [expr {$y0 + 4.42}] 15.6 [expr {$y0 + 5.08}]
         rect poly 13.05 [expr {$y0 + 5.08}] 13.35 [expr {$y0 + 5.55}]
         rect poly 10.8 [expr {$y0 + 2.02}] 15.6 [expr {$y0 + 2.68}]
@@ -246,7 +254,7 @@ proc draw_bias {} {
     rect m1 -0.7 40.9 11.2 41.2
 
     # MD, diode on VC
-    rect pdiff 0.4 41.4 11.3 42.0
+    rect pdiff 0.4 41.4 11.3 42.14
     rect poly 0.85 41.22 10.85 42.63
     rect pc 1.0 42.4 10.7 42.56
     rect pdc 0.545 41.62 0.705 41.78
