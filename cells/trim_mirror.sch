@@ -119,29 +119,29 @@ C {lab_pin.sym} 720 850 0 1 {name=l73 lab=mb5}
 C {lab_pin.sym} 680 880 0 0 {name=l74 lab=NBIAS}
 C {lab_pin.sym} 720 910 0 1 {name=l75 lab=mb6}
 C {lab_pin.sym} 720 880 0 1 {name=l76 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=MN1 l=10u w=8.802u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=MN1 l=10u w=8.667u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 850 0 1 {name=l77 lab=ref}
 C {lab_pin.sym} 980 880 0 0 {name=l78 lab=NBIAS}
 C {lab_pin.sym} 1020 910 0 1 {name=l79 lab=mn1}
 C {lab_pin.sym} 1020 880 0 1 {name=l80 lab=VSSA}
-T {reference stack, nine 0.978 um fingers of ten: 3.27 to a sink, full scale 1.5 % high} 940 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1100 0 0 {name=MN2 l=10u w=8.802u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference stack, nine 0.963 um fingers of ten: 3.32 to a sink, puts the untrimmed path mid-window} 940 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1100 0 0 {name=MN2 l=10u w=8.667u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1070 0 1 {name=l81 lab=mn1}
 C {lab_pin.sym} 80 1100 0 0 {name=l82 lab=NBIAS}
 C {lab_pin.sym} 120 1130 0 1 {name=l83 lab=mn2}
 C {lab_pin.sym} 120 1100 0 1 {name=l84 lab=VSSA}
 T {strong inversion, drain held as the sinks} 40 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MN3 l=10u w=8.802u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MN3 l=10u w=8.667u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 1 {name=l85 lab=mn2}
 C {lab_pin.sym} 380 1100 0 0 {name=l86 lab=NBIAS}
 C {lab_pin.sym} 420 1130 0 1 {name=l87 lab=mn3}
 C {lab_pin.sym} 420 1100 0 1 {name=l88 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1100 0 0 {name=MN4 l=10u w=8.802u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1100 0 0 {name=MN4 l=10u w=8.667u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1070 0 1 {name=l89 lab=mn3}
 C {lab_pin.sym} 680 1100 0 0 {name=l90 lab=NBIAS}
 C {lab_pin.sym} 720 1130 0 1 {name=l91 lab=mn4}
 C {lab_pin.sym} 720 1100 0 1 {name=l92 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1100 0 0 {name=MN5 l=10u w=8.802u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1100 0 0 {name=MN5 l=10u w=8.667u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1070 0 1 {name=l93 lab=mn4}
 C {lab_pin.sym} 980 1100 0 0 {name=l94 lab=NBIAS}
 C {lab_pin.sym} 1020 1130 0 1 {name=l95 lab=VSSA}
@@ -164,28 +164,28 @@ C {lab_pin.sym} 680 1320 0 0 {name=l406 lab=refd}
 C {lab_pin.sym} 720 1350 0 1 {name=l407 lab=NBIAS}
 C {lab_pin.sym} 720 1320 0 1 {name=l408 lab=VSSA}
 T {level shift: the cascode's drain sits a Vgs above NBIAS} 640 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1320 0 0 {name=MND1 l=10u w=0.978u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1320 0 0 {name=MND1 l=10u w=0.963u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1290 0 1 {name=l409 lab=NBIAS}
 C {lab_pin.sym} 980 1320 0 0 {name=l410 lab=NBIAS}
 C {lab_pin.sym} 1020 1350 0 1 {name=l411 lab=nd1}
 C {lab_pin.sym} 1020 1320 0 1 {name=l412 lab=VSSA}
 T {tenth finger of the reference as a plain diode, carries the level shift current} 940 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1540 0 0 {name=MND2 l=10u w=0.978u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1540 0 0 {name=MND2 l=10u w=0.963u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1510 0 1 {name=l413 lab=nd1}
 C {lab_pin.sym} 80 1540 0 0 {name=l414 lab=NBIAS}
 C {lab_pin.sym} 120 1570 0 1 {name=l415 lab=nd2}
 C {lab_pin.sym} 120 1540 0 1 {name=l416 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1540 0 0 {name=MND3 l=10u w=0.978u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1540 0 0 {name=MND3 l=10u w=0.963u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1510 0 1 {name=l417 lab=nd2}
 C {lab_pin.sym} 380 1540 0 0 {name=l418 lab=NBIAS}
 C {lab_pin.sym} 420 1570 0 1 {name=l419 lab=nd3}
 C {lab_pin.sym} 420 1540 0 1 {name=l420 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1540 0 0 {name=MND4 l=10u w=0.978u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1540 0 0 {name=MND4 l=10u w=0.963u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1510 0 1 {name=l421 lab=nd3}
 C {lab_pin.sym} 680 1540 0 0 {name=l422 lab=NBIAS}
 C {lab_pin.sym} 720 1570 0 1 {name=l423 lab=nd4}
 C {lab_pin.sym} 720 1540 0 1 {name=l424 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1540 0 0 {name=MND5 l=10u w=0.978u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1540 0 0 {name=MND5 l=10u w=0.963u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1510 0 1 {name=l425 lab=nd4}
 C {lab_pin.sym} 980 1540 0 0 {name=l426 lab=NBIAS}
 C {lab_pin.sym} 1020 1570 0 1 {name=l427 lab=VSSA}
