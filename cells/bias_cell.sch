@@ -35,7 +35,7 @@ C {lab_pin.sym} 120 250 0 1 {name=l17 lab=VC}
 C {lab_pin.sym} 80 220 0 0 {name=l18 lab=VC}
 C {lab_pin.sym} 120 190 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 120 220 0 1 {name=l20 lab=VDDA}
-T {VC as high as the binary source's margin at slow allows} 40 270 0 0 0.2 0.2 {}
+T {0.74 um: VC as high as the binary source's margin at slow allows} 40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 220 0 0 {name=CG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 190 0 0 {name=l21 lab=VG}
 C {lab_pin.sym} 400 250 0 0 {name=l22 lab=VDDA}

@@ -54,10 +54,10 @@ C {lab_pin.sym} 1020 250 0 1 {name=l29 lab=OUTP}
 C {lab_pin.sym} 980 220 0 0 {name=l30 lab=SWP}
 C {lab_pin.sym} 1020 190 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 1020 220 0 1 {name=l32 lab=VDDA}
-T {switch at the unary density, narrowed at the unit's longest drawable L} 940 270 0 0 0.2 0.2 {}
+T {switch at the unary density, W 0.15 since L 4.8 is all the unit holds} 940 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 440 0 0 {name=MN l=4.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 1 {name=l33 lab=OUTN}
 C {lab_pin.sym} 80 440 0 0 {name=l34 lab=SWN}
 C {lab_pin.sym} 120 410 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 120 440 0 1 {name=l36 lab=VDDA}
-T {switch at the unary density, 0.15 um under the gate only} 40 490 0 0 0.2 0.2 {}
+T {switch, 0.15 um wide under the gate and 0.3 um at the contacts} 40 490 0 0 0.2 0.2 {}

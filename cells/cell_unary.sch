@@ -40,10 +40,10 @@ C {lab_pin.sym} 120 250 0 1 {name=l17 lab=OUTP}
 C {lab_pin.sym} 80 220 0 0 {name=l18 lab=SWP}
 C {lab_pin.sym} 120 190 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 120 220 0 1 {name=l20 lab=VDDA}
-T {switch, W/L 0.5 lifts the tail for its own Vds at ff hot low supply} 40 270 0 0 0.2 0.2 {}
+T {switch, W/L 0.5: a higher tail for its own Vds at ff, hot, low supply} 40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 220 0 0 {name=MN l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 250 0 1 {name=l21 lab=OUTN}
 C {lab_pin.sym} 380 220 0 0 {name=l22 lab=SWN}
 C {lab_pin.sym} 420 190 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 420 220 0 1 {name=l24 lab=VDDA}
-T {switch, W halved so its gate charge halves too} 340 270 0 0 0.2 0.2 {}
+T {switch, W rather than L halved, for half the gate charge} 340 270 0 0 0.2 0.2 {}
