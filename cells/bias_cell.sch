@@ -36,11 +36,11 @@ C {lab_pin.sym} 80 220 0 0 {name=l18 lab=VC}
 C {lab_pin.sym} 120 190 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 120 220 0 1 {name=l20 lab=VDDA}
 T {0.74 um: VC as high as the binary source's margin at slow allows} 40 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 220 0 0 {name=CG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 190 0 0 {name=l21 lab=VG}
+C {sg13g2_pr/cap_cmim.sym} 400 220 0 0 {name=CC2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 190 0 0 {name=l21 lab=VC}
 C {lab_pin.sym} 400 250 0 0 {name=l22 lab=VDDA}
-T {VG held to VDDA, 0.6 pF} 340 270 0 0 0.2 0.2 {}
+T {VC too: VG already has the sources' gates} 340 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 220 0 0 {name=CC model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 190 0 0 {name=l23 lab=VC}
 C {lab_pin.sym} 700 250 0 0 {name=l24 lab=VDDA}
-T {over 0.7 pF for the kick row} 640 270 0 0 0.2 0.2 {}
+T {1.46 pF on VC with CC2 for the kick row} 640 270 0 0 0.2 0.2 {}

@@ -12,10 +12,8 @@ build/core/dac_core.spice: $(CORE_SPICE)
 	@mkdir -p build/core
 	cat $(CORE_SPICE) > $@
 
-# Magic loads a cell that is already saved in its folder and paints over it, so the old cells go first.
 build/core/dac_core.gds: layout/dac_core.tcl spice/switching_order.txt scripts/measure.tcl
 	@mkdir -p build/core
-	rm -f build/core/*.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_core.tcl > build/core/magic.log 2>&1 || { tail -20 build/core/magic.log; exit 1; }
 	@grep -q '^dac_core bbox' build/core/magic.log || { echo "magic did not finish dac_core" >&2; tail -20 build/core/magic.log; exit 1; }
 

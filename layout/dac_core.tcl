@@ -218,7 +218,7 @@ proc draw_binary {} {
 
 # bias cell
 # MS1-MS3 are 40 strips crossed by three gates (VDDA, mid1, mid2, src columns).
-# MD and the five MC fingers sit above the strips; CC and CG cover the cell on Metal5 and TopMetal1.
+# MD and the five MC fingers sit above the strips; CC and CC2, both on VC, cover the cell on Metal5 and TopMetal1.
 proc draw_bias {} {
     global pitch
     rect nwell -1.3 -2.0 27.0 47.4
@@ -303,7 +303,7 @@ proc draw_bias {} {
 
     # decoupling, bottom plates on VDDA
     place cap_cc 13.0 11.2
-    place cap_cg 11.0 35.0
+    place cap_cc2 11.0 35.0
     rect m5 -0.85 -1.4 0.5 45.6
     foreach y {2.0 18.0 30.0} {
         via1 -0.57 $y
@@ -312,14 +312,16 @@ proc draw_bias {} {
         via4 -0.57 $y
     }
 
-    # top plates out to the ports through TopVia1 islands
-    foreach {y x1} {10.0 24.0  40.0 20.5} {
-        rect m6 $x1 [expr {$y - 0.82}] 27.45 [expr {$y + 0.82}]
-        rect m5 26.2 [expr {$y - 0.7}] 27.45 [expr {$y + 0.7}]
-        rect via5 26.5 [expr {$y - 0.31}] 27.12 [expr {$y + 0.31}]
-        via4 26.8 $y
-        via3 26.8 $y
-    }
+    # both top plates joined on TopMetal1 and out to the VC port through a TopVia1 island
+    rect m6 24.0 9.18 27.45 40.82
+    rect m6 20.5 39.18 27.45 40.82
+    rect m5 26.2 9.3 27.45 10.7
+    rect via5 26.5 9.69 27.12 10.31
+    via4 26.8 10.0
+    via3 26.8 10.0
+
+    # VG port
+    via3 26.8 40.0
     via2 26.8 40.0
 }
 
@@ -334,7 +336,7 @@ proc draw_cap {size} {
     sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $size l $size doports 0]]
 }
 
-foreach {name body} {cap_cc {draw_cap 24} cap_cg {draw_cap 20} unary {draw_unary 0} dummy {draw_unary 1}
+foreach {name body} {cap_cc {draw_cap 24} cap_cc2 {draw_cap 20} unary {draw_unary 0} dummy {draw_unary 1}
                      binary draw_binary bias draw_bias} {
     load $name
     eval $body
