@@ -14,9 +14,19 @@ binary legs of 1 to 16 fingers feed the NMOS reference, so its current is (117 +
 IREF, that is 0.88 + 0.0075 x TRIM. A sixth leg of 40 fingers feeds the diode stack that biases
 the NMOS cascodes (NCAS).
 
-The NMOS reference is a stack of five 9.78/10 um devices (ten fingers each) under a cascode. Its
-fingers are 0.978 um against the sinks' 1 um, which sets the full scale 1.5 % high at code 16,
-the middle of the window that the load corners allow.
+The NMOS reference is a stack of five 8.667/10 um devices (nine 0.963 um fingers each) under a
+cascode of the sink cascodes' density (4/1 um). The cascode's drain is not the gate line. A
+thin diode (MLS, 0.3/10 um) drops from it to NBIAS, and a tenth finger of each reference device,
+wired as a plain diode stack on NBIAS, carries that small current. The cascode's drain therefore
+sits a Vgs above NBIAS, so the cascode stays saturated at the fast corner, where NBIAS is only
+0.33 V. With the cascode inside the diode loop it could not, because NBIAS would have to clear
+both the stack's and the cascode's saturation voltages. The trim legs feed the node below the
+cascode. NCAS comes from a diode pair (0.3/10 um) on a stack of five 5/10 um devices whose gates
+sit on NBIAS, so it follows the stacks over the corners, and the sinks' drains sit at 0.260,
+0.326 and 0.393 V at slow, tt and fast with the reference's drain beside them. The reference's
+fingers are 0.963 um against the sinks' 1 um, which sets the current path at code 16 to 1.030,
+1.032 and 0.999 of nominal at tt, slow and fast, the middle of the window that the load corners
+allow.
 Its gate line NBIAS is the only net that the eight groups share. bias_dist mirrors it into one
 sink per group for the bias cell's VG diode, a stack of five 32/10 um devices (32 fingers) under
 its own cascode, and one smaller stack for the VC diode. The sinks carry 3.2 uA and 0.5 uA. They
@@ -24,14 +34,16 @@ run in strong inversion, and their cascodes hold the sink stacks at the same dra
 the reference, so the group currents do not follow the supply.
 
 The bias cell is a low-voltage cascoded diode. Its replica is five unary sources and five
-cascodes, with VG taken at the cascode's drain. VC comes from a long PMOS diode. Both nodes are
-held to VDDA by cap_cmim (0.6 pF on VG, 0.86 pF on VC).
+cascodes, with VG taken at the cascode's drain. VC comes from a long PMOS diode (0.74/10 um).
+Both of the cell's cap_cmim (0.86 pF and 0.6 pF) hold VC to VDDA, because VG already carries the
+gate capacitance of eight unary sources and the replica, several picofarads, while the cascode
+node is the one the kick row watches.
 
 A unary cell is a PMOS source of W/L = 6.4/24 um, built as three 6.4/8 um devices in series,
-each of eight 0.8 um fingers. It has a 4.8/0.5 um cascode and a 1/1 um switch pair. A binary
+each of eight 0.8 um fingers. It has a 4.8/0.5 um cascode and a 0.5/1 um switch pair. A binary
 unit is one 0.8 um finger with six 8 um devices in series, so it carries 1/16 of a unary cell
-from the same VG, and its cascode (0.3/0.5 um) and switches (0.3/4.8 um) run at the unary
-cell's current density. Bit b is 2^b units. The fingers are the same width as the unary
+from the same VG, and its cascode (0.3/0.5 um) and switches (0.15/4.8 um, 0.3 um at the
+contacts) run at the unary cell's current density. Bit b is 2^b units. The fingers are the same width as the unary
 cell's, because the narrow-width effect is large here: a single 0.4 um finger carried 28 % more
 current per width than a 6.4 um device at the same gate voltage, and the ratio moved by 10 %
 over the corners (ngspice op, one unary source against one unit). With equal fingers the unit
@@ -135,23 +147,49 @@ LSB), checks the committed table against its aims and rejects broken tables.
 Headroom
 --------
 
-The headroom bench solves code 1023 at trim 31 and takes the least Vds - Vdsat over the
-drain-side device of each source stack, each cascode, the conducting switch and the drain-side
-device of each sink stack. The lower devices of a stack run in the linear region by design and
-are not counted.
+The headroom bench solves code 1023 at trim 31 and takes the least Vds - Vdsat (PSP's own vdss)
+of two sets of devices. margin_mv covers the drain-side device of each source stack, each
+cascode, the conducting switch and the drain-side device of each sink stack (project row
+headroom). bias_margin_mv covers every cascode and source of trim_mirror, bias_dist and the
+eight bias cells (project row headroom_bias). The lower devices of a stack run in the linear
+region by design and are not counted, and the bench names them.
 
-============  ==============  ============================================================
-Corner        Least margin    Where
-============  ==============  ============================================================
-tt            98 mV           binary unit source stack
-slow          65 mV           VG sink stack
-fast          63 mV           binary unit switch
-============  ==============  ============================================================
+============  =============================  ==================================
+Corner        margin_mv (device)             bias_margin_mv (device)
+============  =============================  ==================================
+tt            66.0 (binary unit source)      77.8 (bias cell replica source)
+slow          51.9 (binary unit source)      62.4 (bias_dist VG sink)
+fast          66.6 (binary unit switch)      7.2 (bias cell replica cascode)
+============  =============================  ==================================
 
-(signoff sim signoff/hunt_octal.toml headroom --corner tt, slow, fast). At the crossing of the
-fast corner with high sheet resistance the binary switch keeps only 6 mV at trim 31 (make
-crossings), because the outputs then sit higher than at any trim code the search would choose
-there.
+(scripts/run_bench.tcl headroom at tt, slow and fast at commit f55d6de, the same as signoff sim
+... headroom). The switches were halved in W/L (unary 1/1 to 0.5/1 um, binary 0.3/4.8 to
+0.15/4.8 um), which raises each tail, and the VC diode was widened from 0.6 to 0.74 um, which
+raises VC as far as the binary source's margin at slow allows. Halving W rather than doubling L
+also halves the switch's gate charge. The binary switch could not go longer than 4.8 um inside
+its unit.
+
+In the bias cell the replica source's Vsd and the replica cascode's Vsd add up to VDDA - VG, so
+their margins trade against each other through VC, and at fast there is not enough of VDDA - VG
+for both. The VC diode's width moves that split (scratch runs on the extracted core, only MD's
+width edited):
+
+==========  ================================  ==================
+MD width    Replica cascode / source, fast    margin_mv, slow
+==========  ================================  ==================
+0.74 um     7.2 / 79.8 mV                     51.9 mV
+0.80 um     19.9 / 67.1 mV                    41.2 mV
+0.86 um     31.5 / 55.7 mV                    31.6 mV
+0.90 um     38.5 / 48.7 mV                    25.7 mV
+==========  ================================  ==================
+
+The split balances near 0.93 um at about 43 mV each, with the slow corner down to about 20 mV.
+A wider or shorter replica cascode raised the two margins' sum to at most about 91 mV against
+the 100 mV that two rows of 50 mV need. A level shift between the replica cascode's drain and
+VG (as in trim_mirror) would give the room, but it would take a Vgs of about 0.3 V from the VG
+sink's drain, which has none to spare at slow. headroom_bias therefore stands at 7.2 mV at fast
+in signoff/pending. Its effect on the replica's current was not measured apart from the rest.
+The fast corner's figures (core_path 0.999, and the trim, INL and kick rows) include it.
 
 Crossings
 ---------

@@ -32,8 +32,8 @@ the covering run exists but the figure is not met or not yet judged.
        overdrive.
      - inl row (ten samples, every corner); the switching-order tests in
        tests/measure_test.tcl
-     - Order built into source_array. INL 0.23 to 0.87 LSB over ten samples at each corner,
-       extracted core (met).
+     - Replaced by the searched order of row S3, which leaves every group about half full at
+       mid-scale as this one did and cancels gradients too. INL is in the README's results.
    * - 2
      - Binary cells at 5 % to 1 % make the binary sum, which every unary carry sees, the DNL
        limit: 13 % of trials failed 0.5 LSB at typical and 40 % at slow.
@@ -66,8 +66,9 @@ the covering run exists but the figure is not met or not yet judged.
      - Each left group's largest qualifying step (160-768, 192-800, 224-832, 256-864) is run in
        both directions while that group's VC is watched.
      - kick row; the step derivation's known-answer test
-     - Built. The steps are derived from the column order. 0.023 mV at typical, the fast and
-       slow corners open.
+     - Built. The steps are derived from the switching order's table: with the searched order
+       (row S3) groups g10 and g01 keep qualifying steps, 128 to 640 and 368 to 880, each run
+       in both directions. Figures in the README's results.
    * - 6
      - A static SFDR model gives the same spurs at 950 kHz as at 1 kHz, although 40 to 63 cells
        switch at every update.
@@ -87,8 +88,9 @@ the covering run exists but the figure is not met or not yet judged.
      - Current path centred at 1.015 within 0.994 to 1.037, a 1 GOhm reference, and a search
        that ends on the nearer neighbour.
      - fs_error row; the search's test on a made-up monotonic table; crossings
-     - Built. Untrimmed +1.7 % and trimmed +0.32 % at typical without mismatch. Crossings not
-       run.
+     - Built. At typical without mismatch the untrimmed path is +2.40 % and the search leaves
+       +0.115 % (code 13). make crossings ran the search at all seven crossings (design notes,
+       Crossings).
    * - 8
      - VG carries eight sources' gate capacitance, so "C / gm under 60 ns" needs about 71 uW.
      - minor
@@ -248,4 +250,29 @@ the covering run exists but the figure is not met or not yet judged.
      - Built. 40 times the group sigma, 0.014 (x), 0.017 (y), 0.011 (centre) and 0.035 LSB
        (step).
 KICK_ROW
-HEADROOM_ROWS
+   * - S4
+     - The binary unit's switch (0.3/4.8 um) has a |Vth| 25 mV lower than the unary switch, so
+       its tail sits 33 mV lower: 6 mV at ff, 85 C, 1.32 V, high sheet resistance, and
+       -19.6 mV at ff, 85 C, 1.08 V, high sheet resistance, a crossing make crossings did not
+       run.
+     - serious
+     - Switches at half their W/L (unary 0.5/1 um, binary 0.15/4.8 um) and the VC diode at
+       0.74 um. One switch pair a binary bit was not built, because bit 0 would still need
+       the unit's density and the unary switch then limits at about 19 mV.
+     - project row headroom at tt, slow and fast; make crossings with the seventh crossing
+     - Met at tt, slow and fast (66.0, 51.9 and 66.6 mV). At the fast, hot crossings the binary
+       switch keeps CROSS_FAST mV, listed in signoff/pending.
+   * - S5
+     - trim_mirror's cascode ran at -61 mV of margin at tt and -152 mV at fast, and bias_cell's
+       replica cascode at -28 mV at fast, so the reference's drain sat 0.1 V below the sinks'
+       at fast. The headroom bench looked at neither.
+     - serious
+     - A level-shifted reference loop (the cascode's drain a Vgs above NBIAS) and NCAS from a
+       stack on NBIAS, so the reference's drain follows the sinks' drains. The bias cell's
+       replica cascode has no such room (design notes, Headroom).
+     - project row headroom_bias (every cascode and source of the reference, distribution and
+       bias cells); the planted fault cascode_drain_on_nbias
+     - trim_mirror's cascode is saturated at every corner (+131 mV at fast). headroom_bias is
+       met at tt and slow (77.8 and 62.4 mV) and stands at 7.2 mV at fast, set by the bias
+       cell's replica cascode, in signoff/pending after three recorded attempts. The planted
+       fault took the row to -53.0 mV at tt.
