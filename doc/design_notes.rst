@@ -194,36 +194,36 @@ The fast corner's figures (core_path 0.999, and the trim, INL and kick rows) inc
 Crossings
 ---------
 
-make crossings ran the headroom, trim and settle benches once at each crossing of the ranges,
-outside CI (build/crossings/table.txt, schematic blocks around the extracted core, no mismatch):
+make crossings ran the headroom, trim and settle benches once at each of the seven crossings of
+the ranges, outside CI (build/crossings/table.txt, schematic blocks around the extracted core,
+no mismatch, at commit f55d6de; 64 CPU-minutes in all). ff, 85 C, 1.08 V with high sheet
+resistance is the seventh, where the outputs sit highest at the lowest supply.
 
-==============  ========================  ==============  =========================  ==========
-Crossing        Process, temp, supply     Least margin    Trim code, error (before)  Settling
-==============  ========================  ==============  =========================  ==========
-slow_cold       ss, -40 C, 1.08 V         63.4 mV         14, -0.07 % (+1.45 %)      71.0 ns
-fast_hot_low    ff, 85 C, 1.08 V          6.5 mV          16, -0.36 % (-0.36 %)      76.0 ns
-fast_res_high   ff, 85 C, 1.32 V, R wcs   6.1 mV          4, +0.09 % (+9.81 %)       80.5 ns
-slow_res_low    ss, -40 C, 1.08 V, R bcs  63.4 mV         28, -0.20 % (-8.44 %)      64.9 ns
-sf_cold         sf, -40 C, 1.2 V          73.0 mV         14, +0.09 % (+1.61 %)      68.0 ns
-fs_hot          fs, 85 C, 1.2 V           68.5 mV         14, -0.05 % (+1.41 %)      76.1 ns
-==============  ========================  ==============  =========================  ==========
+==================  ========================  ============  ============  =========================  ==========
+Crossing            Process, temp, supply     margin_mv     bias_margin   Trim code, error (before)  Settling
+==================  ========================  ============  ============  =========================  ==========
+slow_cold           ss, -40 C, 1.08 V         51.9 mV       62.4 mV       14, +0.25 % (+1.78 %)      67.2 ns
+fast_hot_low        ff, 85 C, 1.08 V          15.2 mV       9.9 mV        16, -0.14 % (-0.14 %)      72.7 ns
+fast_res_high       ff, 85 C, 1.32 V, R wcs   13.3 mV       7.2 mV        4, +0.30 % (+10.11 %)      77.1 ns
+fast_low_res_high   ff, 85 C, 1.08 V, R wcs   -11.0 mV      9.9 mV        4, -0.14 % (+9.63 %)       78.9 ns
+slow_res_low        ss, -40 C, 1.08 V, R bcs  51.9 mV       62.4 mV       28, +0.15 % (-8.14 %)      61.5 ns
+sf_cold             sf, -40 C, 1.2 V          62.1 mV       66.8 mV       13, +0.04 % (+2.34 %)      64.5 ns
+fs_hot              fs, 85 C, 1.2 V           69.5 mV       70.0 mV       13, -0.35 % (+1.89 %)      72.9 ns
+==================  ========================  ============  ============  =========================  ==========
 
-Settling and the trim hold wherever they ran. The headroom row misses at the two fast and hot
-crossings: with trim 31 at code 1023 the binary unit's switch keeps 6 mV. There the search
-picks codes 16 and 4, which set the outputs lower, but the row is taken at trim 31 and the
-miss stands in signoff/pending. At slow_res_low one operating point of the trim search (trim
-24, code 1023) gave no answer within the session's 600 s, because Sparse stayed in source
-stepping. KLU solves that point in seconds and halves the search at typical, but in a run of
-.ci/run it failed six of the thirty trim samples, where gmin and source stepping both failed
-and Sparse holds. The search now starts with KLU and goes on with Sparse after a failure. The
-table's trim column comes from that bench run alone at each crossing, where KLU solved every
-point. The six CI samples that failed with KLU give the same results on Sparse as before.
-Each full scale of the search now comes from one sweep, an operating point at code 0 and then
-the static circuit's three make-before-break points to code 1023, each solved from the one
-before, in place of two operating points. The trim bench run alone at each crossing with this
-search (scripts/run_bench.tcl trim, at commit 7849fdb) gave the table's codes and errors again,
-and signoff sim ... trim at tt, slow and fast moved no trim code and no error by more than
-0.001 %.
+Settling and the trim hold at every crossing. At the three fast, hot crossings the binary
+unit's switch sets margin_mv (the unary switch keeps 45.5, 46.1 and 19.2 mV) and the bias
+cell's replica cascode sets bias_margin_mv. Both rows are taken at trim 31, where the outputs sit
+higher than at the codes 16, 4 and 4 that the search picks there. The switch's margin does not
+depend on VC, since the tail sits one switch Vsg above the switch's gate, so only a weaker
+switch helps. A quarter of the unary switch's W/L gave 40 mV at fast_low_res_high, but left
+the unary cascode 3 mV at slow, and the binary switch can't grow past 4.8 um of length in its
+unit. These misses stand in signoff/pending.
+
+The trim search starts with KLU and goes on with Sparse after a failure, because Sparse stalled
+in source stepping at slow_res_low while KLU failed some CI samples where Sparse holds. Each
+full scale of the search comes from one sweep, an operating point at code 0 and then the static
+circuit's three make-before-break points to code 1023.
 
 Full scale and supply
 ---------------------
@@ -302,33 +302,28 @@ signoff sim ... settle --corner tt). The power bench runs 11 updates of a sine o
 (909 kHz), which is coherent, so its average needs no window. The power row asks for a sine near
 0.95 MHz: at 909 kHz the mean code step of an update, which sets the logic's and the latches'
 switching, is 0.7 % smaller than at 950 kHz (it goes as sin(pi f / 2 MHz)), and the power came
-out 97.88 uW against 97.94 uW with the 17-update window at 941 kHz. The kick bench steps each
-left group's cells up and then down to the next group's low code, which switches 32 or more
-cells outside both groups, so one falling step serves two groups and the four groups take eight
-updates.
+out 97.88 uW against 97.94 uW with the 17-update window at 941 kHz. The kick bench runs the
+two groups that keep a run of 32 cells (Switching order): 128 to 640 and back for g10, a bridge
+step to 368, then 368 to 880 and back for g01, nine updates with the lead-in. The bridge step
+switches cells of g01 and is not judged.
 
 Every transient bench ran to its end at tt, slow and fast in one run of .ci/run on a clean
-clone at commit a6915e7, with the extracted core:
+clone at commit CICOMMIT, with the extracted core:
 
-==============================  ===========  ===========  ===========  ==========
-Figure                          tt           slow         fast         Limit
-==============================  ===========  ===========  ===========  ==========
-sim, max_error_lsb              0.079        0.095        0.069        0.5
-settle, t_settle_ns             71.9         77.1         67.4         400
-kick, dv_casc_mv                1.53         1.13         1.77         2
-power, p_uw                     97.9                                   140
-==============================  ===========  ===========  ===========  ==========
+TRANSIENT_TABLE
 
-Of the 97.9 uW, VDDA draws 89.1 uW and VDDD 8.8 uW. The kick and power figures moved from 1.62,
-1.21, 1.87 mV and 97.7 uW when the kick steps were shared between groups (the falls now end at
-the next group's low code) and the power window went from 21 to 17 updates; the window of 11
-updates gives 97.9 uW as the one of 17 did. The sim and settle figures did not move with the
-truncation-error factor of 3, nor settle with its deck one update shorter. The full sim deck
-(105 updates, every multiple of 16 through the logic) ran to its end at the kit's mixed corners,
-about 140 CPU-minutes each beside other runs: max_error_lsb = 0.079 LSB at ss, -40 C, 1.2 V
-(make sim CORNER=ss TEMP=-40) and 0.062 LSB at fs, 85 C, 1.2 V (make sim CORNER=fs TEMP=85). The
-same run gave INL from 0.23 to 0.87 LSB and DNL from 0.13 to 0.23 LSB over the ten samples at
-each corner (worst INL 0.867 LSB at slow, sample 8; worst DNL 0.232 LSB at slow, sample 2).
+The kick is largest on g01's falling step at every corner. With the searched order and the
+bias cell as it was (0.86 pF on VC, 0.6 pF on VG) g01 kicked 2.02 mV at fast, over the row,
+while g10 kicked 1.35 mV. A probe of that run showed VDDA dipping 1.3 mV in each 32-cell step and
+g01's VC moving 1.05 mV against VDDA, against 0.87 mV for g10 (scripts/run_bench.tcl kick at
+fast, with VDDA and the outputs saved in a scratch copy of the deck). Both capacitors now hold
+VC, and with the switches at half their W/L the same step gives 1.55 mV (design failures, Kick
+of the searched order).
+
+Before the present order, the full sim deck (105 updates, every multiple of 16 through the
+logic) ran to its end at the kit's mixed corners, about 140 CPU-minutes each beside other runs:
+max_error_lsb = 0.079 LSB at ss, -40 C, 1.2 V (make sim CORNER=ss TEMP=-40) and 0.062 LSB at fs,
+85 C, 1.2 V (make sim CORNER=fs TEMP=85).
 
 Static sweep
 ------------
@@ -385,9 +380,9 @@ sample that signoff gives it:
   sfdr_typical row reads, it takes the 69 codes that fix the currents (0, 1, 2, 4, 8, the
   multiples of 16 and 1023), in about a tenth of the time.
 * A dynamic run of the analog part (trim mirror, distribution, drawn core, latch clock, latches
-  and loads) through the codes 512, 544, 576, 0, 1023, 1023 and 256, one update each. The
-  32-code steps switch two cells of one group each (g01, then g11), the others swing the whole
-  array. Latch inputs with the same history through these codes share one kit buffer and one
+  and loads) through the codes 480, 512, 544, 0, 1023, 1023 and 256, one update each. The
+  32-code steps switch one cell each of g00 and g30, then two cells of g21, and the others
+  swing the whole array. Latch inputs with the same history through these codes share one kit buffer and one
   latch instance of multiplier m that drives all their cells' switches, so each latch still
   sees one cell's load. The run then holds five latches instead of 67 and takes about a minute.
   The mean of each update, from one latch opening to the next, less the transistors' static
@@ -638,6 +633,51 @@ Model probes lost to interleaved output
   the bench accepts that fallback when ngspice reports it solved, and fails instead when the
   sweep's full scale lies outside 0.4 to 0.6 V, the two loads differ by over 2 % or the probed
   conductance exceeds what 64 cells could give.
+
+Merged fingers shared one width error
+  The compaction of the extraction wrote each group of parallel fingers as one instance with
+  m, and the kit draws its width error once per instance, so the eight 0.8 um fingers of a
+  unary source shared one 0.5 % error. CI's INL, DNL, trim and SFDR samples then carried a
+  unary spread of about 0.34 % at slow that the drawn device does not have. The compaction now
+  writes the kit's form (w the sum, ng the count), and the matching table above compares both
+  netlists.
+
+A bench shunt in the gain
+  The transient fixture carried rshunt = 1e10, which takes a few tens of pA from every node and
+  0.216 % off full scale, so every transient's gain sat below the static sweep's and the model
+  took the difference for a slow tail. The shunt is gone (benches/bench_aids.tcl), and the
+  transients run to their ends without it with the same Newton iterations.
+
+Stale cells in an incremental layout build
+  Magic loads a cell that is already saved in its folder and paints over it. After a change to
+  the drawing, an incremental build kept the old switch widths under the new ones (LVS saw
+  W = 1 against 0.5 um), and once a cell's pins were relabelled the extraction joined nets. A
+  clean build never showed it. layout/dac_core.tcl now deletes the saved cells first.
+
+Kick of the searched order
+  The searched order's right-hand group g01 kicked 2.02 mV at fast on its qualifying step,
+  over the 2 mV row, because VDDA dips 1.3 mV in a 32-cell step and the group's own VC moved
+  another 1.05 mV against VDDA. The old order never watched a right-hand group. Moving the
+  bias cell's second capacitor (0.6 pF) from VG, which already has several picofarads of
+  source gates, onto VC took the step to 1.74 mV in a scratch run, and with the switches at half
+  their W/L the committed design gives 1.55 mV. A search that made both watched groups share
+  one run, which would have shortened the kick deck, found no order better than 56 times the
+  group sigma, over the 50 aimed at.
+
+Reference cascode that could not saturate
+  With trim_mirror's cascode inside the diode loop, NBIAS had to clear both the stack's and the
+  cascode's saturation voltages plus margin, and at fast NBIAS is only 0.33 V, about 210 mV
+  short at every stack density tried. The loop now takes its gate from a level-shifted node.
+  That rework moved the untrimmed current path to 1.014, 1.014 and 0.985 at tt, slow and fast,
+  out of its window at fast, and the reference fingers went from 0.978 to 0.963 um to centre
+  it again.
+
+A fault held to a row that already failed
+  The first planted fault for the headroom rows moved trim_mirror's cascode drain back onto
+  NBIAS and was held to headroom_bias. That row misses at fast without any fault, so signoff
+  could not count the fault as caught, because a fault must turn a passing item into a failing
+  one. The fault is now the NCAS diode pair drawn 3 um wide instead of 0.3 um, held to the
+  headroom row, which passes without it.
 
 Layout
 ------

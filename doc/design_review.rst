@@ -248,8 +248,9 @@ the covering run exists but the figure is not met or not yet judged.
      - tests/order_test.tcl; the gradient table in the design notes; inl; kick on groups g10
        and g01
      - Built. 40 times the group sigma, 0.014 (x), 0.017 (y), 0.011 (centre) and 0.035 LSB
-       (step).
-KICK_ROW
+       (step). The new watched group g01 first kicked 2.02 mV at fast, over the 2 mV row; with
+       both bias-cell capacitors moved onto VC and the resized switches it gives 1.55 mV at
+       fast, 1.36 mV at tt and 1.05 mV at slow (scripts/run_bench.tcl kick at commit f55d6de).
    * - S4
      - The binary unit's switch (0.3/4.8 um) has a |Vth| 25 mV lower than the unary switch, so
        its tail sits 33 mV lower: 6 mV at ff, 85 C, 1.32 V, high sheet resistance, and
@@ -261,7 +262,7 @@ KICK_ROW
        the unit's density and the unary switch then limits at about 19 mV.
      - project row headroom at tt, slow and fast; make crossings with the seventh crossing
      - Met at tt, slow and fast (66.0, 51.9 and 66.6 mV). At the fast, hot crossings the binary
-       switch keeps CROSS_FAST mV, listed in signoff/pending.
+       switch keeps 15.2, 13.3 and -11.0 mV, listed in signoff/pending.
    * - S5
      - trim_mirror's cascode ran at -61 mV of margin at tt and -152 mV at fast, and bias_cell's
        replica cascode at -28 mV at fast, so the reference's drain sat 0.1 V below the sinks'
@@ -271,8 +272,9 @@ KICK_ROW
        stack on NBIAS, so the reference's drain follows the sinks' drains. The bias cell's
        replica cascode has no such room (design notes, Headroom).
      - project row headroom_bias (every cascode and source of the reference, distribution and
-       bias cells); the planted fault cascode_drain_on_nbias
+       bias cells); the planted fault ncas_diode_wide, held to the headroom row
      - trim_mirror's cascode is saturated at every corner (+131 mV at fast). headroom_bias is
        met at tt and slow (77.8 and 62.4 mV) and stands at 7.2 mV at fast, set by the bias
        cell's replica cascode, in signoff/pending after three recorded attempts. The planted
-       fault took the row to -53.0 mV at tt.
+       fault ncas_diode_wide (the NCAS diode pair ten times too wide) takes the headroom row to
+       -133, -152 and -119 mV at tt, slow and fast.

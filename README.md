@@ -6,8 +6,11 @@ low-power microcontroller on IHP SG13G2. Every device is sg13_lv at 1.2 V (1.08 
 into two on-chip 6 kOhm rppd loads, each loaded by 2 pF of the next stage. The six MSBs drive 63
 unary cells of 640 nA in an 8x8 matrix and the four LSBs drive binary cells of 40 to 320 nA. The
 matrix is biased by eight independent bias cells (octal biasing), one for each 2x4 block, so a
-code-dependent kick on one group's bias nodes cannot correlate errors across the array. A 5-bit
-trim scales the reference from 0.88 to 1.1125 of IREF in 0.75 % steps.
+code-dependent kick on one group's bias nodes cannot correlate errors across the array. The
+unary cells switch in an order chosen by a search (spice/switching_order.txt, written by
+scripts/switching_order.tcl) so that gradients across the array and the groups' bias errors
+largely cancel in the INL. A 5-bit trim scales the reference from 0.88 to 1.1125 of IREF in
+0.75 % steps.
 
 ## Block diagram
 
@@ -89,7 +92,7 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) collects every fig
 |---|---|
 | `make test` | builds everything from source (xschem netlists, synthesis, stimulus, the drawn core and its extraction), runs the project's own tests, then `signoff run` on `signoff/dac_core.toml` and `signoff/hunt_octal.toml`, and prints `signoff/pending` |
 | `make sim CORNER=ss TEMP=-40` | the whole DAC for 105 updates at any corner (default tt, 27 C, 1.2 V): all 64 multiples of 16 through the logic, a ramp across 511 to 512, codes 0 and 1023 and a mid-scale step; prints `max_error_lsb` |
-| `make mc SEED=7` | the static sweep of all 1024 codes on one mismatch sample at any corner; prints INL, DNL and the spreads of the unary cells, groups and bits |
+| `make mc SEED=7` | the static sweep of all 1024 codes on one mismatch sample at any corner, on the extracted core (or `CORE=schematic`); prints INL, DNL and the spreads of the unary cells, groups and bits |
 | `make core` | draws dac_core, runs DRC, LVS and extraction through signoff, then INL and settling on the extracted netlist |
 | `make trim CORNER=fs TEMP=85` | the production trim search at any corner, including the kit's mixed ones; prints the code and the residual error |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (outside CI); writes build/crossings/table.txt |
@@ -97,6 +100,8 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) collects every fig
 | `make model-check` | the model's update averages against the power bench's transistor run at typical; prints the largest difference in LSB |
 | `make logic` | the logic's self-checking bench and reset test in Icarus |
 | `make flow` | the kit's stock OpenROAD flow on dac_logic, timed at the slow and fast corners |
+| `tclsh scripts/switching_order.tcl` | searches the unary switching order again (fixed seed and count) and writes the wiring table and the model's include; `-figures FILE` scores a table |
+| `tclsh scripts/run_bench.tcl bench_aids tt 27 1.2` | full scale of the static circuit with each solver option of the transient benches against none |
 | `make datasheet` | doc/datasheet.md and its plots from the latest sign-off run |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
