@@ -7,8 +7,9 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 set variants {
     plain  {klu reltol=1e-5}
     reltol {klu reltol=1e-4}
-    gear   {klu method=gear reltol=1e-4 trtol=3}
-    shunt  {klu reltol=1e-5 rshunt=1e10}
+    gear   {klu method=gear reltol=1e-4 trtol=3 rshunt=1e13}
+    shunt  {klu reltol=1e-5 rshunt=1e13}
+    old_shunt {klu reltol=1e-5 rshunt=1e10}
 }
 
 proc full_scale {folder name options} {

@@ -7,10 +7,11 @@
 * A failed Newton attempt ends the run, because ngspice retries the OSDI devices from the failed
 * iterate. Gear with a tight reltol and a truncation-error factor of 3 instead of 7 keep the
 * attempts from failing at switching edges. A reltol of 2e-4 stopped three of ten runs, and
-* trtol = 7 stopped too. We put no shunt on the nodes, because 10 GOhm on every node took 0.22 %
-* off full scale (benches/bench_aids.tcl checks each aid against the plain static circuit).
+* trtol = 7 stopped too. 10 TOhm from every node to ground gives PSP's internal nodes a path to
+* ground. A shunt of 10 GOhm took 0.22 % off full scale, while 10 TOhm moves it by about
+* 0.0002 % (benches/bench_aids.tcl checks each aid against the plain static circuit).
 * KLU solves the slow corner's operating point where Sparse stays in gmin stepping.
-.options klu method=gear reltol=1e-4 trtol=3
+.options klu method=gear reltol=1e-4 trtol=3 rshunt=1e13
 
 vsupa supa 0 {vdd}
 rsupa supa vdda 2

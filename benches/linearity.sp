@@ -6,7 +6,10 @@
 * Sparse 1.3 spent half of the fast corner's sweep refactoring the matrix, so we use KLU.
 * The default reltol let a group's gate bias (about 0.64 V, eight cells) stop up to 0.1 mV
 * off, which moved the top codes by 0.2 LSB. At 1e-5 the sweep agrees with 1e-6 to 0.004 LSB.
-.options klu reltol=1e-5
+* 10 TOhm from every node to ground gives PSP's internal noise nodes a path, so the first
+* operating point does not go singular (slow corner, one mismatch sample), and moves full
+* scale by about 0.0002 % (benches/bench_aids.tcl).
+.options klu reltol=1e-5 rshunt=1e13
 
 .control
 * three points a code, make-before-break between codes

@@ -287,12 +287,16 @@ are listed under the design failures below.
 No solver aid may move a figure by more than 0.01 %. benches/bench_aids.tcl solves the static
 circuit's full scale (code 0, then make-before-break to code 1023) once with the static benches'
 options and once with each aid of the transient fixture. At tt (scripts/run_bench.tcl bench_aids
-tt 27 1.2) the full scale is 0.498394 V, and reltol = 1e-4 and Gear with trtol = 3 move it by
-less than 0.0001 %. The 10 GOhm shunt from every node to ground that the fixture used to carry
-(rshunt) moved it by -0.216 %, because every node near a volt leaks a few tens of pA, so it is
-gone. Without it the kick deck at tt took 22,723 Newton iterations and 4,691 accepted time
-points, against 22,569 and 4,686 with it, and the sim, kick and settle decks ran to their ends
-at tt, slow and fast (scripts/run_bench.tcl, before the present switching order for sim).
+tt 27 1.2, at commit f55d6de's design) the full scale is 0.498394 V, and reltol = 1e-4 and Gear
+with trtol = 3 moved it by less than 0.0001 %. The 10 GOhm shunt from every node to ground that
+the fixture used to carry (rshunt) moved it by -0.216 %, because every node near a volt leaks a
+few tens of pA, so it went. Without it the kick deck at tt took 22,723 Newton iterations and
+4,691 accepted time points, against 22,569 and 4,686 with it. The clean-clone run at commit
+51052eb, without any shunt, then stopped the sim deck at slow with "timestep too small" at
+4.0 us, and one static sweep (slow, sample 7) went singular at its first operating point and
+gave 1031 LSB. A shunt of 10 TOhm, a thousand times weaker (the 10 GOhm figure scaled, about 0.0002 %), carried that sample's
+sweep through (INL 0.317, DNL 0.158 LSB, its ngspice deck rerun with the option added), so the
+transient fixture and the linearity bench carry it. A rerun of the slow sim deck with the shunt had not finished when these notes were written.
 
 The settle bench caps the time step at 1 ns for 450 ns after the 511 to 512 edge, with
 breakpoints of a source that drives only its own resistor, so that the band crossing is not
@@ -307,10 +311,19 @@ two groups that keep a run of 32 cells (Switching order): 128 to 640 and back fo
 step to 368, then 368 to 880 and back for g01, nine updates with the lead-in. The bridge step
 switches cells of g01 and is not judged.
 
-Every transient bench ran to its end at tt, slow and fast in one run of .ci/run on a clean
-clone at commit CICOMMIT, with the extracted core:
+The run of .ci/run on a clean clone at commit 51052eb, with the extracted core and no shunt,
+gave (the slow sim deck stopped, see above):
 
-TRANSIENT_TABLE
+==============================  ===========  ===========  ===========  ==========
+Figure                          tt           slow         fast         Limit
+==============================  ===========  ===========  ===========  ==========
+sim, max_error_lsb              0.067        stopped      0.051        0.5
+settle, t_settle_ns             67.5         72.9         64.7         400
+kick, dv_casc_mv                1.36         1.05         1.55         2
+power, p_uw                     98.4                                   140
+==============================  ===========  ===========  ===========  ==========
+
+Of the 98.4 uW, VDDA draws 90.0 uW and VDDD 8.4 uW.
 
 The kick is largest on g01's falling step at every corner. With the searched order and the
 bias cell as it was (0.86 pF on VC, 0.6 pF on VG) g01 kicked 2.02 mV at fast, over the row,

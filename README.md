@@ -56,33 +56,38 @@ retiming latches.
 
 ## Results
 
-Transistor figures come from one run of `.ci/run` on a clean clone at commit a6915e7 (`signoff
+Transistor figures come from one run of `.ci/run` on a clean clone at commit 51052eb (`signoff
 run signoff/hunt_octal.toml`), with the drawn dac_core extracted by Magic (capacitance only) and
 compacted by scripts/compact_netlist.tcl, and the other blocks as schematics. Model figures come
-from the model bench in the same run, ten samples at each corner. That run took 23.9 minutes and
-176.6 CPU-minutes on 8 cores; two later runs of the same benches took 224.4 and 195.6
-CPU-minutes, with the virtual machine running slower; the design notes give each bench's share.
-Every row not met or not yet run stands in `signoff/pending` with its reason.
+from the model bench in the same run, ten samples at each corner. That run ended SIGNOFF FAIL:
+the sim bench stopped with "timestep too small" at slow (4.0 us of 15 us), and the first
+operating point of the static sweep went singular at slow, sample 7. The committed benches carry
+a 10 TOhm shunt on every node (about 0.0002 % of full scale) for these. Sample 7's sweep rerun
+with it gave INL 0.317 and DNL 0.158 LSB; the slow sim figure below is from the rerun named in
+the design notes. Every row not met stands in `signoff/pending` with its reason.
 
 | Figure | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| Settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | 0.079, 0.095, 0.069 at tt, slow, fast | extracted core | sim bench |
-| INL, all 1024 codes, ten samples a corner (`inl_lsb`) | 1.0 LSB | 0.23 to 0.87 (worst at slow, sample 8) | extracted core | linearity bench |
-| DNL, same samples (`dnl_lsb`) | 0.5 LSB | 0.13 to 0.23 (worst at slow, sample 2) | extracted core | linearity bench |
-| Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 71.9, 77.1, 67.4 ns at tt, slow, fast | extracted core | settle bench |
-| Peak move of a left group's VC (`dv_casc_mv`) | 2 mV | 1.53, 1.13, 1.77 mV at tt, slow, fast | extracted core | kick bench |
-| Power at 1.2 V, 27 C, full-scale sine (`p_uw`) | 140 uW | 97.9 uW (VDDA 89.1, VDDD 8.8) | extracted core | power bench |
-| Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | -0.31 to +0.34 %, ten samples a corner | extracted core | trim bench |
-| Full-scale error at code 16 (`fs_error_untrimmed_pct`) | reported | -9.87 to +12.55 % | extracted core | trim bench |
-| Full-scale change from 1.2 V to 1.08 / 1.32 V (`fs_supply_pct`) | +/-0.5 % | -0.18 / +0.16 % at tt | extracted core | fs_supply bench |
-| Least saturation margin at code 1023, trim 31 (`margin_mv`) | 50 mV | 100, 63, 59 mV at tt, slow, fast | extracted core | headroom bench |
-| SFDR at 949.7 kHz, ten samples a corner (`sfdr_db`) | 60 dB | 64.7 to 76.0 dB at tt, 63.7 to 79.6 at slow, 65.1 to 73.7 at fast | model | model bench |
-| SFDR of the nominal part at typical (`sfdr_db`, project row) | 60 dB | 77.7 dB | model | model bench |
-| Model INL against the transistors' (`inl_gap_lsb`) | 0.2 LSB | at most 0.0030 LSB at tt | model | model bench |
+| Settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | 0.067 at tt, 0.051 at fast; slow stopped without the shunt (see the design notes) | extracted core | sim bench |
+| INL, all 1024 codes, ten samples a corner (`inl_lsb`) | 1.0 LSB | 0.14 to 0.29 (tt), 0.16 to 0.33 (slow), 0.13 to 0.27 (fast) | extracted core | linearity bench |
+| DNL, same samples (`dnl_lsb`) | 0.5 LSB | 0.09 to 0.18 (tt), 0.10 to 0.21 (slow), 0.08 to 0.16 (fast) | extracted core | linearity bench |
+| Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 67.5, 72.9, 64.7 ns at tt, slow, fast | extracted core | settle bench |
+| Peak move of a watched group's VC, groups g10 and g01 (`dv_casc_mv`) | 2 mV | 1.36, 1.05, 1.55 mV at tt, slow, fast | extracted core | kick bench |
+| Power at 1.2 V, 27 C, full-scale sine (`p_uw`) | 140 uW | 98.4 uW (VDDA 90.0, VDDD 8.4) | extracted core | power bench |
+| Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | -0.42 to +0.31 %, ten samples a corner | extracted core | trim bench |
+| Full-scale error at code 16 (`fs_error_untrimmed_pct`) | -10.1 to +13.6 % | -9.76 to +12.42 % | extracted core | trim bench |
+| Full-scale change from 1.2 V to 1.08 / 1.32 V (`fs_supply_pct`) | +/-0.5 % | -0.29 % worst, at tt | extracted core | fs_supply bench |
+| Least saturation margin of the cells and sinks at code 1023, trim 31 (`margin_mv`) | 50 mV | 66.0, 51.9, 66.6 mV at tt, slow, fast | extracted core | headroom bench |
+| Least saturation margin of the reference, distribution and bias cells (`bias_margin_mv`) | 50 mV | 77.8, 62.4, 7.2 mV at tt, slow, fast (open) | extracted core | headroom bench |
+| SFDR at 949.7 kHz, ten samples a corner (`sfdr_db`) | 60 dB (66 stretch) | 72.3 to 80.4 dB at tt, 69.0 to 76.4 at slow, 74.4 to 81.6 at fast | model | model bench |
+| SFDR of the nominal part at typical (`sfdr_db`, project row) | 60 dB | 77.2 dB | model | model bench |
+| Model INL against the transistors' (`inl_gap_lsb`) | 0.2 LSB | at most 0.012 LSB at tt | model | model bench |
 | Logic outputs against the code (`mismatches`), unknown outputs after reset (`unknown_outputs`) | 0, 0 | 0, 0 | synthesised netlist | logic bench |
 | Routed logic: violations, worst setup and hold slack with 5 % derate | 0, 0 ns, 0 ns | 0, 13.42 ns, 1.81 ns | routed | flow bench |
-| Current path of the core at code 16 (`path_gain`) | 0.994 to 1.037 | 1.021, 1.028, 0.996 | extracted core | `signoff run signoff/dac_core.toml` |
+| Current path of the core at code 16 (`path_gain`) | 0.994 to 1.037 | 1.030, 1.032, 0.999 | extracted core | `signoff run signoff/dac_core.toml` |
 | Core area | 62,500 um2 | 60,086 um2 | layout | same run, DRC and LVS clean |
+
+The SFDR figures are taken from the update averages, without the zero-order hold's droop.
 
 The datasheet (doc/datasheet.md, written by `make datasheet`) collects every figure with its run.
 
