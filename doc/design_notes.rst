@@ -287,14 +287,16 @@ are listed under the design failures below.
 No solver aid may move a figure by more than 0.01 %. benches/bench_aids.tcl solves the static
 circuit's full scale (code 0, then make-before-break to code 1023) once with the static benches'
 options and once with each aid of the transient fixture. At tt (scripts/run_bench.tcl bench_aids
-tt 27 1.2, at commit f55d6de's design) the full scale is 0.498394 V, and reltol = 1e-4 and Gear
+tt 27 1.2, on the design before the switch and bias changes) the full scale is 0.498394 V, and reltol = 1e-4 and Gear
 with trtol = 3 moved it by less than 0.0001 %. The 10 GOhm shunt from every node to ground that
 the fixture used to carry (rshunt) moved it by -0.216 %, because every node near a volt leaks a
 few tens of pA, so it went. Without it the kick deck at tt took 22,723 Newton iterations and
 4,691 accepted time points, against 22,569 and 4,686 with it. The clean-clone run at commit
 51052eb, without any shunt, then stopped the sim deck at slow with "timestep too small" at
 4.0 us, and one static sweep (slow, sample 7) went singular at its first operating point and
-gave 1031 LSB. A shunt of 10 TOhm, a thousand times weaker (the 10 GOhm figure scaled, about 0.0002 %), carried that sample's
+gave 1031 LSB. A shunt of 10 TOhm, a thousand times weaker, moves the present design's full scale (0.502847 V at tt) by -0.0002 %, against -0.279 % for 10 GOhm (bench_aids at tt with only its shunt variants, because on the present design the reltol
+variant's sweep had not finished after 6 CPU-minutes and was stopped), and it carried that
+sample's
 sweep through (INL 0.317, DNL 0.158 LSB, its ngspice deck rerun with the option added), so the
 transient fixture and the linearity bench carry it. A rerun of the slow sim deck with the shunt had not finished when these notes were written.
 
