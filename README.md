@@ -62,9 +62,9 @@ compacted by scripts/compact_netlist.tcl, and the other blocks as schematics. Mo
 from the model bench in the same run, ten samples at each corner. That run ended SIGNOFF FAIL:
 the sim bench stopped with "timestep too small" at slow (4.0 us of 15 us), and the first
 operating point of the static sweep went singular at slow, sample 7. The committed benches carry
-a 10 TOhm shunt on every node (about 0.0002 % of full scale) for these. Sample 7's sweep rerun
-with it gave INL 0.317 and DNL 0.158 LSB; the slow sim figure below is from the rerun named in
-the design notes. Every row not met stands in `signoff/pending` with its reason.
+a 10 TOhm shunt on every node (about 0.0002 % of full scale) for these. The INL and DNL rows
+below come from `signoff sim signoff/hunt_octal.toml linearity` with the shunt at commit
+753b9f1, all thirty samples. Every row not met stands in `signoff/pending` with its reason.
 
 | Figure | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
