@@ -300,8 +300,10 @@ sample's
 sweep through (INL 0.317, DNL 0.158 LSB, its ngspice deck rerun with the option added), so the
 transient fixture and the linearity bench carry it. With it, signoff sim signoff/hunt_octal.toml
 linearity (all thirty samples, commit 753b9f1) gave INL 0.14 to 0.29, 0.16 to 0.33 and 0.13 to
-0.27 LSB and DNL 0.09 to 0.18, 0.10 to 0.21 and 0.08 to 0.16 LSB at tt, slow and fast. A rerun
-of the slow sim deck with the shunt had not finished when these notes were written.
+0.27 LSB and DNL 0.09 to 0.18, 0.10 to 0.21 and 0.08 to 0.16 LSB at tt, slow and fast. The slow
+sim deck of that run, rerun with the option added, still stopped with "timestep too small" at
+node vdda, at 12.0 us with 10 TOhm and at 13.0 us with 1 TOhm, against 4.0 us without a shunt,
+so the converts row at slow is not mended yet.
 
 The settle bench caps the time step at 1 ns for 450 ns after the 511 to 512 edge, with
 breakpoints of a source that drives only its own resistor, so that the band crossing is not

@@ -68,7 +68,7 @@ below come from `signoff sim signoff/hunt_octal.toml linearity` with the shunt a
 
 | Figure | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| Settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | 0.067 at tt, 0.051 at fast; slow stopped without the shunt (see the design notes) | extracted core | sim bench |
+| Settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | 0.067 at tt, 0.051 at fast; slow stops (12.0 us with the shunt, see the design notes), not met | extracted core | sim bench |
 | INL, all 1024 codes, ten samples a corner (`inl_lsb`) | 1.0 LSB | 0.14 to 0.29 (tt), 0.16 to 0.33 (slow), 0.13 to 0.27 (fast) | extracted core | linearity bench |
 | DNL, same samples (`dnl_lsb`) | 0.5 LSB | 0.09 to 0.18 (tt), 0.10 to 0.21 (slow), 0.08 to 0.16 (fast) | extracted core | linearity bench |
 | Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 67.5, 72.9, 64.7 ns at tt, slow, fast | extracted core | settle bench |
