@@ -16,6 +16,10 @@ namespace eval stimulus {
     # settle: time points no further apart than this from the step's edge on
     variable guard_step 1e-9
     variable guard_span 450e-9
+
+    # benches whose every capturing edge is guarded, and the guard's span after the edge
+    variable edge_guarded {sim}
+    variable edge_guard_span 30e-9
 }
 
 # Updates as a list of {code group listed}, the group being the watched one or empty
@@ -233,6 +237,8 @@ proc stimulus::write {bench outdir} {
     variable reset_release
     variable guard_step
     variable guard_span
+    variable edge_guarded
+    variable edge_guard_span
     set high "{vddd}"
     set updates [sequence $bench]
     set count [llength $updates]
@@ -272,12 +278,25 @@ proc stimulus::write {bench outdir} {
 
     # The settling band is crossed once, so the step is capped there by breakpoints of a
     # source that drives only its own resistor.
+    set guard_times {}
     if {$bench eq "settle"} {
-        set guard_times {}
         set steps [expr {round($guard_span / $guard_step)}]
         for {set n 0} {$n <= $steps} {incr n} {
             lappend guard_times [expr {$first_listed + $n * $guard_step}]
         }
+    }
+
+    # The latch clock's delay stage ramps slowly into an inverter some 10 ns after each
+    # capturing edge, and one long step across that switching ends the run at the slow corner.
+    if {$bench in $edge_guarded} {
+        set steps [expr {round($edge_guard_span / $guard_step)}]
+        for {set k 1} {$k < $count} {incr k} {
+            for {set n 1} {$n <= $steps} {incr n} {
+                lappend guard_times [expr {[capture_time $k] + $n * $guard_step}]
+            }
+        }
+    }
+    if {[llength $guard_times] > 0} {
         lappend sources [guard_source $guard_times $tstop] "rguard step_guard 0 1meg"
     }
 
