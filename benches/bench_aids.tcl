@@ -24,16 +24,10 @@ proc full_scale {folder name options} {
     close $f
 
     set session [measure::session_open [file tail $deck] $folder]
-    measure::session_command session "dc vcode 0 1.1 0.3333333333333333"
-    measure::session_command session "let aid_vdiff = v(outp) - v(outn)"
-    measure::session_command session "let aid_points = length(aid_vdiff)"
-    measure::session_command session "let aid_span = aid_vdiff\[3\] - aid_vdiff\[0\]"
-    set points [measure::session_value session aid_points]
-    if {$points != 4} {
+    if {[catch {measure::full_scale_span session} span]} {
         measure::session_kill session
-        error "$name: the sweep from code 0 to 1023 gave $points points, expected 4"
+        error "$name: $span"
     }
-    set span [measure::session_value session aid_span]
     measure::session_close session
     return $span
 }

@@ -12,7 +12,7 @@ set untrimmed_code 16
 proc full_scale {trim_code} {
     global session solver
     if {[catch {full_scale_sweep $trim_code} value] && $solver eq "klu"} {
-        puts stderr "trim: KLU failed at trim code $trim_code, going on with Sparse"
+        puts stderr "trim: KLU failed at trim code $trim_code ($value), going on with Sparse"
         measure::session_kill session
         set solver sparse
         open_session
@@ -38,18 +38,9 @@ proc full_scale_sweep {trim_code} {
         set value [expr {($trim_code >> $b) & 1 ? $level : 0}]
         measure::session_command session "alter vtrim$b dc = $value"
     }
-    # One operating point at code 0, then three points make-before-break to code 1023, each
-    # from the one before, which costs about half of a second operating point.
-    measure::session_command session "dc vcode 0 1.1 0.3333333333333333"
-    measure::session_command session "let trim_vdiff = v(outp) - v(outn)"
-    measure::session_command session "let trim_points = length(trim_vdiff)"
-    measure::session_command session "let trim_span = trim_vdiff\[3\] - trim_vdiff\[0\]"
-    set points [measure::session_value session trim_points]
-    if {$points != 4} {
-        error "the sweep from code 0 to 1023 at trim code $trim_code gave $points points, expected 4"
+    if {[catch {measure::full_scale_span session} span]} {
+        error "trim code $trim_code: $span"
     }
-    set span [measure::session_value session trim_span]
-    measure::session_command session "destroy all"
     dict set measured $trim_code $span
     return $span
 }

@@ -653,6 +653,24 @@ proc measure::session_value {session_name expression} {
     error "ngspice: no value for \"$expression\" (got: [join $lines { | }])"
 }
 
+# Full scale of the static circuit in an open session: one operating point at code 0, then three
+# points make-before-break to code 1023, each from the one before, which costs about half of a
+# second operating point. The session's plots are destroyed afterwards.
+proc measure::full_scale_span {session_name} {
+    upvar 1 $session_name session
+    session_command session "dc vcode 0 1.1 0.3333333333333333"
+    session_command session "let full_scale_vdiff = v(outp) - v(outn)"
+    session_command session "let full_scale_points = length(full_scale_vdiff)"
+    session_command session "let full_scale = full_scale_vdiff\[3\] - full_scale_vdiff\[0\]"
+    set points [session_value session full_scale_points]
+    if {$points != 4} {
+        error "the sweep from code 0 to 1023 gave $points points, expected 4"
+    }
+    set span [session_value session full_scale]
+    session_command session "destroy all"
+    return $span
+}
+
 proc measure::session_close {session_name} {
     upvar 1 $session_name session
     set chan [dict get $session chan]

@@ -418,7 +418,9 @@ check guard_increasing {
 } 1
 check settle_guard_band {largest_gap $settle_guard 2.5e-6 2.95e-6} 1e-9 1e-13
 check settle_guard_after {expr {[lindex $settle_guard end] < 2.96e-6}} 1
-check sim_no_guard {catch {guard_times $stim/sim.spice}} 1
+set sim_guard [guard_times $stim/sim.spice]
+check sim_guard_edge {largest_gap $sim_guard 12.0e-6 12.03e-6} 1e-9 1e-13
+check sim_guard_between {largest_gap $sim_guard 12.04e-6 12.49e-6} 0.45e-6 1e-13
 check stimulus_names {
     set f [open $stim/sim.spice]
     set names [regexp -all -inline -line {^v\w+ stim_\w+ 0 pwl\(} [read $f]]
