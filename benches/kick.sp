@@ -2,15 +2,17 @@
 
 .include build/stim/kick.spice
 .include benches/fixture.sp
-.save v(xdut.xanalog.vc01) v(xdut.xanalog.vc10)
+.save v(xdut.xanalog.vc01) v(xdut.xanalog.vc10) v(vdda)
 
 .control
 tran 20n $&tstop
 let vc_g01 = v(xdut.xanalog.vc01)
 let vc_g10 = v(xdut.xanalog.vc10)
+let vdda_g01 = v(xdut.xanalog.vc01) - v(vdda)
+let vdda_g10 = v(xdut.xanalog.vc10) - v(vdda)
 set wr_singlescale
 set wr_vecnames
-wrdata kick.dat vc_g01 vc_g10
+wrdata kick.dat vc_g01 vc_g10 vdda_g01 vdda_g10
 .endc
 
 .end

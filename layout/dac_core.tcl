@@ -357,6 +357,10 @@ proc cell_x {c} { global xring slot; expr {$xring + ($c + 1) * $slot + 0.275} }
 proc cell_y {r} { global yring slot; expr {$yring + (8 - $r) * $slot + 1.05} }
 proc track {c t} { expr {[cell_x $c] + 0.5 + 0.85 * $t} }
 
+# The outputs take the first two tracks and VDDA the third, so that VDDA runs between the
+# outputs and the switch tracks and no switch line lies beside an output.
+array set column_track {OUTP 0 OUTN 1 VDDA 2}
+
 for {set r -1} {$r <= 8} {incr r} {
     for {set c -1} {$c <= 8} {incr c} {
         if {$r == 8 && $c == 3} continue
@@ -403,15 +407,38 @@ for {set r -1} {$r <= 8} {incr r} {
     }
 }
 
-# VDDA taps onto track 0
+# VDDA taps onto its track
 for {set r -1} {$r <= 8} {incr r} {
     for {set c -1} {$c <= 8} {incr c} {
         if {$c == 3 && ($r == 7 || $r == 8)} continue
-        via2 [track $c 0] [expr {[cell_y $r] + 4.0}]
+        via2 [track $c $column_track(VDDA)] [expr {[cell_y $r] + 4.0}]
     }
 }
 
-# Metal3 column tracks: 0 VDDA, 1 OUTP, 2 OUTN, 3-10 switch pairs, 11-18 binary bits, 19 binary VC.
+# A VDDA shield on Metal2 between each row's cascode bus and its OUTP bus, tied to the VDDA
+# tracks of the dummy columns, where neither output bus runs. Row 7 is split by the binary slot.
+proc shield {r c1 c2} {
+    global column_track
+    set y [expr {[cell_y $r] + 13.81}]
+    set x1 [track $c1 $column_track(VDDA)]
+    set x2 [track $c2 $column_track(VDDA)]
+    rect m2 [expr {$x1 - 0.1}] [expr {$y - 0.1}] [expr {$x2 + 0.1}] [expr {$y + 0.1}]
+    foreach c [list $c1 $c2] {
+        if {$c < 0 || $c > 7} {
+            via2 [track $c $column_track(VDDA)] $y
+        }
+    }
+}
+for {set r 0} {$r <= 7} {incr r} {
+    if {$r == 7} {
+        shield $r -1 2
+        shield $r 4 8
+    } else {
+        shield $r -1 8
+    }
+}
+
+# Metal3 column tracks: 0 OUTP, 1 OUTN, 2 VDDA, 3-10 switch pairs, 11-18 binary bits, 19 binary VC.
 # Each cell's switch pair carries the pins of its unary index in the switching order.
 for {set r 0} {$r <= 7} {incr r} {
     set q [expr {$r % 4}]
@@ -420,8 +447,8 @@ for {set r 0} {$r <= 7} {incr r} {
         set x [cell_x $c]
         set y [cell_y $r]
         set k [measure::cell_at $r $c]
-        via2 [track $c 1] [expr {$y + 13.3}]
-        via2 [track $c 2] [expr {$y + 9.5}]
+        via2 [track $c $column_track(OUTP)] [expr {$y + 13.3}]
+        via2 [track $c $column_track(OUTN)] [expr {$y + 9.5}]
         foreach {net dy t} [list SP 12.33 [expr {3 + 2 * $q}] SN 10.48 [expr {4 + 2 * $q}]] {
             set ys [expr {$y + $dy}]
             set xt [track $c $t]
@@ -443,8 +470,9 @@ set bits {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3}
 for {set u 0} {$u < 15} {incr u} {
     set y0 [expr {$ybin + $u * $unit_pitch}]
     set b [lindex $bits $u]
-    foreach {dy t} [list 5.4 [expr {11 + 2 * $b}] 1.72 [expr {12 + 2 * $b}] 4.75 1 2.35 2 3.5 0] {
-        set via_x [expr {$t == 0 ? 16.68 : ($t <= 2 ? 15.825 : 13.2)}]
+    foreach {dy t via_x} [list 5.4 [expr {11 + 2 * $b}] 13.2 1.72 [expr {12 + 2 * $b}] 13.2 \
+                              4.75 $column_track(OUTP) 15.825 2.35 $column_track(OUTN) 15.825 \
+                              3.5 $column_track(VDDA) 16.68] {
         hwire m2 [expr {$xbin + $via_x}] [track 3 $t] [expr {$y0 + $dy}]
         via2 [track 3 $t] [expr {$y0 + $dy}]
         set topmost($t) [expr {$y0 + $dy}]
@@ -468,21 +496,21 @@ via2 [track 3 19] [expr {[cell_y 6] + 14.38}]
 # output and supply tracks
 set ybar 1.25
 for {set c -1} {$c <= 8} {incr c} {
-    vwire m3 [track $c 0] $ybar [expr {[cell_y -1] + 4.0}]
-    via3 [track $c 0] $ybar
+    vwire m3 [track $c $column_track(VDDA)] $ybar [expr {[cell_y -1] + 4.0}]
+    via3 [track $c $column_track(VDDA)] $ybar
 }
 for {set c 0} {$c <= 7} {incr c} {
     set bottom [expr {$c == 3 ? $ybin : [cell_y 7]}]
     set offset [expr {$c == 3 ? 4.75 : 13.3}]
-    vwire m3 [track $c 1] [expr {$bottom + $offset}] 242.8
+    vwire m3 [track $c $column_track(OUTP)] [expr {$bottom + $offset}] 242.8
     set offset [expr {$c == 3 ? 2.35 : 9.5}]
-    vwire m3 [track $c 2] [expr {$bottom + $offset}] 243.8
-    via3 [track $c 1] 242.8
-    via3 [track $c 2] 243.8
+    vwire m3 [track $c $column_track(OUTN)] [expr {$bottom + $offset}] 243.8
+    via3 [track $c $column_track(OUTP)] 242.8
+    via3 [track $c $column_track(OUTN)] 243.8
 }
 set xright [expr {$biasx(1) + 27.45}]
-hwire m4 0.3 [cell_x 7] 242.8
-hwire m4 0.3 [cell_x 7] 243.8
+hwire m4 0.3 [track 7 $column_track(OUTP)] 242.8
+hwire m4 0.3 [track 7 $column_track(OUTN)] 243.8
 pin OUTP m4 0.3 242.8
 pin OUTN m4 0.3 243.8
 
