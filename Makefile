@@ -37,7 +37,7 @@ build/logic/dac_logic.v: rtl/dac_logic.sv scripts/synth.tcl $(STDCELL)/lib/sg13g
 	TMPDIR=/tmp yosys -q -c scripts/synth.tcl
 
 build/logic/dac_logic.spice: build/logic/dac_logic.v scripts/verilog_to_spice.tcl $(STDCELL)/spice/sg13g2_stdcell.spice
-	tclsh scripts/verilog_to_spice.tcl build/logic/dac_logic.v build/logic/dac_logic.spice
+	yosys -q -p "tcl scripts/verilog_to_spice.tcl $< $@"
 
 build/stim/%.spice: scripts/stimulus.tcl scripts/measure.tcl spice/switching_order.txt
 	tclsh scripts/stimulus.tcl $* build/stim
