@@ -10,6 +10,7 @@ module logic_tb;
   localparam int SHUFFLES = 2;
   localparam int PRINT_LIMIT = 20;
   localparam logic [29:0] CODES_IN_RESET = {10'd511, 10'd0, 10'd1023};
+  localparam real OUTPUT_TOLERANCE_LSB = 0.01;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -23,6 +24,10 @@ module logic_tb;
   int checks = 0;
   int mismatches = 0;
   int order [1024];
+  real ramp_output [1024];
+  int output_checks = 0;
+  int output_errors = 0;
+  real largest_error = 0.0;
   int seed = SHUFFLE_SEED;
 
   dac_logic dut (
@@ -61,6 +66,27 @@ module logic_tb;
       end
   endtask
 
+  // The model's outp - outn against the line through its own outputs at codes 0 and 1023. At
+  // its design values the model is exactly linear, so an error over a hundredth of an LSB means
+  // that a wrong level reached the cells.
+  task automatic check_output(input int code, input real output_volts);
+    real lsb;
+    real error;
+    lsb = (ramp_output[1023] - ramp_output[0]) / 1023.0;
+    output_checks++;
+    error = lsb > 0.0 ? (output_volts - ramp_output[0]) / lsb - code : 1.0e9;
+    if (error < 0.0)
+      error = -error;
+    if (error > largest_error)
+      largest_error = error;
+    if (error > OUTPUT_TOLERANCE_LSB) begin
+      output_errors++;
+      if (output_errors <= PRINT_LIMIT)
+        $display("mismatch at %0.1f ns, code %0d: the model's output is %0.3g LSB off its line",
+                 $realtime, code, error);
+    end
+  endtask
+
   // data change on the falling edge, capture on the rising edge
   task automatic convert(input int code, input string phase);
     @(negedge clk) d = 10'(code);
@@ -92,8 +118,12 @@ module logic_tb;
     #90 rst_n = 1'b1;
 
     // every code in order
-    for (int code = 0; code < 1024; code++)
+    for (int code = 0; code < 1024; code++) begin
       convert(code, "ramp");
+      ramp_output[code] = outp - outn;
+    end
+    for (int code = 0; code < 1024; code++)
+      check_output(code, ramp_output[code]);
 
     // every code in a shuffled order, twice
     for (int code = 0; code < 1024; code++)
@@ -107,8 +137,10 @@ module logic_tb;
         order[i] = order[j];
         order[j] = swap;
       end
-      for (int i = 0; i < 1024; i++)
+      for (int i = 0; i < 1024; i++) begin
         convert(order[i], "shuffled");
+        check_output(order[i], outp - outn);
+      end
     end
 
     // reset in the middle of a run
@@ -121,6 +153,9 @@ module logic_tb;
 
     $display("checks = %0d", checks);
     $display("mismatches = %0d", mismatches);
+    $display("output_checks = %0d", output_checks);
+    $display("output_errors = %0d", output_errors);
+    $display("largest output error %0.3g LSB", largest_error);
     $display("logic bench finished");
     $finish(0);
   end

@@ -142,10 +142,13 @@ set reset_bench [existing [file join $root benches reset_tb.sv]]
 
 # self-checking bench around the model
 set output [simulate logic_tb [list $logic_bench $model $netlist {*}$cells] [list -I [file dirname $model] -I [file dirname $logic_bench]]]
-set logic [counts logic_tb $output {checks mismatches} "logic bench finished"]
-if {[dict get $logic checks] == 0} {
-    fail "logic_tb made no check"
+set logic [counts logic_tb $output {checks mismatches output_checks output_errors} "logic bench finished"]
+if {[dict get $logic checks] == 0 || [dict get $logic output_checks] == 0} {
+    fail "logic_tb made no check of the levels or of the model's output"
 }
+set largest "no largest output error printed"
+regexp -line {^largest output error .*$} $output largest
+puts stderr "logic_tb: [dict get $logic checks] level checks, [dict get $logic output_checks] output checks, $largest"
 
 # reset test, which must see the unknown outputs before reset to be able to see one after it
 set output [simulate reset_tb [list $reset_bench $netlist {*}$cells] [list -I [file dirname $reset_bench]]]
@@ -154,5 +157,5 @@ if {[dict get $reset unknown_before_reset] == 0} {
     fail "reset_tb saw no unknown output before reset, so it could not see one after it"
 }
 
-puts "mismatches = [expr {[dict get $logic mismatches] + [dict get $reset mismatches]}]"
+puts "mismatches = [expr {[dict get $logic mismatches] + [dict get $logic output_errors] + [dict get $reset mismatches]}]"
 puts "unknown_outputs = [dict get $reset unknown_outputs]"
