@@ -15,11 +15,13 @@ VDD    ?= 1.2
 CELLS    := trim_mirror bias_dist bias_cell cell_unary cell_binary retime_latch latch_clock load_res supply_decap
 BENCHES  := sim sim_full settle kick power
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/logic/dac_logic.spice
+ROUTED   := build/flow/results/ihp-sg13g2/dac_logic/base
+LOADS    := build/logic/dac_logic_loads.spice build/logic/dac_logic_routed.spice
 STIMULUS := $(BENCHES:%=build/stim/%.spice)
 
-.PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings core flow logic sfdr model-check datasheet clean
+.PHONY: all loads latch-window netlists stimulus test test-measure test-wiring signoff sim trim crossings core flow logic sfdr model-check datasheet clean
 
-all: netlists stimulus build/core/dac_core.ext.spice
+all: netlists stimulus build/core/dac_core.ext.spice $(LOADS)
 
 netlists: $(NETLISTS)
 
@@ -39,6 +41,18 @@ build/logic/dac_logic.v: rtl/dac_logic.sv scripts/synth.tcl $(STDCELL)/lib/sg13g
 build/logic/dac_logic.spice: build/logic/dac_logic.v scripts/verilog_to_spice.tcl $(STDCELL)/spice/sg13g2_stdcell.spice
 	yosys -q -p "tcl scripts/verilog_to_spice.tcl $< $@"
 
+# The routed design's wire loads for the power bench, which needs the flow to have run
+$(ROUTED)/6_final.spef: rtl/dac_logic.sv $(wildcard flow/*) scripts/flow.tcl scripts/flow_timing.tcl
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL tclsh scripts/flow.tcl
+
+build/logic/dac_logic_loads.spice: $(ROUTED)/6_final.spef build/logic/dac_logic.spice scripts/logic_loads.tcl spice/hunt_octal.spice benches/fixture.sp
+	tclsh scripts/logic_loads.tcl $< build/logic/dac_logic.spice $@
+
+build/logic/dac_logic_routed.spice: $(ROUTED)/6_final.spef scripts/verilog_to_spice.tcl
+	yosys -q -p "tcl scripts/verilog_to_spice.tcl $(ROUTED)/6_final.v $@"
+
+loads: $(LOADS)
+
 build/stim/%.spice: scripts/stimulus.tcl scripts/measure.tcl spice/switching_order.txt
 	tclsh scripts/stimulus.tcl $* build/stim
 
@@ -47,6 +61,7 @@ test-measure:
 	tclsh tests/order_test.tcl
 	tclsh tests/spreads_test.tcl
 	tclsh tests/compact_test.tcl
+	tclsh tests/verilog_to_spice_test.tcl
 
 test-wiring: netlists
 	tclsh tests/wiring_test.tcl
@@ -85,7 +100,11 @@ core: all core-layout
 
 # dac_logic through the kit's stock OpenROAD flow, timed at the slow and fast corners
 flow:
-	tclsh scripts/flow.tcl
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL tclsh scripts/flow.tcl
+
+# t_open and t_close of the latch clock at tt, slow and fast, for flow/dac_logic.sdc
+latch-window: netlists
+	tclsh scripts/latch_window.tcl
 
 # the real-number model at any corner, for example make sfdr CORNER=ff TEMP=85 VDD=1.32 SEED=3
 SFDR_SEED := $(if $(SEED),-seed $(SEED))

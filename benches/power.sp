@@ -2,6 +2,7 @@
 
 .include build/stim/power.spice
 .include benches/fixture.sp
+.include build/logic/dac_logic_loads.spice
 .save v(supa) v(supd) i(vsupa) i(vsupd) v(outp) v(outn) v(xdut.xanalog.clkd)
 
 .control

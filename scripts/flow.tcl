@@ -102,6 +102,21 @@ foreach {corner file} {
 }
 puts stderr "detailed-route DRC errors $drc_errors, antenna nets $antenna_nets"
 
+# the routed netlist, with the flow's buffers and tie cells, through the logic bench
+if {![file exists $results/6_final.v]} {
+  fail "the flow wrote no 6_final.v"
+}
+if {[catch {exec env SIGNOFF_DIR=$work/logic_bench tclsh $root/scripts/logic_bench.tcl \
+    -netlist $results/6_final.v 2>@1} output]} {
+  puts stderr $output
+  fail "the logic bench failed on the routed netlist"
+}
+if {![regexp -line {^mismatches = 0$} $output] || ![regexp -line {^unknown_outputs = 0$} $output]} {
+  puts stderr $output
+  fail "the routed netlist fails the logic bench"
+}
+puts stderr "routed netlist: [join [regexp -all -inline -line {^(?:mismatches|unknown_outputs) = \d+$} $output] {, }]"
+
 puts "violations = $violations"
 puts "setup_slack_ns = $setup"
 puts "hold_slack_ns = $hold"
