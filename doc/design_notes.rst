@@ -313,7 +313,28 @@ signoff sim ... settle --corner tt). The power bench runs 11 updates of a sine o
 (909 kHz), which is coherent, so its average needs no window. The power row asks for a sine near
 0.95 MHz: at 909 kHz the mean code step of an update, which sets the logic's and the latches'
 switching, is 0.7 % smaller than at 950 kHz (it goes as sin(pi f / 2 MHz)), and the power came
-out 97.88 uW against 97.94 uW with the 17-update window at 941 kHz. The kick bench runs the
+out 97.88 uW against 97.94 uW with the 17-update window at 941 kHz.
+
+The power bench alone gives the logic the routed design's wire loads. It includes
+build/logic/dac_logic_loads.spice, one capacitor per net of the synthesised netlist, which
+scripts/logic_loads.tcl writes from the routed design's SPEF. make all builds it and runs the
+flow first when the SPEF is older than the RTL, the flow files or the flow scripts. The flow
+synthesises dac_logic on its own, so only the ports are nets of both netlists, and the loads are
+an estimate:
+
+* a port gets the wire of its routed net and of the nets that the flow's buffers hang on it, and
+  those buffers' input capacitance from the typical Liberty (CLK gets its clock tree's);
+* an internal net gets the routed internal nets' mean load per sink pin, 1.33 fF, times its own
+  sink pins;
+* the two tie nets get nothing, since they never switch.
+
+That puts 815 fF on 109 nets, 540 fF on the ports and 275 fF inside, where the routed design
+has 606 fF of wire and 98 buffers. The buffers are loads here, but their own switching is not
+simulated. With the loads the power at tt went from 98.38 to 99.11 uW, all of it on VDDD
+(8.38 to 9.11 uW), while VDDA stayed at 90.00 uW (signoff sim ... power --corner tt at commits
+91eb699 and effcfde, 499 and 506 CPU-seconds).
+
+The kick bench runs the
 two groups that keep a run of 32 cells (Switching order): 128 to 640 and back for g10, a bridge
 step to 368, then 368 to 880 and back for g01, nine updates with the lead-in. The bridge step
 switches cells of g01 and is not judged.
@@ -470,6 +491,31 @@ because the ideal edges misplace the switching of most of the array, and the fit
 m_t = 0.1 to 0.2. The shared latches keep the latch's own edges and take about a minute, like
 the ideal drives.
 
+Logic netlists
+--------------
+
+scripts/synth.tcl maps dac_logic onto sg13g2_stdcell, and scripts/verilog_to_spice.tcl turns the
+mapped netlist into the subcircuit that the transistor benches include
+(build/logic/dac_logic.spice). The script runs inside Yosys. It writes a blackbox stub of every
+kit cell whose ports follow the cell's .subckt line in the kit's SPICE library, reads the netlist
+against the stubs and lets write_spice write the instances, which then come out in the kit's
+port order. write_spice leaves the supply pins open as nets _NC0, _NC1 and so on. The script
+renames them to VDDD and VSSD, renames the ports to the benches' pins (d.9 to D9) and joins the
+two nets of an assign. It stops on a signal pin that is open or tied to a constant, on a cell
+that the kit lacks and on two ports joined together (tests/verilog_to_spice_test.tcl). Note that
+write_spice numbers the instances (X0, X1 and so on) and drops their Verilog names.
+
+This replaced a Verilog parser of our own. We compared the two netlists of one synthesis once,
+with a script that matches instances by cell and connections outward from the ports. Both hold
+99 instances (73 a21o_1, 10 dfrbpq_1, 4 each of and2_1, inv_1 and or2_1, 2 o21ai_1, one tiehi
+and one tielo) on 113 nets with 572 pin connections, every instance found its match, and the 81
+pins are in the same order. The settle bench gave 68.576 ns at tt with either netlist (signoff
+sim ... settle --corner tt at commits 91eb699 and fcbacfc), and the two runs' 3785 output points
+differ by at most 1.1 nV.
+
+The same script converts the routed netlist of the flow (build/logic/dac_logic_routed.spice,
+233 instances, made by make all).
+
 Logic verification
 ------------------
 
@@ -486,6 +532,12 @@ seed. Reset is asserted six times in the middle of a run, and the outputs must s
 of 512 1 ns later and hold them through three clock edges and the release. That makes 3121
 checks, and every output bit that differs counts as one mismatch.
 
+The bench also checks the model's output. After the ramp it draws the straight line through the
+model's outp - outn at codes 0 and 1023, and every output of the ramp and of the shuffled codes
+(3072 in all) must then lie within 0.01 LSB of that line at its code. At its design values the
+model is exactly linear, so the line is the model's own gain and offset, and the largest error
+was 2.3e-13 LSB. An output further off counts as one mismatch.
+
 The reset test (benches/reset_tb.sv) holds clock and data at x and asserts reset. Every output
 must then be 0 or 1 and equal to the levels of 512. All 67 outputs read x before reset, and the
 script fails if none does, because the test could not then see an unknown. With the reset of
@@ -493,8 +545,13 @@ one flop tied off in a scratch copy of the netlist, the test counted 1 unknown o
 and 32 for D9.
 
 Both figures are 0, and both benches take about 1 s of CPU. The planted fault
-logic_row_off_by_one takes row line R3 from the next row, and the bench counts 384 mismatches on
-it.
+logic_row_off_by_one takes row line R3 from the next row. On a patched copy of the work tree the
+bench counted 384 level mismatches and 384 output errors, 768 in all (scripts/logic_bench.tcl at
+commit 24099e8).
+
+scripts/flow.tcl runs both benches on the routed netlist too (6_final.v, with the flow's 98
+buffers and 38 tie cells), and stops when either counts anything. Both counted 0 (signoff sim
+... flow --corner tt at commit 3287ead).
 
 Logic through the stock flow
 ----------------------------
@@ -509,24 +566,42 @@ design once for each corner in openroad, with the kit's slow (1.08 V, 125 C) and
 -40 C) Liberty, the flow's extracted parasitics (one RC corner) and a 5 % derate.
 
 The constraints in flow/dac_logic.sdc state the latch window against CLK (500 ns, 50 % duty).
-We take t_d as 15.4 ns for setup and 16.9 ns for hold, the ends of its range over the three
-corners.
+The latches open t_open after CLK rises and close t_close after it falls. make latch-window
+(scripts/latch_window.tcl) runs benches/latch_window.sp at tt, slow and fast and writes
+build/latch_window.txt. The deck holds the latch clock with its 250 fF of wire and the 67
+latches on CLKD, and the logic beside it on CLK, which a kit buffer drives from a 1 ns edge as
+in the transient fixture. Both delays are taken from the clk pin, which the register's clock
+shares, so the buffer's own delay moves the launch and the latches alike. Taken from the
+buffer's input instead, the slow corner's delays are 17.58 and 17.60 ns.
+
+=======  ==========  ===========  ======================  =================================
+Corner   t_open      t_close      Pin buffer, rise/fall   Analysis time, Newton iterations
+=======  ==========  ===========  ======================  =================================
+tt       15.82 ns    13.91 ns     0.39 / 0.33 ns          226 s, 21,537
+slow     16.98 ns    17.08 ns     0.61 / 0.51 ns          234 s, 21,314
+fast     15.40 ns    12.18 ns     0.28 / 0.24 ns          227 s, 21,282
+=======  ==========  ===========  ======================  =================================
+
+The SDC takes the earliest opening (15.40 ns, fast) for setup and the latest closing (17.08 ns,
+slow) for hold (make latch-window at commit 3287ead). Each run accepted about 9,300 time
+points.
 
 ============================  ==========================================================
 Constraint                    Value
 ============================  ==========================================================
-Outputs, max delay            500 - 15.4 = 484.6 ns, so every level settles before CLKD rises
-Outputs, min delay            250 - 16.9 = 233.1 ns, so no level moves before CLKD falls
+Outputs, max delay            500 - 15.40 = 484.60 ns, so every level settles before CLKD rises
+Outputs, min delay            250 - 17.08 = 232.92 ns, so no level moves before CLKD falls
 Output load                   22 fF (latch input about 2 fF, wire 20 fF)
 D and RST_N, input delay      375 ns max (valid a quarter period before the edge), 2 ns min
 Driver of CLK, D and RST_N    sg13g2_buf_2
 ============================  ==========================================================
 
-One run of the committed design (signoff sim ... flow) gave no violation, a worst setup slack
-of 13.42 ns (slow; 14.57 ns fast) and a worst hold slack of 1.81 ns (slow; 1.92 ns fast). Setup
-is limited by the register to an output through the column decoder, and hold by the 2 ns
-minimum input delay at the register's pins. The routed block is 106.8 x 106.8 um with 233
-cells. The run takes about 66 CPU-seconds.
+One run of the committed design (signoff sim ... flow --corner tt at commit 3287ead) gave no
+violation, a worst setup slack of 13.42 ns (slow, 14.57 ns at fast) and a worst hold slack of
+1.81 ns (slow, 1.92 ns at fast). Setup is limited by the register to an output through the
+column decoder, and hold by the 2 ns minimum input delay at the register's pins. The routed
+block is 106.8 x 106.8 um with 233 cells. The run takes about 57 CPU-seconds, the logic bench
+on the routed netlist included.
 
 Design failures
 ---------------

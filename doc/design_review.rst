@@ -57,7 +57,8 @@ the covering run exists but the figure is not met or not yet judged.
      - latch_clock delays CLK by t_d, so the latches open on settled levels and close half a
        period before the next launch.
      - converts row at every corner; flow_setup with the latch window in its constraints
-     - t_d is 15.4 to 16.9 ns over the three corners. converts met at every corner; the flow's
+     - The latches open 15.40 to 16.98 ns and close 12.18 to 17.08 ns after the clk pin's edges
+       over the three corners (row S15a). converts met at every corner; the flow's
        worst setup slack is 13.42 ns and hold 1.81 ns against the latch window (met).
    * - 5
      - The kick bench ran only 0 to 512, rising, although steps of 34 to 38 cells and falling
@@ -278,3 +279,50 @@ the covering run exists but the figure is not met or not yet judged.
        cell's replica cascode, in signoff/pending after three recorded attempts. The planted
        fault ncas_diode_wide (the NCAS diode pair ten times too wide) takes the headroom row to
        -133, -152 and -119 mV at tt, slow and fast.
+   * - S15a
+     - The constraints took t_d as 15.4 to 16.9 ns over the corners, while the latch clock
+       driven through a pin buffer took 17.3 to 17.6 ns at slow, so the hold check let the
+       latches close earlier than they do.
+     - minor
+     - The window measured at tt, slow and fast by benches/latch_window.sp (make
+       latch-window): the latches open 15.40 ns at the earliest (fast) and close 17.08 ns at
+       the latest (slow) after an edge at the clk pin, and the SDC takes those two.
+     - flow_setup and flow_hold with the measured window; make latch-window
+     - Built. Setup slack 13.42 ns and hold slack 1.81 ns, both at slow (met).
+   * - S15b
+     - The transistor benches simulated Yosys's netlist without wire loads, while the routed
+       design has 95 buffers, a 3-buffer clock tree, 38 tie cells and 0.61 pF of wire.
+     - minor
+     - The power bench includes one capacitor per logic net from the routed design's SPEF
+       (scripts/logic_loads.tcl): each port gets its routed wire and the inputs of the flow's
+       buffers on it, each internal net the routed mean load per sink pin. The buffers' own
+       switching is not simulated (design notes, Transient benches).
+     - power row at tt
+     - Built. 98.38 uW without the loads and 99.11 uW with them at tt, the difference all on
+       VDDD (met).
+   * - S15c
+     - The logic bench ran only on Yosys's netlist, never on the routed one with the flow's
+       buffers and tie cells.
+     - minor
+     - scripts/flow.tcl runs the logic bench and the reset test on the routed netlist and
+       stops when either counts a mismatch or an unknown output.
+     - flow_routed, flow_setup and flow_hold, which fail when the flow script stops
+     - Built. 0 mismatches and 0 unknown outputs on the routed netlist.
+   * - S15d
+     - The logic bench drove the model but never checked its output, so a level that reached
+       the wrong cell would go unseen wherever the level checks passed.
+     - minor
+     - outp - outn of the model against the line through its own outputs at codes 0 and 1023,
+       within 0.01 LSB, on the ramp and both shuffled passes (3072 updates).
+     - logic_bench; the planted fault logic_row_off_by_one
+     - Built. Largest error 2.3e-13 LSB. The planted fault gives 768 mismatches, 384 of them
+       in the output.
+   * - S15e
+     - scripts/verilog_to_spice.tcl was a 513-line Verilog parser doing what Yosys's write_spice
+       does once every kit cell is read as a blackbox stub in the kit's port order.
+     - minor
+     - Stubs generated from the kit's .subckt lines, write_spice, and a few lines that rename
+       the open supply pins and the ports. The routed netlist goes the same way.
+     - tests/verilog_to_spice_test.tcl; a one-off comparison of the two netlists; settle at tt
+     - Built. Same 99 instances, 113 nets and 572 pin connections, and 68.576 ns of settling at
+       tt with either netlist.

@@ -95,7 +95,7 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) collects every fig
 
 | Command | Does |
 |---|---|
-| `make test` | builds everything from source (xschem netlists, synthesis, stimulus, the drawn core and its extraction), runs the project's own tests, then `signoff run` on `signoff/dac_core.toml` and `signoff/hunt_octal.toml`, and prints `signoff/pending` |
+| `make test` | builds everything from source (xschem netlists, synthesis, stimulus, the drawn core and its extraction, the routed logic), runs the project's own tests, then `signoff run` on `signoff/dac_core.toml` and `signoff/hunt_octal.toml`, and prints `signoff/pending` |
 | `make sim CORNER=ss TEMP=-40` | the whole DAC for 105 updates at any corner (default tt, 27 C, 1.2 V): all 64 multiples of 16 through the logic, a ramp across 511 to 512, codes 0 and 1023 and a mid-scale step; prints `max_error_lsb` |
 | `make mc SEED=7` | the static sweep of all 1024 codes on one mismatch sample at any corner, on the extracted core (or `CORE=schematic`); prints INL, DNL and the spreads of the unary cells, groups and bits |
 | `make core` | draws dac_core, runs DRC, LVS and extraction through signoff, then INL and settling on the extracted netlist |
@@ -104,7 +104,9 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) collects every fig
 | `make sfdr` | the real-number model at any corner (add `SEED=N` for a mismatch sample); prints SFDR and the INL gap and writes the spectrum |
 | `make model-check` | the model's update averages against the power bench's transistor run at typical; prints the largest difference in LSB |
 | `make logic` | the logic's self-checking bench and reset test in Icarus |
-| `make flow` | the kit's stock OpenROAD flow on dac_logic, timed at the slow and fast corners |
+| `make flow` | the kit's stock OpenROAD flow on dac_logic, timed at the slow and fast corners, with the logic bench and reset test on the routed netlist |
+| `make loads` | the routed logic's wire loads for the power bench and the routed netlist as SPICE (part of `make all`, which runs the flow when its results are older than its sources) |
+| `make latch-window` | the latch clock's opening and closing delays at tt, slow and fast, for the constraints in flow/dac_logic.sdc |
 | `tclsh scripts/switching_order.tcl` | searches the unary switching order again (fixed seed and count) and writes the wiring table and the model's include; `-figures FILE` scores a table |
 | `tclsh scripts/run_bench.tcl bench_aids tt 27 1.2` | full scale of the static circuit with each solver option of the transient benches against none |
 | `make datasheet` | doc/datasheet.md and its plots from the latest sign-off run |
