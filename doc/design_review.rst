@@ -253,7 +253,7 @@ the covering run exists but the figure is not met or not yet judged.
        both bias-cell capacitors moved onto VC and the resized switches it gives 1.55 mV at
        fast, 1.36 mV at tt and 1.05 mV at slow (scripts/run_bench.tcl kick at commit f55d6de).
    * - S4
-     - The binary unit's switch (0.3/4.8 um) has a |Vth| 25 mV lower than the unary switch, so
+     - The binary unit's switch (0.3/4.8 um) has a \|Vth\| 25 mV lower than the unary switch, so
        its tail sits 33 mV lower: 6 mV at ff, 85 C, 1.32 V, high sheet resistance, and
        -19.6 mV at ff, 85 C, 1.08 V, high sheet resistance, a crossing make crossings did not
        run.

@@ -329,7 +329,8 @@ check kick_codes {lmap update $codes {lindex $update 1}} {128 640 128 368 880 36
 # the kick deck records the cascode node of exactly the groups with kick steps
 check kick_deck_records {
     regexp -line {^wrdata kick.dat (.*)$} [measure::read_text [file join $root benches kick.sp]] -> written
-    expr {[lsort $written] eq [lsort [lmap step [measure::kick_steps] {string cat vc_ [lindex $step 0]}]]}
+    set groups [lmap step [measure::kick_steps] {lindex $step 0}]
+    expr {[lsort $written] eq [lsort [concat [lmap group $groups {string cat vc_ $group}] [lmap group $groups {string cat vdda_ $group}]]]}
 } 1
 check kick_step_list {
     set found {}
@@ -507,7 +508,8 @@ foreach update $codes {
 }
 set bumps [list vc_g10 $g10_rise 1.0e-3 vc_g01 $g10_rise 3.0e-3 vc_g01 $g01_fall -1.5e-3 \
     vc_g10 $g01_rise 5.0e-3 vc_g10 $bridge 4.0e-3]
-set columns {vc_g01 vc_g10}
+# the moves against VDDA are the same bumps at half their height
+set columns {vc_g01 vc_g10 vdda_g01 vdda_g10}
 set rows {}
 set record_end [expr {[lindex $codes end 0] + 500e-9}]
 for {set i 0} {$i <= round($record_end / 5e-9)} {incr i} {
@@ -515,10 +517,11 @@ for {set i 0} {$i <= round($record_end / 5e-9)} {incr i} {
     set row [list $t]
     foreach column $columns {
         set v 0.5
+        set scale [expr {[string match vdda_* $column] ? 0.5 : 1.0}]
         foreach {name edge height} $bumps {
             set distance [expr {abs($t - $edge - 20e-9)}]
-            if {$name eq $column && $distance < 10e-9} {
-                set v [expr {$v + $height * (1 - $distance / 10e-9)}]
+            if {$name eq [string map {vdda_ vc_} $column] && $distance < 10e-9} {
+                set v [expr {$v + $scale * $height * (1 - $distance / 10e-9)}]
             }
         }
         lappend row $v
@@ -527,6 +530,7 @@ for {set i 0} {$i <= round($record_end / 5e-9)} {incr i} {
 }
 write_dat $scratch/kick.dat [list time {*}$columns] $rows
 check kick_post {figure [lindex [run_post kick] 1] dv_casc_mv} 1.5 1e-6
+check kick_post_vdda {figure [lindex [run_post kick] 1] dv_casc_vdda_mv} 0.75 1e-6
 write_dat $scratch/kick.dat {time vc_g10} [lmap row $rows {list [lindex $row 0] [lindex $row 2]}]
 check kick_post_no_column {lindex [run_post kick] 0} 1
 
