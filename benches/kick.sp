@@ -11,6 +11,7 @@ let vc_g10 = v(xdut.xanalog.vc10)
 set wr_singlescale
 set wr_vecnames
 wrdata kick.dat vc_g01 vc_g10
+rusage totiter traniter tranpoints accept rejected trantime
 .endc
 
 .end

@@ -25,6 +25,7 @@ let clock = v(xdut.xanalog.clkd)
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat vdiff clock
+rusage totiter traniter tranpoints accept rejected trantime
 .endc
 
 .end

@@ -10,6 +10,7 @@ let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata sim.dat vdiff
+rusage totiter traniter tranpoints accept rejected trantime
 .endc
 
 .end
