@@ -19,7 +19,7 @@ STIMULUS := $(BENCHES:%=build/stim/%.spice)
 
 .PHONY: all netlists stimulus test test-measure test-wiring signoff sim trim crossings core flow logic sfdr model-check datasheet clean
 
-all: netlists stimulus build/core/dac_core.ext.spice
+all: netlists stimulus build/logic/dac_logic_cosim.vvp build/core/dac_core.ext.spice
 
 netlists: $(NETLISTS)
 
@@ -38,6 +38,10 @@ build/logic/dac_logic.v: rtl/dac_logic.sv scripts/synth.tcl $(STDCELL)/lib/sg13g
 
 build/logic/dac_logic.spice: build/logic/dac_logic.v scripts/verilog_to_spice.tcl $(STDCELL)/spice/sg13g2_stdcell.spice
 	tclsh scripts/verilog_to_spice.tcl build/logic/dac_logic.v build/logic/dac_logic.spice
+
+# the same netlist for d_cosim in the sim, kick and settle decks
+build/logic/dac_logic_cosim.vvp: benches/logic_cosim.v build/logic/dac_logic.v $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+	iverilog -g2012 -s dac_logic_cosim -o $@ $^ 2> build/logic/dac_logic_cosim.log || { cat build/logic/dac_logic_cosim.log; exit 1; }
 
 build/stim/%.spice: scripts/stimulus.tcl scripts/measure.tcl spice/switching_order.txt
 	tclsh scripts/stimulus.tcl $* build/stim

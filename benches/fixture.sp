@@ -1,7 +1,7 @@
 * Bench fixture around hunt_octal: levels, supplies, reference, pins and loads
+* The deck includes dac_logic first, as transistors or in d_cosim.
 
 .include spice/dac_analog.spice
-.include build/logic/dac_logic.spice
 .include spice/hunt_octal.spice
 
 * A failed Newton attempt ends the run, because ngspice retries the OSDI devices from the failed

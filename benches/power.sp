@@ -1,6 +1,7 @@
 * power: a full-scale sine at 5/11 of the update rate, coherent over its 11 updates
 
 .include build/stim/power.spice
+.include build/logic/dac_logic.spice
 .include benches/fixture.sp
 .save v(supa) v(supd) i(vsupa) i(vsupd) v(outp) v(outn) v(xdut.xanalog.clkd)
 

@@ -1,6 +1,7 @@
 * sim_full: whole DAC through its logic, every multiple of 16, a ramp across mid-scale and a step
 
 .include build/stim/sim_full.spice
+.include build/logic/dac_logic.spice
 .include benches/fixture.sp
 .save v(outp) v(outn)
 

@@ -107,7 +107,7 @@ if {[file isfile $deck]} {
     puts $out "[lindex $lines 0] $title"
     puts $out [join $header \n]
     puts $out [join $netlist \n]
-    puts $out [join [lrange $lines 1 end] \n]
+    puts $out [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
     close $out
 } else {
     set out [open [file join $dir header.sp] w]
