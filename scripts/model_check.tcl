@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set period 500e-9
-set warmup 4
 
 if {[catch {
     lassign $argv power_run model_run

@@ -7,7 +7,9 @@ namespace eval stimulus {
     variable period 500e-9
     variable edge 1e-9
     variable reset_release 100e-9
-    variable warmup 4
+    # Updates ahead of the first listed one. Reset loads 512, so sim and power start at their
+    # lead-in code, while settle and kick first step to theirs and let it settle for an update.
+    variable warmup {sim 1 sim_full 4 settle 2 kick 2 power 1}
 
     # 5 cycles in 11 updates: 909 kHz, coherent, and no window needed
     variable power_cycles 5
@@ -24,9 +26,12 @@ proc stimulus::sequence {bench} {
     variable power_cycles
     variable power_updates
     set updates {}
+    if {[dict exists $warmup $bench]} {
+        set lead_in [dict get $warmup $bench]
+    }
     switch -- $bench {
         sim {
-            lappend updates {*}[lrepeat $warmup {512 {} 0}]
+            lappend updates {*}[lrepeat $lead_in {512 {} 0}]
             for {set code 494} {$code <= 514} {incr code} {
                 lappend updates [list $code {} 1]
             }
@@ -35,7 +40,7 @@ proc stimulus::sequence {bench} {
             }
         }
         sim_full {
-            lappend updates {*}[lrepeat $warmup {512 {} 0}]
+            lappend updates {*}[lrepeat $lead_in {512 {} 0}]
             for {set code 0} {$code < 1024} {incr code 16} {
                 lappend updates [list $code {} 1]
             }
@@ -49,18 +54,18 @@ proc stimulus::sequence {bench} {
         }
         settle {
             # the step to 512 and its whole update, whose last 100 ns give the settled level
-            lappend updates {*}[lrepeat $warmup {511 {} 0}]
+            lappend updates {*}[lrepeat $lead_in {511 {} 0}]
             lappend updates {512 {} 1}
         }
         kick {
             set walk [kick_walk]
-            lappend updates {*}[lrepeat [expr {$warmup - 1}] [list [lindex $walk 0 0] {} 0]]
+            lappend updates {*}[lrepeat [expr {$lead_in - 1}] [list [lindex $walk 0 0] {} 0]]
             foreach step $walk {
                 lappend updates [list {*}$step 1]
             }
         }
         power {
-            lappend updates {*}[lrepeat $warmup {512 {} 0}]
+            lappend updates {*}[lrepeat $lead_in {512 {} 0}]
             set pi [expr {acos(-1)}]
             for {set n 0} {$n < $power_updates} {incr n} {
                 set code [expr {round(511.5 + 511.5 * sin(2 * $pi * $power_cycles * $n / double($power_updates)))}]
