@@ -273,9 +273,65 @@ The stack added up as 0.601 + 0.181 + 0.298 = 1.08 V. The present cell keeps the
 Transient benches
 -----------------
 
-Every transient bench runs the whole DAC: the logic as the kit's standard cells, the latches,
-the latch clock, the analog blocks and the loads, with both supplies fed through 2 Ohm. They
-share benches/fixture.sp.
+Every transient bench runs the whole DAC: the logic, the latches, the latch clock, the analog
+blocks and the loads, with both supplies fed through 2 Ohm. They share benches/fixture.sp, and
+each deck includes its own view of dac_logic ahead of it. The power bench takes the kit's
+transistor netlists of the synthesised cells (build/logic/dac_logic.spice), because its row
+counts the logic's power. The sim, kick and settle benches run the same gate-level netlist
+(build/logic/dac_logic.v on the kit's Verilog cell models) in Icarus, as one d_cosim instance
+of benches/logic_cosim.sp, and everything from the retiming latches on stays transistors.
+
+============================  ==============================================================
+Piece of the d_cosim view     Value
+============================  ==============================================================
+Image                         build/logic/dac_logic_cosim.vvp (make all, iverilog -g2012)
+Inputs                        adc_bridge at VDDD / 2 on CLK, RST_N and D9 to D0
+Input load                    the cells' Liberty pin capacitance, 27.7 fF on CLK, 50.9 fF on
+                              RST_N, 1.42 fF on each D pin and 2.87 fF on D9
+Clock to output               0.45 ns (0.66 ns at 1.08 V, 0.31 ns at 1.32 V)
+Outputs                       dac_bridge from 0 to VDDD on U0 to U62 and B0 to B3
+Output edges, 0 to 100 %      0.178 ns rise, 0.143 ns fall (0.275 and 0.233 ns at 1.08 V,
+                              0.116 and 0.099 ns at 1.32 V)
+============================  ==============================================================
+
+The delay is dfrbpq_1 and a21o_1 and the edges are a21o_1 into a latch and its 20 fF of wire
+(20 to 80 % divided by 0.6), from the kit's typical, slow and fast Liberty, chosen by VDDD.
+The Liberty corners sit at 25, 125 and -40 C, so the slow and fast values are only near our
+-40 and 85 C corners. The latches retime every output about 15 ns after the edge, so neither
+number reaches a figure directly. The logic draws no current from VDDD in these decks, so its
+supply bounce and its share of the substrate are missing there, while the latches, the latch
+clock and the decoupling still load VDDD.
+
+Three things about d_cosim had to be found by running it:
+
+- ngspice's Icarus shim passes every Verilog port as one 32-bit word. A single 67-bit output
+  port lost its upper bits and the run made no progress after the first rising clock edge
+  (3 us of the logic alone did not finish in 60 s), so benches/logic_cosim.v gives the outputs
+  as three ports of 32, 31 and 4 bits. The SPICE instance still lists one input and one output
+  vector, the first Verilog bit of each port first.
+- Any XSPICE device makes ngspice set trtol to 1, which would undo the fixture's 3. The three
+  decks set xtrtol = 3 before tran.
+- d_cosim gives its outputs only once the transient starts, so the initial solution has every
+  U and B pin at 0 and the reset code 512 arrives at about 1 ns. The transistor logic starts
+  from 512. Every deck has at least one update of lead-in before its first judged update.
+
+The vvp image is found through $ROOT in the deck's .model line, which signoff links into each
+run folder and scripts/run_bench.tcl replaces with the project's path. The figures at tt moved
+by less than 0.3 % (signoff sim signoff/hunt_octal.toml BENCH --corner tt, transistor logic at
+commit f4acc5b, d_cosim at commit e696ea3):
+
+============================  ===============  ===============  ================
+Figure                        Transistors      d_cosim          Change
+============================  ===============  ===============  ================
+sim, max_error_lsb            0.067314         0.067343         +0.04 %
+kick, dv_casc_mv              1.3653           1.3624           -0.21 %
+settle, t_settle_ns           68.576           68.541           -0.05 %
+============================  ===============  ===============  ================
+
+At slow, settling came out 72.8312 ns with d_cosim against 72.8849 ns with the transistor logic
+(-0.07 %, scripts/run_bench.tcl settle ss -40 1.08 with its post script at commits e696ea3 and
+f4acc5b). At fast it came out 64.68 ns with d_cosim (ff 85 1.32, commit e696ea3) against
+64.7 ns with the transistor logic in the clean-clone run at commit 51052eb below.
 
 A run of the OSDI models in ngspice 45 ends at the first Newton attempt that fails, because the
 retry evaluates the devices at the failed iterate and never recovers. We met such stops at the
@@ -315,8 +371,30 @@ signoff sim ... settle --corner tt). The power bench runs 11 updates of a sine o
 switching, is 0.7 % smaller than at 950 kHz (it goes as sin(pi f / 2 MHz)), and the power came
 out 97.88 uW against 97.94 uW with the 17-update window at 941 kHz. The kick bench runs the
 two groups that keep a run of 32 cells (Switching order): 128 to 640 and back for g10, a bridge
-step to 368, then 368 to 880 and back for g01, nine updates with the lead-in. The bridge step
+step to 368, then 368 to 880 and back for g01, seven updates with the lead-in. The bridge step
 switches cells of g01 and is not judged.
+
+Each deck starts with a lead-in of updates that no figure reads. Reset loads 512, so the sim
+and power decks, whose lead-in code is 512, need only one update before the first listed one,
+and the settle and kick decks need two, one to step from 512 to their first code (511 and 128)
+and one to settle there. The lead-in was four updates in every deck. Cutting it moved no
+figure by more than 0.005 % (scripts/run_bench.tcl BENCH tt 27 1.2 with its post script on
+the stimulus of commit a99407c, against the four-update decks at commit e696ea3 in signoff sim,
+with the logic in d_cosim, and for power against scripts/run_bench.tcl power tt 27 1.2 at
+commit f4acc5b, both with the transistor logic):
+
+==============  ===========  ==============  ==============  ==========
+Bench           Lead-in      Four updates    Shorter         Change
+==============  ===========  ==============  ==============  ==========
+sim             1            0.067343 LSB    0.0673397 LSB   -0.005 %
+kick            2            1.3624 mV       1.36234 mV      -0.004 %
+settle          2            68.541 ns       68.5387 ns      -0.003 %
+power           1            98.3756 uW      98.3757 uW      +0.0001 %
+==============  ===========  ==============  ==============  ==========
+
+No listed update was dropped, so every code step that a row names is still in its deck. The
+tail after the last update stays a full period, because the settle and power figures read
+the end of it and the kick figure reads up to the next edge.
 
 The run of .ci/run on a clean clone at commit 51052eb, with the extracted core and no shunt,
 gave (the slow sim deck stopped, see above):
@@ -815,3 +893,38 @@ steps of 15 to 20 ps). The model's dynamic run spends its points the same way. T
 takes 6.2 iterations a point. A further large cut would need the model's dynamic run on one
 group with its bias cell and latches, as the plan has it, which would also have to carry the
 array's tail term; that was not attempted.
+
+Budget by bench
+~~~~~~~~~~~~~~~
+
+The transient benches were measured one run each at tt, with one thread, while other jobs
+shared the machine. CPU is the user time of /usr/bin/time -v around the command, and the
+accepted time points and Newton iterations are ngspice's rusage, which each deck prints at its
+end. signoff sim stands for signoff sim signoff/hunt_octal.toml BENCH --corner tt, run_bench
+for tclsh scripts/run_bench.tcl BENCH tt 27 1.2 with the bench's post script.
+
+==========  =====================  ========  ===========  ===========  ===========================
+Bench       Logic, lead-in         CPU (s)   Accepted     Newton       Command, commit
+                                             points       iterations
+==========  =====================  ========  ===========  ===========  ===========================
+sim         transistors, 4         953       11601        55409        signoff sim, f4acc5b
+sim         d_cosim, 4             491       10581        49691        signoff sim, e696ea3
+sim         d_cosim, 1             402       9748         45713        run_bench, a99407c
+kick        transistors, 4         296       3702         18008        signoff sim, f4acc5b
+kick        d_cosim, 4             174       3456         16697        signoff sim, e696ea3
+kick        d_cosim, 2             125       2881         13808        run_bench, a99407c
+settle      transistors, 4         223       3785         13490        signoff sim, f4acc5b
+settle      d_cosim, 4             133       3722         13066        signoff sim, e696ea3
+settle      d_cosim, 2             97        3178         10753        run_bench, a99407c
+power       transistors, 4         456       6464         31565        run_bench, f4acc5b
+power       transistors, 1         401       5595         27559        run_bench, a99407c
+==========  =====================  ========  ===========  ===========  ===========================
+
+With d_cosim an iteration costs about half as much (16.9 ms against 9.6 ms in the sim deck,
+its transient time over its iterations), because the 99 cells of the logic hold 980 MOS
+devices, and a few points fewer are needed at the clock edges. The lead-in then takes one to
+two updates off each deck. Taken three times over for the three corners, the sim, kick and
+settle benches fall from about 74 to 31 CPU-minutes and power from 7.6 to 6.7, so about 44
+CPU-minutes come off a run of .ci/run. The slow and fast runs at commit e696ea3 (settle, 125
+and 120 s) cost about what the tt run did.
+

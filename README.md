@@ -31,8 +31,10 @@ largely cancel in the INL. A 5-bit trim scales the reference from 0.88 to 1.1125
 Leaf cells are xschem schematics in `cells/`. The levels above them (`source_array`,
 `dac_core`, `dac_analog`, `hunt_octal`) are hand-written SPICE in `spice/`. `dac_core` (the bias
 cells and the source array with a ring of dummy cells) is drawn by `layout/dac_core.tcl` in
-Magic. The logic is SystemVerilog in `rtl/`, synthesised by Yosys onto sg13g2_stdcell and
-simulated as the kit's transistor netlists.
+Magic. The logic is SystemVerilog in `rtl/`, synthesised by Yosys onto sg13g2_stdcell. The
+power bench simulates it as the kit's transistor netlists. The sim, kick and settle benches run
+the same gate-level netlist in Icarus through ngspice's d_cosim, bridged to the transistor
+latches (see Transient benches in the design notes).
 
 ![dac_core layout](doc/dac_core.png)
 
@@ -120,7 +122,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | xschem 3.4 | netlists of the leaf cells |
 | Magic 8.3 | the drawn core and its extraction |
 | Yosys with read_slang | synthesis of the logic onto sg13g2_stdcell |
-| Icarus Verilog 13 | the real-number model, the logic's bench and reset test |
+| Icarus Verilog 13 | the real-number model, the logic's bench and reset test, the logic in the sim, kick and settle benches (d_cosim) |
 | OpenROAD-flow-scripts | the stock flow on the logic, found under `FLOW_HOME` (default /opt/orfs/flow) |
 | Tcl 8.6 | scripts, measurement code and its tests |
 | IHP SG13G2 kit | models, standard cells and xschem symbols, found under `PDK_ROOT` (default /opt/pdk) |
