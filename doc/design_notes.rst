@@ -331,7 +331,9 @@ settle, t_settle_ns           68.576           68.541           -0.05 %
 At slow, settling came out 72.8312 ns with d_cosim against 72.8849 ns with the transistor logic
 (-0.07 %, scripts/run_bench.tcl settle ss -40 1.08 with its post script at commits e696ea3 and
 f4acc5b). At fast it came out 64.68 ns with d_cosim (ff 85 1.32, commit e696ea3) against
-64.7 ns with the transistor logic in the clean-clone run at commit 51052eb below.
+64.7 ns with the transistor logic in the clean-clone run at commit 51052eb below. The kick at
+fast came out 1.55492 mV with d_cosim and the two-update lead-in (scripts/run_bench.tcl kick ff
+85 1.32 with its post script, commit a99407c) against 1.55 mV in that run.
 
 A run of the OSDI models in ngspice 45 ends at the first Newton attempt that fails, because the
 retry evaluates the devices at the failed iterate and never recovers. We met such stops at the
@@ -925,6 +927,7 @@ its transient time over its iterations), because the 99 cells of the logic hold 
 devices, and a few points fewer are needed at the clock edges. The lead-in then takes one to
 two updates off each deck. Taken three times over for the three corners, the sim, kick and
 settle benches fall from about 74 to 31 CPU-minutes and power from 7.6 to 6.7, so about 44
-CPU-minutes come off a run of .ci/run. The slow and fast runs at commit e696ea3 (settle, 125
+CPU-minutes come off a run of .ci/run. signoff sim at commit a99407c gave the same figures,
+points and iterations as the run_bench rows, in 390 s for sim and 97 s for settle. The slow and fast runs at commit e696ea3 (settle, 125
 and 120 s) cost about what the tt run did.
 
