@@ -21,7 +21,7 @@ STIMULUS := $(BENCHES:%=build/stim/%.spice)
 
 .PHONY: all loads latch-window netlists stimulus test test-measure test-wiring signoff sim trim crossings core flow logic sfdr model-check datasheet clean
 
-all: netlists stimulus build/core/dac_core.ext.spice $(LOADS)
+all: netlists stimulus build/logic/dac_logic_cosim.vvp build/core/dac_core.ext.spice $(LOADS)
 
 netlists: $(NETLISTS)
 
@@ -52,6 +52,10 @@ build/logic/dac_logic_routed.spice: $(ROUTED)/6_final.spef scripts/verilog_to_sp
 	yosys -q -p "tcl scripts/verilog_to_spice.tcl $(ROUTED)/6_final.v $@"
 
 loads: $(LOADS)
+
+# the same netlist for d_cosim in the sim, kick and settle decks
+build/logic/dac_logic_cosim.vvp: benches/logic_cosim.v build/logic/dac_logic.v $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+	iverilog -g2012 -s dac_logic_cosim -o $@ $^ 2> build/logic/dac_logic_cosim.log || { cat build/logic/dac_logic_cosim.log; exit 1; }
 
 build/stim/%.spice: scripts/stimulus.tcl scripts/measure.tcl spice/switching_order.txt
 	tclsh scripts/stimulus.tcl $* build/stim

@@ -1,6 +1,7 @@
 * power: a full-scale sine at 5/11 of the update rate, coherent over its 11 updates
 
 .include build/stim/power.spice
+.include build/logic/dac_logic.spice
 .include benches/fixture.sp
 .include build/logic/dac_logic_loads.spice
 .save v(supa) v(supd) i(vsupa) i(vsupd) v(outp) v(outn) v(xdut.xanalog.clkd)
@@ -26,6 +27,7 @@ let clock = v(xdut.xanalog.clkd)
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat vdiff clock
+rusage totiter traniter tranpoints accept rejected trantime
 .endc
 
 .end
