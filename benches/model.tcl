@@ -9,10 +9,14 @@ set sine_updates 4096
 set sine_cycles 1945
 set probe 10e-6
 
-# The dynamic run: codes held one update each through the whole latch and cell chain. The
-# 32-code steps switch one cell each of g00 and g30, then two cells of g21, and the others
-# swing the whole array.
-set step_codes {480 512 544 0 1023 1023 256}
+# The dynamic run's codes, one update each, all inside the window of 448 to 591: the bits alone
+# (all four each way, bit 3 alone, bit 3 against bits 2 and 0), one unary cell, three cells, eight
+# cells falling and held a second update, then six updates of a sine at the model's own
+# 949.7 kHz and a seventh of full scale
+set step_codes {512 527 512 520 517 533 581 453 453}
+for {set n 7} {$n < 13} {incr n} {
+    lappend step_codes [expr {round(519 + 71 * sin(2 * acos(-1) * $sine_cycles * $n / double($sine_updates)))}]
+}
 
 proc run_ngspice {folder deck} {
     set base [file join $folder [file rootname $deck]]
@@ -126,13 +130,13 @@ proc static_codes {full} {
     return $codes
 }
 
-# Dynamic run: the analog part with its latches, each driven by a kit buffer as the logic drives
-# it, and the codes changed a quarter period before their capturing edges. Inputs with the same
-# history through the run share one buffer and one latch of multiplier m, whose outputs drive
-# all their cells' switches, so each latch sees the load of one cell. That takes the 67 latches
-# down to a few instances at the same edges. The trim buffers, trim mirror, distribution, core
-# and loads come first and in the static fixture's order, so that this run draws the same
-# mismatch sample as the static sweep.
+# Dynamic run: the analog part with the cells of one code window and the four bits switching,
+# each through a latch and a kit buffer of its own as the logic drives it, and the codes changed
+# a quarter period before their capturing edges. The window's codes (448 to 591) switch unary
+# cells 28 to 35, which fall in five of the eight groups, while the cells below stay on and those
+# above stay off, their switch gates tied to the levels that a holding latch gives. The trim
+# buffers, trim mirror, distribution, core and loads come first and in the static fixture's
+# order, so that this run draws the same mismatch sample as the static sweep.
 proc steps_deck {folder header netlist} {
     global root period step_codes
     set updates [llength $step_codes]
@@ -172,7 +176,7 @@ xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 v
 }
     set states [lmap code $step_codes {code_state $code}]
     set core "xcore vdda 0 outp outn vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 vc20 vc21 vc30 vc31"
-    set classes {}
+    set switching {}
     for {set input 0} {$input < 67} {incr input} {
         set levels {}
         foreach state $states {
@@ -183,12 +187,14 @@ xdist 0 nbias ncas vg00 vg01 vg10 vg11 vg20 vg21 vg30 vg31 vc00 vc01 vc10 vc11 v
                 lappend levels [expr {($binary >> ($input - 63)) & 1}]
             }
         }
-        if {![dict exists $classes $levels]} {
-            dict set classes $levels 0
+        if {[lsort -unique $levels] eq "1"} {
+            append core " tie_low tie_high"
+        } elseif {[lsort -unique $levels] eq "0"} {
+            append core " tie_high tie_low"
+        } else {
+            append core " sp$input sn$input"
+            lappend switching $input $levels
         }
-        dict incr classes $levels
-        set class [lsearch -exact [dict keys $classes] $levels]
-        append core " sp_class$class sn_class$class"
     }
     append core " dac_core"
     set lines [list {}]
@@ -215,22 +221,21 @@ cwclkd clkd 0 250f
 }
 
     puts $f [stimulus::pwl vclk stim_clk "{vddd}" $clock_changes]
-    set class 0
-    dict for {levels count} $classes {
+    foreach {input levels} $switching {
         set changes {}
         for {set k 1} {$k < $updates} {incr k} {
             lappend changes [list [expr {$period * ($k + 1) - $period / 4}] [expr {[lindex $levels $k] ? "{vddd}" : 0}]]
         }
-        puts $f [stimulus::pwl vd_class$class stim_class$class [expr {[lindex $levels 0] ? "{vddd}" : 0}] $changes]
-        puts $f "xb_class$class d_class$class stim_class$class vbuf 0 sg13g2_buf_1 m=$count"
-        puts $f "cw_class$class d_class$class 0 [expr {20 * $count}]f"
-        puts $f "xlatch_class$class vddd 0 d_class$class clkd sp_class$class sn_class$class retime_latch m=$count"
-        incr class
+        puts $f [stimulus::pwl vd$input stim$input [expr {[lindex $levels 0] ? "{vddd}" : 0}] $changes]
+        puts $f "xb$input d$input stim$input vbuf 0 sg13g2_buf_1"
+        puts $f "cw$input d$input 0 20f"
+        puts $f "xlatch$input vddd 0 d$input clkd sp$input sn$input retime_latch"
     }
 
     puts $f ".save v(outp) v(outn) v(clkd)"
     puts $f ".control"
     puts $f "tran 50n [stimulus::format_time $tstop]"
+    puts $f "rusage all"
     puts $f "let vdiff = v(outp) - v(outn)"
     puts $f "let clock = v(clkd)"
     puts $f "set wr_singlescale"
@@ -239,6 +244,7 @@ cwclkd clkd 0 250f
     puts $f ".endc"
     puts $f ".end"
     close $f
+    return [expr {[llength $switching] / 2}]
 }
 
 # Loads, output conductance and each cell's current from the static run. Returns the
@@ -315,51 +321,55 @@ proc static_parameters {folder text full} {
     return [list $parameters $levels]
 }
 
-# Switching counts and each group's swing for the dynamic fit, as in the model
+# Switching counts of an update: unary cells and binary LSBs switched each way
 proc step_terms {previous state} {
-    set groups [measure::groups]
     lassign $previous on_before binary_before
     lassign $state on binary
-    set rising 0.0
-    set falling 0.0
-    foreach group $groups {
-        dict set step $group 0
-        dict set swing $group 0.0
-    }
+    set rising 0
+    set falling 0
     for {set u 0} {$u < 63} {incr u} {
-        set group [measure::cell_group $u]
         set now [expr {$u in $on}]
         set before [expr {$u in $on_before}]
-        dict set swing $group [expr {[dict get $swing $group] + ($now ? 1 : -1)}]
         if {$now && !$before} {
-            set rising [expr {$rising + 1}]
-            dict incr step $group
+            incr rising
         } elseif {$before && !$now} {
-            set falling [expr {$falling + 1}]
-            dict incr step $group -1
+            incr falling
         }
     }
-    for {set b 0} {$b < 4} {incr b} {
-        set weight [expr {(1 << $b) / 16.0}]
-        set now [expr {($binary >> $b) & 1}]
-        dict set swing g30 [expr {[dict get $swing g30] + ($now ? $weight : -$weight)}]
-        if {$now != (($binary_before >> $b) & 1)} {
-            if {$now} {
-                set rising [expr {$rising + $weight}]
-            } else {
-                set falling [expr {$falling + $weight}]
-            }
-        }
-    }
-    return [list $rising $falling $step $swing]
+    set binary_rising [expr {$binary & ~$binary_before}]
+    set binary_falling [expr {$binary_before & ~$binary}]
+    return [list $rising $falling $binary_rising $binary_falling]
 }
 
-# Dynamic terms: each update's mean against the transistors' static level at its code, fitted
-# by least squares for every pair of memories on a grid. The group term carries each group's
-# own switching, the tail term the whole array's earlier steps. Returns the parameters with the
-# dynamic terms, the fit's residual and the largest term.
-proc dynamic_parameters {folder parameters static} {
-    global period step_codes
+# The fit's terms, in the order of its columns
+set fit_terms {rise fall binary_rise binary_fall offset}
+
+# Rows of the fit: unary cells and binary LSBs switched each way, over the period, and a constant
+proc fit_rows {states} {
+    global period
+    set rows {}
+    set previous [lindex $states 0]
+    foreach state $states {
+        lassign [step_terms $previous $state] rising falling binary_rising binary_falling
+        lappend rows [list [expr {$rising / $period}] [expr {$falling / $period}] \
+            [expr {$binary_rising / $period}] [expr {$binary_falling / $period}] 1.0]
+        set previous $state
+    }
+    return $rows
+}
+
+proc fitted_value {row solution} {
+    set value 0.0
+    foreach x $row coefficient $solution {
+        set value [expr {$value + $x * $coefficient}]
+    }
+    return $value
+}
+
+# Each update's mean against the static level at its code, which the model's own static part
+# gives from the sweep's currents, fitted by least squares
+proc dynamic_parameters {folder parameters} {
+    global period step_codes fit_terms
     set data [measure::read_wrdata [file join $folder model_steps.dat]]
     set times [measure::scale $data]
     set vdiff [measure::column $data vdiff]
@@ -379,79 +389,84 @@ proc dynamic_parameters {folder parameters static} {
         lappend windows [list [lindex $openings $k] [lindex $openings $k+1]]
     }
     set means [measure::window_means $times $vdiff $windows]
-    set targets [lmap code $step_codes mean $means {expr {$mean - [dict get $static $code]}}]
+    set targets [lmap code $step_codes mean $means {expr {$mean - [static_level $parameters $code]}}]
+    set rows [fit_rows [lmap code $step_codes {code_state $code}]]
+    if {[catch {measure::least_squares $rows $targets} solution]} {
+        error "the dynamic run does not fix the dynamic terms: $solution"
+    }
+    set residual 0.0
+    foreach row $rows target $targets {
+        set residual [expr {max($residual, abs([fitted_value $row $solution] - $target))}]
+    }
+    set condition [measure::condition_number $rows]
 
-    set states [lmap code $step_codes {code_state $code}]
-    set grid {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95}
-    set best {}
-    foreach memory $grid {
-        foreach tail_memory $grid {
-            set rows {}
-            set bias [dict create]
-            foreach group [measure::groups] {
-                dict set bias $group 0.0
-            }
-            set carried 0.0
-            set last_step 0.0
-            set previous [lindex $states 0]
-            foreach state $states {
-                lassign [step_terms $previous $state] rising falling step swing
-                set coupling 0.0
-                foreach group [measure::groups] {
-                    dict set bias $group [expr {$memory * [dict get $bias $group] + [dict get $step $group]}]
-                    set coupling [expr {$coupling + [dict get $bias $group] * [dict get $swing $group]}]
-                }
-                set carried [expr {$tail_memory * ($carried + $last_step)}]
-                set last_step [expr {$rising - $falling}]
-                lappend rows [list [expr {$rising / $period}] [expr {$falling / $period}] $coupling $carried]
-                set previous $state
-            }
-            if {[catch {measure::least_squares $rows $targets} solution]} {
-                continue
-            }
-            set residual 0.0
-            foreach row $rows target $targets {
-                set fitted 0.0
-                foreach x $row coefficient $solution {
-                    set fitted [expr {$fitted + $x * $coefficient}]
-                }
-                set residual [expr {max($residual, abs($fitted - $target))}]
-            }
-            if {$best eq "" || $residual < [lindex $best 0]} {
-                set best [list $residual $solution $memory $tail_memory]
-            }
+    # each update left out in turn and predicted from the others
+    set left_out 0.0
+    for {set k 1} {$k < $updates} {incr k} {
+        if {[catch {measure::least_squares [lreplace $rows $k $k] [lreplace $targets $k $k]} partial]} {
+            error "the dynamic terms are not fixed without update $k: $partial"
         }
+        set miss [expr {abs([fitted_value [lindex $rows $k] $partial] - [lindex $targets $k])}]
+        set left_out [expr {max($left_out, $miss)}]
     }
-    if {$best eq ""} {
-        error "the dynamic run does not fix the dynamic terms at any memory"
+
+    foreach name $fit_terms value $solution {
+        dict set parameters $name $value
     }
-    lassign $best residual solution memory tail_memory
-    lassign $solution rise fall gain tail_gain
-    dict set parameters rise $rise
-    dict set parameters fall $fall
-    dict set parameters bias_gain $gain
-    dict set parameters bias_memory $memory
-    dict set parameters tail_gain $tail_gain
-    dict set parameters tail_memory $tail_memory
     dict set parameters delay_ns [expr {$delay * 1e9}]
     set largest [tcl::mathfunc::max {*}[lmap t $targets {expr {abs($t)}}]]
 
-    # where a code is held a second update, its level at the end against the static sweep, a
+    # where a code is held a second update, its level at the end against the static level, a
     # check that both runs drew the same sample
     set held 0.0
     for {set k 1} {$k < $updates} {incr k} {
         set code [lindex $step_codes $k]
         if {$code == [lindex $step_codes $k-1]} {
             set level [measure::value_at $times $vdiff [expr {[lindex $windows $k 1] - 1e-9}]]
-            set held [expr {max($held, abs($level - [dict get $static $code]))}]
+            set held [expr {max($held, abs($level - [static_level $parameters $code]))}]
         }
     }
-    return [list $parameters $residual $largest $held]
+    return [list $parameters $residual $largest $held $condition $left_out]
+}
+
+# Differential static level at a code, from the cells' currents, the loads and the output
+# conductance as the model computes it
+proc static_level {parameters code} {
+    set current_p 0.0
+    set current_n 0.0
+    set units_on 0.0
+    set units_off 0.0
+    for {set u 0} {$u < 63} {incr u} {
+        set amps [dict get $parameters unary $u]
+        if {$u < ($code >> 4)} {
+            set current_p [expr {$current_p + $amps}]
+            set units_on [expr {$units_on + 1}]
+        } else {
+            set current_n [expr {$current_n + $amps}]
+            set units_off [expr {$units_off + 1}]
+        }
+    }
+    for {set b 0} {$b < 4} {incr b} {
+        set amps [dict get $parameters binary $b]
+        set weight [expr {(1 << $b) / 16.0}]
+        if {($code >> $b) & 1} {
+            set current_p [expr {$current_p + $amps}]
+            set units_on [expr {$units_on + $weight}]
+        } else {
+            set current_n [expr {$current_n + $amps}]
+            set units_off [expr {$units_off + $weight}]
+        }
+    }
+    set g [dict get $parameters gout]
+    set p [expr {$current_p / (1.0 / [dict get $parameters load_p] + $g * $units_on)}]
+    set n [expr {$current_n / (1.0 / [dict get $parameters load_n] + $g * $units_off)}]
+    return [expr {$p - $n}]
 }
 
 proc write_parameters {path parameters} {
+    global fit_terms
     set f [open $path w]
-    foreach name {load_p load_n gout rise fall bias_gain bias_memory tail_gain tail_memory delay_ns} {
+    foreach name [list load_p load_n gout {*}$fit_terms delay_ns] {
         puts $f [format "%s 0 %.12e" $name [dict get $parameters $name]]
     }
     for {set u 0} {$u < 63} {incr u} {
@@ -485,60 +500,81 @@ proc run_model {folder parameter_file} {
     return [list $values $static]
 }
 
-if {[catch {
-    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
-    if {$folder eq "" || ![file isdirectory $folder]} {
-        error "SIGNOFF_DIR is not set or is not a folder"
-    }
-    set folder [file normalize $folder]
-    set header [measure::environment_file SIGNOFF_HEADER]
-    set netlist [measure::environment_file SIGNOFF_NETLIST]
-
-    # The model's INL is compared with the transistors' where model_agrees judges it, on the
-    # mismatch samples at typical, and in any run outside signoff (no SIGNOFF_CORNER). The
-    # nominal run at typical, which only the sfdr_typical row reads, takes the sparse codes.
-    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
-    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
-    set full [expr {$corner eq "" || ($corner eq "tt" && $seed ne "")}]
+# Static sweep, dynamic run and fit in folder. Returns the parameters, the transistors' static
+# levels and the fit's figures in LSB.
+proc model_parameters {folder header netlist full} {
     static_deck $folder $header $netlist $full
     set static_text [run_ngspice $folder model_static.sp]
     lassign [static_parameters $folder $static_text $full] parameters transistor_static
 
-    steps_deck $folder $header $netlist
+    set latches [steps_deck $folder $header $netlist]
     run_ngspice $folder model_steps.sp
-    lassign [dynamic_parameters $folder $parameters $transistor_static] parameters residual largest held
+    lassign [dynamic_parameters $folder $parameters] parameters residual largest held condition left_out
     write_parameters [file join $folder model_params.txt] $parameters
 
-    lassign [run_model $folder [file join $folder model_params.txt]] sine model_static
-    set power [measure::power_spectrum $sine]
-    set sfdr [measure::spectrum_sfdr_db $power $sine_cycles]
     set lsb [expr {([dict get $transistor_static 1023] - [dict get $transistor_static 0]) / 1023.0}]
+    set figures [dict create fit_condition $condition latches $latches lsb $lsb]
+    foreach {name volts} [list residual $residual largest $largest held $held left_out $left_out] {
+        dict set figures $name [expr {$volts / $lsb}]
+    }
+    return [list $parameters $transistor_static $figures]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+        if {$folder eq "" || ![file isdirectory $folder]} {
+            error "SIGNOFF_DIR is not set or is not a folder"
+        }
+        set folder [file normalize $folder]
+        set header [measure::environment_file SIGNOFF_HEADER]
+        set netlist [measure::environment_file SIGNOFF_NETLIST]
+
+        # The model's INL is compared with the transistors' where model_agrees judges it, on the
+        # mismatch samples at typical, and in any run outside signoff (no SIGNOFF_CORNER). The
+        # nominal run at typical, which only the sfdr_typical row reads, takes the sparse codes.
+        set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
+        set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+        set full [expr {$corner eq "" || ($corner eq "tt" && $seed ne "")}]
+        lassign [model_parameters $folder $header $netlist $full] parameters transistor_static figures
+
+        lassign [run_model $folder [file join $folder model_params.txt]] sine model_static
+        set average [measure::power_spectrum $sine]
+        set power [measure::held_spectrum $average]
+        set sfdr [measure::spectrum_sfdr_db $power $sine_cycles]
+        set sfdr_average [measure::spectrum_sfdr_db $average $sine_cycles]
+        if {$full} {
+            set gap [measure::inl_gap $model_static [dict values $transistor_static]]
+        }
+
+        set signal [lindex $power $sine_cycles]
+        set f [open [file join $folder model_spectrum.dat] w]
+        puts $f "# bin frequency_hz power_dbc (held output), written by benches/model.tcl"
+        set k 0
+        foreach p $power {
+            puts $f [format "%d %.6e %.3f" $k [expr {$k * 2e6 / $sine_updates}] [expr {10 * log10(max($p, 1e-300) / $signal)}]]
+            incr k
+        }
+        close $f
+    } message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+
+    puts "sfdr_db = [format %.4f $sfdr]"
+    puts "sfdr_average_db = [format %.4f $sfdr_average]"
     if {$full} {
-        set gap [measure::inl_gap $model_static [dict values $transistor_static]]
+        puts "inl_gap_lsb = [format %.6g $gap]"
     }
-
-    set signal [lindex $power $sine_cycles]
-    set f [open [file join $folder model_spectrum.dat] w]
-    puts $f "# bin frequency_hz power_dbc, written by benches/model.tcl"
-    set k 0
-    foreach p $power {
-        puts $f [format "%d %.6e %.3f" $k [expr {$k * 2e6 / $sine_updates}] [expr {10 * log10(max($p, 1e-300) / $signal)}]]
-        incr k
+    puts "fit_condition = [format %.4g [dict get $figures fit_condition]]"
+    puts "dynamic_fit_lsb = [format %.6g [dict get $figures residual]]"
+    puts "fit_left_out_lsb = [format %.6g [dict get $figures left_out]]"
+    puts "dynamic_largest_lsb = [format %.6g [dict get $figures largest]]"
+    puts "held_level_lsb = [format %.6g [dict get $figures held]]"
+    puts "switching_latches = [dict get $figures latches]"
+    foreach name $fit_terms {
+        puts "fit_$name = [format %.6g [dict get $parameters $name]]"
     }
-    close $f
-} message]} {
-    puts stderr "model: $message"
-    exit 1
+    puts "gout_ns = [format %.6g [expr {[dict get $parameters gout] * 1e9}]]"
+    puts "latch_delay_ns = [format %.4g [dict get $parameters delay_ns]]"
 }
-
-puts "sfdr_db = [format %.4f $sfdr]"
-if {$full} {
-    puts "inl_gap_lsb = [format %.6g $gap]"
-}
-puts "dynamic_fit_lsb = [format %.6g [expr {$residual / $lsb}]]"
-puts "dynamic_largest_lsb = [format %.6g [expr {$largest / $lsb}]]"
-puts "held_level_lsb = [format %.6g [expr {$held / $lsb}]]"
-puts "bias_memory = [dict get $parameters bias_memory]"
-puts "tail_memory = [dict get $parameters tail_memory]"
-puts "gout_ns = [format %.6g [expr {[dict get $parameters gout] * 1e9}]]"
-puts "latch_delay_ns = [format %.4g [dict get $parameters delay_ns]]"

@@ -1,4 +1,4 @@
-* power: a full-scale sine at 5/11 of the update rate, coherent over its 11 updates
+* power: a full-scale sine at 15/32 of the update rate, coherent over its 32 updates
 
 .include build/stim/power.spice
 .include benches/fixture.sp
@@ -25,6 +25,7 @@ let clock = v(xdut.xanalog.clkd)
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat vdiff clock
+rusage all
 .endc
 
 .end

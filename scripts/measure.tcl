@@ -888,3 +888,134 @@ proc measure::inl_gap {first second} {
     }
     return $gap
 }
+
+# Power spectrum of the held output: each bin k of an N-point record weighted by the zero-order
+# hold's (sin x / x)^2, x = pi k / N
+proc measure::held_spectrum {power} {
+    set n [expr {2 * ([llength $power] - 1)}]
+    set pi [expr {acos(-1)}]
+    set held {}
+    set k 0
+    foreach p $power {
+        set x [expr {$pi * $k / double($n)}]
+        set gain [expr {$k == 0 ? 1.0 : sin($x) / $x}]
+        lappend held [expr {$p * $gain * $gain}]
+        incr k
+    }
+    return $held
+}
+
+# Amplitude of bin k of a record, as a sine's peak (2 |X_k| / N), with the hold's gain when
+# held is set
+proc measure::bin_amplitude {values k {held 0}} {
+    set n [llength $values]
+    set pi [expr {acos(-1)}]
+    set re 0.0
+    set im 0.0
+    set index 0
+    foreach v $values {
+        set phase [expr {-2 * $pi * $k * $index / double($n)}]
+        set re [expr {$re + $v * cos($phase)}]
+        set im [expr {$im + $v * sin($phase)}]
+        incr index
+    }
+    set amplitude [expr {2 * hypot($re, $im) / $n}]
+    if {$held && $k % $n != 0} {
+        set x [expr {$pi * $k / double($n)}]
+        set amplitude [expr {$amplitude * abs(sin($x) / $x)}]
+    }
+    return $amplitude
+}
+
+# Bin of harmonic h of bin k in an N-point record, folded into 0 to N/2
+proc measure::folded_bin {k h n} {
+    set bin [expr {($h * $k) % $n}]
+    return [expr {$bin > $n / 2 ? $n - $bin : $bin}]
+}
+
+# Eigenvalues of a symmetric matrix (a list of rows), by cyclic Jacobi rotations
+proc measure::symmetric_eigenvalues {matrix} {
+    set n [llength $matrix]
+    set a $matrix
+    for {set sweep 0} {$sweep < 100} {incr sweep} {
+        set off 0.0
+        set scale 0.0
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j 0} {$j < $n} {incr j} {
+                set value [lindex $a $i $j]
+                set scale [expr {$scale + $value * $value}]
+                if {$i != $j} {
+                    set off [expr {$off + $value * $value}]
+                }
+            }
+        }
+        if {$off <= 1e-24 * $scale} {
+            break
+        }
+        for {set p 0} {$p < $n - 1} {incr p} {
+            for {set q [expr {$p + 1}]} {$q < $n} {incr q} {
+                set apq [lindex $a $p $q]
+                if {$apq == 0.0} {
+                    continue
+                }
+                set app [lindex $a $p $p]
+                set aqq [lindex $a $q $q]
+                set theta [expr {0.5 * ($aqq - $app) / $apq}]
+                set t [expr {($theta >= 0 ? 1.0 : -1.0) / (abs($theta) + sqrt($theta * $theta + 1))}]
+                set c [expr {1.0 / sqrt($t * $t + 1)}]
+                set s [expr {$t * $c}]
+                for {set k 0} {$k < $n} {incr k} {
+                    set akp [lindex $a $k $p]
+                    set akq [lindex $a $k $q]
+                    lset a $k $p [expr {$c * $akp - $s * $akq}]
+                    lset a $k $q [expr {$s * $akp + $c * $akq}]
+                }
+                for {set k 0} {$k < $n} {incr k} {
+                    set apk [lindex $a $p $k]
+                    set aqk [lindex $a $q $k]
+                    lset a $p $k [expr {$c * $apk - $s * $aqk}]
+                    lset a $q $k [expr {$s * $apk + $c * $aqk}]
+                }
+            }
+        }
+    }
+    set values {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend values [lindex $a $i $i]
+    }
+    return [lsort -real $values]
+}
+
+# Condition number of rows x, its columns scaled to unit length
+proc measure::condition_number {rows} {
+    set n [llength [lindex $rows 0]]
+    set norms {}
+    for {set j 0} {$j < $n} {incr j} {
+        set sum 0.0
+        foreach row $rows {
+            set sum [expr {$sum + [lindex $row $j] ** 2}]
+        }
+        if {$sum <= 0} {
+            error "condition_number: column $j is zero"
+        }
+        lappend norms [expr {sqrt($sum)}]
+    }
+    set gram {}
+    for {set i 0} {$i < $n} {incr i} {
+        set line {}
+        for {set j 0} {$j < $n} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line [expr {$sum / ([lindex $norms $i] * [lindex $norms $j])}]
+        }
+        lappend gram $line
+    }
+    set values [symmetric_eigenvalues $gram]
+    set smallest [lindex $values 0]
+    if {$smallest <= 0} {
+        return Inf
+    }
+    return [expr {sqrt([lindex $values end] / $smallest)}]
+}

@@ -9,9 +9,9 @@ namespace eval stimulus {
     variable reset_release 100e-9
     variable warmup 4
 
-    # 5 cycles in 11 updates: 909 kHz, coherent, and no window needed
-    variable power_cycles 5
-    variable power_updates 11
+    # 15 cycles in 32 updates: 937.5 kHz, coherent, and no window needed
+    variable power_cycles 15
+    variable power_updates 32
 
     # settle: time points no further apart than this from the step's edge on
     variable guard_step 1e-9

@@ -350,16 +350,16 @@ check kick_step_list {
 }]]]
 
 set codes [measure::read_codes $stim/power.codes]
-check power_count {llength $codes} 11
-check power_codes {lmap update [lrange $codes 0 4] {lindex $update 1}} {512 656 235 898 46}
+check power_count {llength $codes} 32
+check power_codes {lmap update [lrange $codes 0 4] {lindex $update 1}} {512 611 316 796 150}
 
-# 5 cycles over the 11 updates: the codes sum to 11 times mid-scale within rounding
+# 15 cycles over the 32 updates: the codes sum to 32 times mid-scale within rounding
 check power_coherent {
     set sum 0
     foreach update $codes {
         incr sum [lindex $update 1]
     }
-    expr {abs($sum - 11 * 511.5) < 6}
+    expr {abs($sum - 32 * 511.5) < 16}
 } 1
 
 check stimulus_tstop {
@@ -625,6 +625,13 @@ check_error sfdr_bin_outside {measure::spectrum_sfdr_db [measure::power_spectrum
 check_error sfdr_garbled {measure::spectrum_sfdr_db [measure::power_spectrum [lreplace [tone 64 {3 5} {1 0.1}] 4 4 x]] 3} *
 check_error sfdr_no_spur {measure::spectrum_sfdr_db [measure::power_spectrum [tone 64 {3} {0}]] 3} {*no signal*}
 
+# Held output: a spur near DC keeps its size while the tone at 0.475 of the rate drops 3.5 dB
+check sfdr_held {measure::spectrum_sfdr_db [measure::held_spectrum [measure::power_spectrum [tone 4096 {1945 7} {1 1e-3}]]] 1945} 56.50 0.01
+check held_amplitude {measure::bin_amplitude [tone 32 {15} {1}] 15 1} 0.675791 1e-5
+check average_amplitude {measure::bin_amplitude [tone 32 {15 2} {1 0.25}] 2} 0.25 1e-9
+check folded_second {measure::folded_bin 15 2 32} 2
+check folded_third {measure::folded_bin 15 3 32} 13
+
 # Update means and latch openings
 check window_mean_ramp {measure::window_means {0 10} {0 10} {{2 4}}} 3.0 1e-12
 check window_means_two {measure::window_means {0 1 2 3} {0 4 4 0} {{0 1} {1 2}}} {2.0 4.0}
@@ -637,6 +644,9 @@ check fit_exact {measure::least_squares {{1 0} {0 1} {1 1}} {2 -3 -1}} {2.0 -3.0
 check fit_residual {measure::least_squares {{1} {1}} {1 3}} {2.0}
 check_error fit_short {measure::least_squares {{1 2}} {1}} {*equations*}
 check_error fit_singular {measure::least_squares {{1 2} {2 4} {3 6}} {1 2 3}} {*do not fix*}
+check condition_orthogonal {measure::condition_number {{1 0} {0 1}}} 1.0 1e-9
+check condition_skewed {measure::condition_number {{1 0} {0 1} {1 1}}} 1.7320508 1e-6
+check_error condition_zero_column {measure::condition_number {{1 0} {2 0}}} {*column 1 is zero*}
 
 # INL against INL: a bump of 0.3 LSB at code 100, in either record
 set straight {}
