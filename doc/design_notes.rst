@@ -309,11 +309,10 @@ The settle bench caps the time step at 1 ns for 450 ns after the 511 to 512 edge
 breakpoints of a source that drives only its own resistor, so that the band crossing is not
 interpolated across a long step. Its deck ends with the update of the step, whose last 100 ns
 give the settled level (a second update at 512 was dropped: 71.94 ns at tt with and without it,
-signoff sim ... settle --corner tt). The power bench runs 11 updates of a sine of 5 cycles
-(909 kHz), which is coherent, so its average needs no window. The power row asks for a sine near
-0.95 MHz: at 909 kHz the mean code step of an update, which sets the logic's and the latches'
-switching, is 0.7 % smaller than at 950 kHz (it goes as sin(pi f / 2 MHz)), and the power came
-out 97.88 uW against 97.94 uW with the 17-update window at 941 kHz. The kick bench runs the
+signoff sim ... settle --corner tt). The power bench runs 32 updates of a sine of 15 cycles
+(937.5 kHz), which is coherent, so its average needs no window, and the same run serves the
+model_dynamic row (Model against the whole DAC). It gave 98.37 uW (scripts/run_bench.tcl power tt
+27 1.2, commit 795dd11), against 98.4 uW for the earlier 11 updates of 5 cycles (909 kHz). The kick bench runs the
 two groups that keep a run of 32 cells (Switching order): 128 to 640 and back for g10, a bridge
 step to 368, then 368 to 880 and back for g01, nine updates with the lead-in. The bridge step
 switches cells of g01 and is not judged.
@@ -378,12 +377,9 @@ differential output:
   steered to OUTP when the cell is on and to OUTN when it is off;
 * each output is V = I / (1 / R + G), where R is its load and G the sum of the output
   conductances of the cells steered to it;
-* a switching term adds (a_rise x N_rise + a_fall x N_fall) / T, N being the cells switched in
-  each direction in this update (a binary bit counts as its share of a unary cell);
-* each group k carries a bias state x_k = m x_k(previous) + (cells of k switched on - cells
-  switched off), which adds c x x_k x (cells of k on - cells of k off);
-* a tail carries the earlier updates' steps, y = m_t (y(previous) + N_rise(previous) -
-  N_fall(previous)), which adds a_t x y.
+* a switching term adds (a_rise x N_rise + a_fall x N_fall + b_rise x B_rise + b_fall x
+  B_fall) / T + c, where N counts the unary cells switched each way in this update and B the
+  binary LSBs (bit k counts 2^k).
 
 The model bench (benches/model.tcl) takes every parameter from the same corner and mismatch
 sample that signoff gives it:
@@ -396,79 +392,160 @@ sample that signoff gives it:
   own voltage coefficient too, so it can come out slightly negative, and we keep it as measured.
   Only on the mismatch samples at typical, where model_agrees compares the model's INL with the
   transistors', and in runs outside signoff (make sfdr, make model-check), does the sweep take
-  all 1024 codes. At slow and fast, and for the nominal part at typical, which only the
-  sfdr_typical row reads, it takes the 69 codes that fix the currents (0, 1, 2, 4, 8, the
-  multiples of 16 and 1023), in about a tenth of the time.
-* A dynamic run of the analog part (trim mirror, distribution, drawn core, latch clock, latches
-  and loads) through the codes 480, 512, 544, 0, 1023, 1023 and 256, one update each. The
-  32-code steps switch one cell each of g00 and g30, then two cells of g21, and the others
-  swing the whole array. Latch inputs with the same history through these codes share one kit buffer and one
-  latch instance of multiplier m that drives all their cells' switches, so each latch still
-  sees one cell's load. The run then holds five latches instead of 67 and takes about a minute.
-  The mean of each update, from one latch opening to the next, less the transistors' static
-  level at its code, is fitted by least squares for a_rise, a_fall, c and a_t at every pair of
-  memories m and m_t on a grid from 0 to 0.95.
-
-Before commit 1c0e8c4 the dynamic run began with two updates at 512. Both give rows of zeros
-to the fit, so the first was dropped: the nominal part at typical then gave 77.6599 dB against
-77.6605 dB, the same fit residual to 1e-5 LSB and the same model check (scripts/run_bench.tcl
-model tt 27 1.2). In .ci/run the runs at slow and fast took 64 to 81 s, against 68 to 90 s at
-commit 7849fdb.
+  all 1024 codes. At slow and fast, and for the nominal part at typical, it takes the 69 codes
+  that fix the currents (0, 1, 2, 4, 8, the multiples of 16 and 1023), in about a tenth of the
+  time.
+* A dynamic run of the analog part (trim mirror, distribution, drawn core, latch clock and
+  loads) through 15 codes, one update each, described below. The mean of each update, from one
+  latch opening to the next, less the static level that the model's own static part gives at
+  its code, is fitted by least squares for the five coefficients.
 
 The model then runs in Icarus over 4096 updates of a full-scale sine of 1945 cycles
 (949.7 kHz), which is coherent, so the spectrum needs no window, and over every code held for
-six updates. The bench prints sfdr_db, the fit's own figures and, where the sweep took every
-code, inl_gap_lsb (the largest difference between the model's INL and the transistors' from
-the same sweep).
+six updates.
 
-Ten samples at each corner, from the run of .ci/run on a clean clone at commit a6915e7, gave:
+SFDR
+~~~~
 
-===========  ==================  ===================  ======================
-Corner       sfdr_db             inl_gap_lsb          held_level_lsb
-===========  ==================  ===================  ======================
-tt           64.7 to 76.0        0.0027 to 0.0030     1.07 to 1.09
-slow         63.7 to 79.6        not run              1.50 to 1.52
-fast         65.1 to 73.7        not run              0.61 to 0.62
-===========  ==================  ===================  ======================
+A DAC's output holds each update for the whole period, so its spectrum is the spectrum of the
+update values weighted by the zero-order hold's sin(x) / x, with x = pi f / 2 MHz. The bench
+takes sfdr_db on that held output: the power of each bin of the 4096-update record is weighted
+by (sin x / x)^2 before the fundamental is compared with the largest other bin from DC
+(excluded) up to 1 MHz. At 949.7 kHz the hold takes 3.5 dB off the fundamental, while a spur
+near DC keeps its size, so a spur at the second harmonic (folded to 100.6 kHz) counts 3.5 dB more
+than in the update values alone. The bench prints the figure of the update values beside it as
+sfdr_average_db. Every SFDR figure in this document before commit 795dd11 is of the update
+values.
 
-Seven of the thirty samples stay under the 66 dB of sfdr_stretch. The fit leaves 0.08 to
-0.14 LSB against terms of up to 42 LSB (slow). The largest term is the output pole's lag (16 ns
-into 500 ns, about 0.55 LSB for each unary cell switched), which is linear in the code, so it
-makes no spur. The fit finds no group state carried into the next update (m = 0), but a slow
-tail with m_t = 0.95, the end of the grid, in every sample. After the step from 0 to 1023 held a
-second update, the transistors still sit 0.6 to 1.5 LSB from their static level
-(held_level_lsb). The settle row's 511 to 512 step is far too small to show this tail. The
-largest spurs come from the cells' mismatch and from the asymmetry of the rising and falling
-terms (about 5 %).
+Dynamic fit
+~~~~~~~~~~~
 
-At typical without mismatch the model gives 77.7 dB in the same run (project row sfdr_typical).
-scripts/model_check.tcl (make model-check) compares the update averages of a model run at
-typical without mismatch with those of the power bench's transistor run (extracted core). On the
-power bench's earlier window of 17 updates (8 cycles), both runs made by scripts/run_bench.tcl,
-the largest difference was 0.47 LSB, at the update to 605; before the tail term it was 2.4 LSB.
-On the window of 11 updates (5 cycles) that the power bench now runs, with the transistor run of
-signoff sim ... power --corner tt at commit 7849fdb and a model run by scripts/run_bench.tcl, it
-is 1.21 LSB, at the update from 977 to 125, the same with the model of commit 1c0e8c4. The
-differences, model less transistors, are -0.07, -0.11, +0.67, -0.66, +0.78, -0.73, +0.17, -0.85,
-+1.21, -0.63 and +0.33 LSB over the codes 512, 656, 235, 898, 46, 1018, 5, 977, 125, 788 and
-367, so they alternate with the step's direction. The 17-update window, run again on the power
-deck of .ci/run at commit a6915e7 with its old stimulus and checked against the same model run,
-gives 0.47 LSB again (at 605, every other update within 0.44 LSB), though it too holds seven
-steps of more than 850 codes. So the larger figure comes from the codes of the window and not
-from how the runs were made; what in the 11-update sequence the model misses was not found. A
-fit with the tail's memory allowed up to 0.99 (the fit picks 0.95, the end of the grid, in every
-sample) took 0.99, left the check at 1.21 LSB and moved sfdr_typical from 77.7 to 76.6 dB, so
-the grid stays as it is. The check is printed, not judged; the sfdr row holds with 3.7 dB to
-spare at its worst sample, but the model's dynamic terms can be off by about 1 LSB an update on
-such a sequence of codes.
+The dynamic run switches only the cells of one code window, so that it stays short. Its codes
+all lie between 448 and 591, which switch unary cells 28 to 35 (in groups g31, g00, g30, g21
+and g11) and the four bits. Each of these twelve inputs has a kit buffer and a retiming latch of
+its own, and the latch drives its cell's switches as in the whole DAC. The 23 cells below the
+window stay on and the 32 above it stay off, with their switch gates tied to the levels that a
+holding latch gives. Only cells that never switch are tied: ideal drives on switching cells
+misplaced their edges in an earlier attempt (Simulation cost). The codes are:
 
-Two cheaper dynamic runs were tried first, both checked on the 17-update window. With every
-latch of its own, driven straight from its source outside one buffered group, the run took about
-2.3 minutes and the check gave 0.48 LSB. With real latches for one group and the binary bits,
-and ideal switch drives for the rest, it took about a minute, but the check gave 1.26 LSB,
-because the ideal edges misplace the switching of most of the array, and the fitted tail fell to
-m_t = 0.1 to 0.2. The shared latches keep the latch's own edges and take about a minute, like
-the ideal drives.
+==================================  ========================================================
+Updates                             Codes
+==================================  ========================================================
+Start (a row of zeros but c)        512
+Bits alone                          527, 512 (all four each way), 520 (bit 3), 517 (bit 3
+                                    down, bits 2 and 0 up)
+Unary steps                         533 (one cell), 581 (three), 453 (eight down), 453 (held)
+Sine at 949.7 kHz, 71 LSB           582, 451, 589, 448, 589, 452
+==================================  ========================================================
+
+The sine updates are taken from the model's own 1945-cycle sine at a seventh of full scale, so
+none of them is on the model_dynamic segment below.
+
+At typical without mismatch (SIGNOFF_CORNER=tt tclsh scripts/run_bench.tcl model tt 27 1.2,
+sparse sweep, commit 795dd11) the fit gives:
+
+=====================================  ================  ========================================
+Figure                                 Value             Meaning
+=====================================  ================  ========================================
+a_rise, a_fall                         -1.267e-10,       about 0.53 LSB a cell, the output pole's
+                                       +1.260e-10 V s    lag, 0.6 % apart
+b_rise, b_fall                         -1.680e-11,       2.1 times a unary cell's share per LSB
+                                       +1.653e-11 V s
+fit_condition                          3.5               columns scaled to unit length
+dynamic_fit_lsb                        0.054             largest residual
+fit_left_out_lsb                       0.097             largest miss of an update left out
+dynamic_largest_lsb                    5.0               largest dynamic error fitted
+held_level_lsb                         0.0006            level at the end of the held update
+=====================================  ================  ========================================
+
+The binary bits switch about twice as hard per LSB as the unary cells. The earlier model gave a
+bit 1/16 of a unary cell's term, because its dynamic run switched the bits only together with
+48 or more unary cells, and so missed binary steps by about half (the model review measured 512 to 527
+at -1.19 LSB in the transistors against -0.54 LSB in the model).
+
+We tried three fits, each checked against the whole DAC on the model_dynamic segment (power.dat
+of scripts/run_bench.tcl power tt 27 1.2 at commit 795dd11, with each fit's parameters):
+
+1. A window of 16 cells (codes 384 to 655, twenty latches) and 22 updates, with the earlier
+   group term (each group's switching times its swing, with a memory) and tail term, their
+   memories searched on a grid and refined by golden sections. fit_condition was 13.8 with all
+   seven columns, the residual 0.12 LSB and the worst left-out update 0.26 LSB, but the group
+   term alone set a second harmonic that put the held SFDR at 53.9 dB. Each update left out in
+   turn moved it from 45.0 to 63.9 dB. Against the whole DAC the model's second harmonic came
+   out 0.402 LSB against 0.216 LSB, so model_dynamic would read 0.185 LSB. The run took 262
+   CPU-seconds on the working tree before commit 795dd11.
+2. The same run without the group and tail terms: fit_condition 3.5 and the same residual
+   (0.107 LSB), so the data does not identify either term, and model_dynamic 0.053 LSB with a
+   held SFDR of 75.8 dB. The tail term alone, fitted with its memory at 0.94, moved neither
+   figure. Neither term is in the model now.
+3. The window of 8 cells and 15 updates above, with the five terms: model_dynamic 0.056 LSB
+   (second harmonic 0.272 against 0.216 LSB, third 0.145 against 0.200 LSB) and a held SFDR of
+   75.0 dB, in 147 CPU-seconds for the whole bench.
+
+The dynamic run takes 131 s (5436 accepted time points, 24,920 iterations) on a machine shared
+with other runs, against about a minute for the old run of seven updates, so the model bench
+costs about 1.4 CPU-minutes more than before in each of its 31 runs. The cost is in the drawn
+core, which holds every cell of the array even when only eight of them switch. A run on the
+cells of one group alone would be cheaper, but the held cells set the output levels at which
+the switches work, and we have not tried it.
+
+Model against the whole DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power bench (benches/power.tcl) runs the whole DAC through the real logic (the transient
+fixture with the synthesised netlist) on 32 updates of a full-scale sine of 15 cycles
+(937.5 kHz) after a lead-in of four updates at 512, for the power row. It then fits the model at
+the same corner, as the model bench does, and runs it on the same codes after the same lead-in.
+Both records are taken as update means from one latch opening to the next. The row
+model_dynamic takes the larger of the differences between the two records' second and third
+harmonic amplitudes on the held output (bins 2 and 13 of 32, folded), in LSB. With the hold the
+fundamental at 937.5 kHz is 345.7 LSB, so -60 dBc is 0.35 LSB; the update means carry the output
+pole's lag as well, which brings the whole DAC's to 322.8 LSB. The bench prints the largest
+update difference beside it as dynamic_update_lsb, and writes each update's pair to
+dynamic_updates.dat.
+
+The whole DAC's transient of the 36 updates (scripts/run_bench.tcl power tt 27 1.2, commit
+795dd11) took 1328 CPU-seconds (16,472 accepted time points, 79,542 iterations) and gave
+98.37 uW. Its harmonics on the held output are 0.216 LSB (second) and 0.200 LSB (third), about
+-63.5 dBc. The model of the fit above misses its update means by up to 1.39 LSB. The misses
+alternate with the step and grow faster than the step does (0.12 LSB after 30 cells, 0.59 after
+49 and 0.86 after 63 with the fit of attempt 2), so the output pole's lag is larger for a
+full-scale step than the window's steps of up to eight cells show. That error is odd in the
+step and moves mostly the fundamental and the third harmonic. make model-check still compares
+the model bench's fit with the power bench's run, over the same 32 updates. scripts/run_bench.tcl
+power runs benches/power.sp alone (the transistors, without the model), as make model-check
+does.
+
+Model figures
+~~~~~~~~~~~~~
+
+With the fit above and the held-output SFDR, at commit 795dd11:
+
+============================  ===================  ===================  ===================  ======
+Figure                        tt, ten samples      slow, samples 1, 2   fast, samples 1, 2   Limit
+============================  ===================  ===================  ===================  ======
+sfdr_db (held output)         70.4 to 75.1 dB      68.4, 70.9 dB        71.0, 72.1 dB        60
+sfdr_average_db               72.8 to 76.1 dB      71.9, 74.4 dB        73.9, 74.5 dB
+inl_gap_lsb                   0.0003 to 0.012      0.009, 0.006         0.0003, 0.0005       0.2
+fit_condition                 3.51                 3.51                 3.51
+fit_left_out_lsb              0.095 to 0.098       0.095, 0.093         0.107, 0.107
+============================  ===================  ===================  ===================  ======
+
+The tt column and the nominal part (sfdr_typical 75.0 dB, sfdr_average_db 76.0 dB) come from
+signoff sim signoff/hunt_octal.toml model --corner tt, which took 2295 CPU-seconds for its
+eleven runs (about 209 s a run, of which the dynamic run took 111 to 140 s). The slow and fast
+columns come from scripts/run_bench.tcl -seed N model ss -40 1.08 and ff 85 1.32, N = 1 and 2,
+which take the full sweep because they run outside signoff (183 to 197 CPU-seconds a run, the dynamic run 112 to 121 s). Every row is met,
+sfdr_stretch too. With each update of the dynamic run left out in turn, the held SFDR of the
+nominal part stays between 70.9 and 75.1 dB (each fit run in Icarus on the model
+bench's folder), against 55.4 to 78.0 dB with the earlier fit.
+
+signoff sim signoff/hunt_octal.toml power --corner tt (1384 CPU-seconds, 23 minutes, the
+transient 1246 s) gave p_uw = 98.37 uW (VDDA 90.00, VDDD 8.37) and dynamic_harmonic_lsb =
+0.056 LSB against the 0.1 of model_dynamic, with dynamic_update_lsb = 1.39 LSB. The planted sink
+fault (tests/faults/sink_stack_short.patch on a copy of the tree, then signoff sim ... model
+--corner tt --samples 0, 131 CPU-seconds) takes sfdr_typical to 43.9 dB, so the row fails as it
+must. The fault reruns the model bench only, not the power bench's transient.
 
 Logic verification
 ------------------

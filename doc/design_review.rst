@@ -7,7 +7,8 @@ they could show. A second reading of the plan and the specification added two ca
 below). A review of the first landing (its netlists traced, its benches rerun at three corners
 and one mismatch sample taken apart) added L1 to L9, and a review of the first signed-off
 landing (netlists and layout read, benches rerun, mismatch samples that CI does not use, the
-model refitted outside the project) added S1 to S15. The S rows are listed as each is built. The table keeps each finding, the change it
+model refitted outside the project) added S1 to S15. The S rows are listed as each is built. A review of the real-number model (its dynamic fit taken apart, binary steps run through the
+real logic) added M1 to M4. The table keeps each finding, the change it
 caused, the test or run that covers it and where that stands in the current design. "Open" means
 the covering run exists but the figure is not met or not yet judged.
 
@@ -278,3 +279,51 @@ the covering run exists but the figure is not met or not yet judged.
        cell's replica cascode, in signoff/pending after three recorded attempts. The planted
        fault ncas_diode_wide (the NCAS diode pair ten times too wide) takes the headroom row to
        -133, -152 and -119 mV at tt, slow and fast.
+   * - M1
+     - The model's dynamic fit had 7 updates, the first a row of zeros, for 4 coefficients and
+       2 memories from a grid. The group column was 4 to 8 times rising + falling on every row
+       (condition number 18.6). Leaving out one update moved sfdr_typical from 55.4 to 78.0 dB,
+       the tail memory sat at the grid's edge (0.95) in every run, and the typical SFDR rested on
+       a 16 dB cancellation between the rise/fall asymmetry and the group term.
+     - serious
+     - A dynamic run of 15 codes in a window of eight cells and the four bits, each through a
+       latch and buffer of its own: binary steps alone, single and multi-cell steps each way, a
+       held update and six updates of a sine near 0.95 MHz. The group and tail terms, which the
+       run could not identify (the same residual without them, and with them the held SFDR moved
+       from 45.0 to 63.9 dB as single updates were left out), are dropped. The
+       bench prints fit_condition and fit_left_out_lsb.
+     - sfdr, sfdr_typical, model_agrees; model_dynamic against the whole DAC
+     - Built. fit_condition 3.5, worst left-out update 0.097 LSB, at typical. The dynamic run
+       takes about 131 CPU-seconds, not the minute asked (design notes, Dynamic fit).
+   * - M2
+     - Binary-only steps through the real logic gave about 2.2 times the model's error (512 to
+       527: -1.19 LSB in the transistors, -0.54 in the model), because the model weighed a
+       binary unit as 1/16 of a unary cell and its dynamic run switched the bits only with 48
+       to 63 unary cells.
+     - moderate
+     - Binary rise and fall coefficients of their own, fitted on steps of the bits alone.
+     - model_dynamic; fit_binary_rise and fit_binary_fall printed by the model bench
+     - Built. The bits switch 2.1 times harder per LSB than a unary cell at typical.
+   * - M3
+     - model_agrees took the unary currents from the sweep it was compared with, so it tested
+       only the binary superposition. The dynamic agreement that sets the SFDR was printed by
+       make model-check and never judged.
+     - serious
+     - Project row model_dynamic: the power bench runs the whole DAC through the logic on a
+       full-scale sine of 15 cycles in 32 updates (937.5 kHz) that the fit never sees, then the
+       model fitted at the same corner on the same codes, and compares their second and third
+       harmonics on the held output (max 0.1 LSB). One transistor run serves the power row too.
+     - model_dynamic (tt); power
+     - Built. 0.056 LSB at typical (second harmonic 0.272 LSB in the model against 0.216 LSB
+       in the transistors, third 0.145 against 0.200 LSB), with update means up to 1.39 LSB
+       apart; one power bench run of 1384 CPU-seconds at commit 795dd11.
+   * - M4
+     - The spectrum was taken from the update averages with no zero-order hold, so the
+       fundamental at 0.95 MHz missed the held output's 3.5 dB droop while spurs near DC kept
+       their size.
+     - moderate
+     - sfdr_db is taken on the held output (each bin weighted by (sin x / x)^2); the update
+       values' figure is printed as sfdr_average_db.
+     - sfdr, sfdr_stretch, sfdr_typical; tests/measure_test.tcl (sfdr_held)
+     - Built. sfdr_db 70.4 to 75.1 dB over the ten tt samples, 75.0 dB for the nominal part,
+       68.4 to 72.1 dB on two samples each at slow and fast (design notes, Model figures).

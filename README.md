@@ -73,21 +73,25 @@ below come from `signoff sim signoff/hunt_octal.toml linearity` with the shunt a
 | DNL, same samples (`dnl_lsb`) | 0.5 LSB | 0.09 to 0.18 (tt), 0.10 to 0.21 (slow), 0.08 to 0.16 (fast) | extracted core | linearity bench |
 | Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 67.5, 72.9, 64.7 ns at tt, slow, fast | extracted core | settle bench |
 | Peak move of a watched group's VC, groups g10 and g01 (`dv_casc_mv`) | 2 mV | 1.36, 1.05, 1.55 mV at tt, slow, fast | extracted core | kick bench |
-| Power at 1.2 V, 27 C, full-scale sine (`p_uw`) | 140 uW | 98.4 uW (VDDA 90.0, VDDD 8.4) | extracted core | power bench |
+| Power at 1.2 V, 27 C, full-scale sine (`p_uw`) | 140 uW | 98.4 uW (VDDA 90.0, VDDD 8.4), 32 updates at 937.5 kHz | extracted core | power bench, commit 795dd11 |
 | Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | -0.42 to +0.31 %, ten samples a corner | extracted core | trim bench |
 | Full-scale error at code 16 (`fs_error_untrimmed_pct`) | -10.1 to +13.6 % | -9.76 to +12.42 % | extracted core | trim bench |
 | Full-scale change from 1.2 V to 1.08 / 1.32 V (`fs_supply_pct`) | +/-0.5 % | -0.29 % worst, at tt | extracted core | fs_supply bench |
 | Least saturation margin of the cells and sinks at code 1023, trim 31 (`margin_mv`) | 50 mV | 66.0, 51.9, 66.6 mV at tt, slow, fast | extracted core | headroom bench |
 | Least saturation margin of the reference, distribution and bias cells (`bias_margin_mv`) | 50 mV | 77.8, 62.4, 7.2 mV at tt, slow, fast (open) | extracted core | headroom bench |
-| SFDR at 949.7 kHz, ten samples a corner (`sfdr_db`) | 60 dB (66 stretch) | 72.3 to 80.4 dB at tt, 69.0 to 76.4 at slow, 74.4 to 81.6 at fast | model | model bench |
-| SFDR of the nominal part at typical (`sfdr_db`, project row) | 60 dB | 77.2 dB | model | model bench |
-| Model INL against the transistors' (`inl_gap_lsb`) | 0.2 LSB | at most 0.012 LSB at tt | model | model bench |
+| SFDR at 949.7 kHz on the held output (`sfdr_db`) | 60 dB (66 stretch) | 70.4 to 75.1 dB at tt (ten samples); 68.4, 70.9 at slow and 71.0, 72.1 at fast (samples 1 and 2) | model | model bench, commit 795dd11 |
+| SFDR of the nominal part at typical (`sfdr_db`, project row) | 60 dB | 75.0 dB | model | model bench, commit 795dd11 |
+| Model INL against the transistors' (`inl_gap_lsb`) | 0.2 LSB | at most 0.012 LSB at tt | model | model bench, commit 795dd11 |
+| Model against the whole DAC, second and third harmonics on the held output, 937.5 kHz (`dynamic_harmonic_lsb`, project row model_dynamic) | 0.1 LSB | 0.056 LSB | model and extracted core | power bench, commit 795dd11 |
 | Logic outputs against the code (`mismatches`), unknown outputs after reset (`unknown_outputs`) | 0, 0 | 0, 0 | synthesised netlist | logic bench |
 | Routed logic: violations, worst setup and hold slack with 5 % derate | 0, 0 ns, 0 ns | 0, 13.42 ns, 1.81 ns | routed | flow bench |
 | Current path of the core at code 16 (`path_gain`) | 0.994 to 1.037 | 1.030, 1.032, 0.999 | extracted core | `signoff run signoff/dac_core.toml` |
 | Core area | 62,500 um2 | 60,086 um2 | layout | same run, DRC and LVS clean |
 
-The SFDR figures are taken from the update averages, without the zero-order hold's droop.
+The SFDR figures are taken on the held output, each update held for the period (design notes,
+SFDR). The rows marked with commit 795dd11 come from `signoff sim signoff/hunt_octal.toml model
+--corner tt`, `signoff sim signoff/hunt_octal.toml power --corner tt` and `scripts/run_bench.tcl`
+at slow and fast, not from a run of `.ci/run`.
 
 The datasheet (doc/datasheet.md, written by `make datasheet`) collects every figure with its run.
 
