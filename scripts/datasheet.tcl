@@ -236,6 +236,14 @@ proc point_folder {run bench where} {
 }
 
 proc run_name {bench where} {
+    switch -- $bench {
+        flow {
+            return "flow, worst of the slow and fast Liberty corners"
+        }
+        logic {
+            return "logic, zero-delay cell models"
+        }
+    }
     lassign [point_parts $where] corner sample
     if {![regexp {^\w+$} $corner]} {
         return $where
@@ -289,7 +297,7 @@ proc source_tag {figure netlist folder} {
 set tag_meaning {
     "extracted core" "transistors in ngspice, with dac_core as drawn and extracted by Magic (capacitance only) and every other block from its schematic"
     schematic "transistors in ngspice, every block from its schematic"
-    model "the real-number SystemVerilog model in Icarus, its parameters taken from transistor runs of the same corner and sample"
+    model "the real-number SystemVerilog model in Icarus, its parameters taken from transistor runs of the same corner and sample with dac_core as drawn and extracted"
     logic "the synthesised dac_logic netlist in Icarus on the kit's cell models, around the model"
     flow "dac_logic through the kit's stock OpenROAD flow, routed and timed at the slow and fast Liberty corners with a 5% derate"
     layout "the drawn dac_core"
@@ -433,7 +441,7 @@ unset multiplot
 }
 
 # returns the plot, the record's length in updates and the signal frequency in MHz
-proc plot_spectrum {folder title limit_db} {
+proc plot_spectrum {folder name title limit_db} {
     global work out terminal
     set path [file join $folder model_spectrum.dat]
     set lines {}
@@ -456,11 +464,11 @@ proc plot_spectrum {folder title limit_db} {
         error "$path: [llength $lines] bins and [expr {$signal eq "" ? "no" : "a"}] signal bin at 0 dBc"
     }
     set updates [expr {2 * ([llength $lines] - 1)}]
-    set data_path [file join $work spectrum.dat]
+    set data_path [file join $work $name.dat]
     write_text $data_path "[join $lines \n]\n"
 
-    set png [file join $out spectrum.png]
-    gnuplot spectrum [subst -nocommands {$terminal
+    set png [file join $out $name.png]
+    gnuplot $name [subst -nocommands {$terminal
 set output "$png"
 set title "$title"
 set xrange [0:1]
@@ -557,6 +565,38 @@ if {[catch {
 
 # Rows, figures and open items
 
+# Sign-off calls a transistor row "met on the schematic" as soon as any leaf cell is a
+# schematic, so the wording is taken from the figure's own source instead.
+proc status_text {status tag} {
+    switch -- $tag {
+        "extracted core" {
+            return [string map {" on the schematic" ""} $status]
+        }
+        model {
+            return [string map {" on the schematic" ", model from the extracted core"} $status]
+        }
+    }
+    return $status
+}
+
+# the model's agreement with the transistors, as its rows measure it
+proc model_accuracy {figures} {
+    global rows
+    set parts {}
+    foreach row $rows {
+        set figure [dict get $row figure]
+        if {[dict get $row name] ni {model_agrees model_dynamic} || ![dict exists $figures $figure]} {
+            continue
+        }
+        set worst [tcl::mathfunc::max {*}[lmap record [dict values [dict get $figures $figure]] {dict get $record value}]]
+        lappend parts "[format_value $worst] [dict get $row unit] ([dict get $row name]: [dict get $row about])"
+    }
+    if {[llength $parts] == 0} {
+        return "The runs hold no figure of the model's agreement with the transistors."
+    }
+    return "The model's largest disagreement with the transistors is [join $parts { and }]."
+}
+
 proc row_limit {name key} {
     global rows
     foreach row $rows {
@@ -625,12 +665,19 @@ if {[catch {
         if {$stretch && ![string match "*(stretch)" $status]} {
             append status " (stretch)"
         }
+        set status [status_text $status $tag]
         lappend row_lines "| $name | $about | [limit_text $row] | [string trim $worst] | $where | $tag | $status |"
 
         if {[dict exists $pending $key]} {
             lappend open_lines "| $name | $status | [dict get $pending $key] |"
         } elseif {![string match met* $status]} {
-            lappend open_lines "| $name | $status | not listed |"
+            set listed "not listed"
+            dict for {other reason} $pending {
+                if {[string first : $other] < 0 && [string match "*$name*" "$other $reason"]} {
+                    set listed "listed as $other: $reason"
+                }
+            }
+            lappend open_lines "| $name | $status | $listed |"
         }
         if {[dict get $row source] ne "signoff/hunt_octal.limits.toml"} {
             lappend project_rows $name
@@ -755,30 +802,31 @@ if {[catch {
         lappend plots [figure_text "511 to 512 settling" $png "The 511 to 512 step against time from the capturing clock edge, in LSB from its final value. The lower plot enlarges the 0.5 LSB band, and the red line marks the [row_limit settle max] ns limit. The settling times are [join $times {, }]. The LSB is the nominal 0.48 mV, as the settling bench takes it."]
     }
 
-    # the nominal typical run where there is one, else the typical sample with the least SFDR
-    set spectrum_point ""
+    # the nominal typical run, and the sample with the least SFDR at any corner
+    set spectra {}
+    set worst_point ""
     if {[dict exists $figures model.sfdr_db]} {
         dict for {where record} [dict get $figures model.sfdr_db] {
-            lassign [point_parts $where] corner sample
             if {$where eq "tt"} {
-                set spectrum_point tt
-                set sfdr [dict get $record value]
-                break
-            }
-            if {$corner eq "tt" && ($spectrum_point eq "" || [dict get $record value] < $sfdr)} {
-                set sfdr [dict get $record value]
-                set spectrum_point $where
+                lappend spectra tt [dict get $record value] spectrum "at the typical corner without mismatch"
+            } elseif {$worst_point eq "" || [dict get $record value] < $worst_sfdr} {
+                set worst_point $where
+                set worst_sfdr [dict get $record value]
             }
         }
     }
-    if {$spectrum_point eq ""} {
-        lappend plots "The runs have no SFDR figure of the model at tt, so there is no spectrum plot."
-    } else {
+    if {$worst_point ne ""} {
+        lappend spectra $worst_point $worst_sfdr spectrum_worst "in the mismatch sample with the least SFDR of all corners"
+    }
+    if {[llength $spectra] == 0} {
+        lappend plots "The runs have no SFDR figure of the model, so there is no spectrum plot."
+    }
+    set accuracy [model_accuracy $figures]
+    foreach {where sfdr name choice} $spectra {
         set limit_db [row_limit sfdr min]
-        lassign [plot_spectrum [point_folder $model model $spectrum_point] \
-            "Model output spectrum, [run_name model $spectrum_point], SFDR [format_value $sfdr] dB" $limit_db] png updates signal
-        set choice [expr {$spectrum_point eq "tt" ? "at the typical corner without mismatch" : "in the typical sample with the least SFDR"}]
-        lappend plots [figure_text "Model output spectrum" $png "Output spectrum of the real-number model $choice ([run_name model $spectrum_point]), $updates updates, in dB from the signal at [format %.4g $signal] MHz. The red line is the $limit_db dB SFDR limit."]
+        lassign [plot_spectrum [point_folder $model model $where] $name \
+            "Model output spectrum, [run_name model $where], SFDR [format_value $sfdr] dB" $limit_db] png updates signal
+        lappend plots [figure_text "Model output spectrum, [run_name model $where]" $png "Output spectrum of the real-number model $choice ([run_name model $where]), $updates updates, in dB from the signal at [format %.4g $signal] MHz. The red line is the $limit_db dB SFDR limit. $accuracy"]
     }
 
     if {![dict exists $figures power.p_uw tt]} {
@@ -827,11 +875,12 @@ foreach {tag meaning} $tag_meaning {
 }
 if {"extracted core" in $tags} {
     append text "\nWe take the source of a transistor figure from the run's own cells.spice. "
-    append text "The status of such a row reads \"met on the schematic\" because the leaf cells around dac_core are schematics.\n"
+    append text "The sign-off table calls these rows \"met on the schematic\" because the leaf cells around dac_core are schematics, "
+    append text "so the status below says what the Source column says instead.\n"
 }
 
 append text "\n## Rows\n\nThe limits are the specification's, as locked for sign-off, apart from the project's own rows "
-append text "([join $project_rows {, }]). Worst, where and status are as the runs wrote them.\n\n"
+append text "([join $project_rows {, }]). Worst and where are as the runs wrote them.\n\n"
 append text "| Row | Measures | Limit | Worst | Where | Source | Status |\n|---|---|---|---|---|---|---|\n"
 append text "[join $row_lines \n]\n"
 

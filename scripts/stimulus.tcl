@@ -9,11 +9,11 @@ namespace eval stimulus {
     variable reset_release 100e-9
     # Updates ahead of the first listed one. Reset loads 512, so sim and power start at their
     # lead-in code, while settle and kick first step to theirs and let it settle for an update.
-    variable warmup {sim 1 sim_full 4 settle 2 kick 2 power 1}
+    variable warmup {sim 1 sim_full 4 settle 2 kick 2 power 4}
 
-    # 5 cycles in 11 updates: 909 kHz, coherent, and no window needed
-    variable power_cycles 5
-    variable power_updates 11
+    # 15 cycles in 32 updates: 937.5 kHz, coherent, and no window needed
+    variable power_cycles 15
+    variable power_updates 32
 
     # settle: time points no further apart than this from the step's edge on
     variable guard_step 1e-9

@@ -268,8 +268,8 @@ foreach bench {sim sim_full settle kick power} {
 }
 set codes [measure::read_codes $stim/settle.codes]
 check settle_codes {lmap update $codes {lindex $update 1}} {512}
-check settle_first_edge {lindex $codes 0 0} 2.5e-6 1e-15
-check settle_last_edge {lindex $codes end 0} 2.5e-6 1e-15
+check settle_first_edge {lindex $codes 0 0} 1.5e-6 1e-15
+check settle_last_edge {lindex $codes end 0} 1.5e-6 1e-15
 check settle_header {
     set f [open $stim/settle.codes]
     set line [gets $f]
@@ -291,7 +291,7 @@ proc edges_spaced {codes} {
 
 set codes [measure::read_codes $stim/sim.codes]
 set sim_codes [lmap update $codes {lindex $update 1}]
-check sim_first_edge {lindex $codes 0 0} 2.5e-6 1e-15
+check sim_first_edge {lindex $codes 0 0} 1.0e-6 1e-15
 check sim_spacing {edges_spaced $codes} ok
 set ramp {}
 for {set code 494} {$code <= 514} {incr code} {
@@ -320,8 +320,8 @@ check sim_full_tail {lrange $full_codes end-3 end} {0 1023 511 512}
 # every watched group's step both ways, nothing else counted, each update naming a group. The
 # shortest walk is g10's rise and fall, a bridge to g01's low code, then g01's rise and fall.
 set codes [measure::read_codes $stim/kick.codes]
-check kick_first_edge {lindex $codes 0 0} 2.0e-6 1e-15
-check kick_first_step {lindex $codes 1 0} 2.5e-6 1e-15
+check kick_first_edge {lindex $codes 0 0} 1.0e-6 1e-15
+check kick_first_step {lindex $codes 1 0} 1.5e-6 1e-15
 check kick_spacing {edges_spaced $codes} ok
 check kick_watched {lsearch -all -exact [lmap update $codes {lindex $update 2}] {}} {}
 check kick_count {llength $codes} 6
@@ -351,16 +351,16 @@ check kick_step_list {
 }]]]
 
 set codes [measure::read_codes $stim/power.codes]
-check power_count {llength $codes} 11
-check power_codes {lmap update [lrange $codes 0 4] {lindex $update 1}} {512 656 235 898 46}
+check power_count {llength $codes} 32
+check power_codes {lmap update [lrange $codes 0 4] {lindex $update 1}} {512 611 316 796 150}
 
-# 5 cycles over the 11 updates: the codes sum to 11 times mid-scale within rounding
+# 15 cycles over the 32 updates: the codes sum to 32 times mid-scale within rounding
 check power_coherent {
     set sum 0
     foreach update $codes {
         incr sum [lindex $update 1]
     }
-    expr {abs($sum - 11 * 511.5) < 6}
+    expr {abs($sum - 32 * 511.5) < 16}
 } 1
 
 check stimulus_tstop {
@@ -369,7 +369,7 @@ check stimulus_tstop {
     close $f
     regexp -line {^\.param tstop=(\S+)$} $text -> tstop
     set tstop
-} 3000.0n
+} 2000.0n
 check stimulus_listed_start {
     set f [open $stim/power.spice]
     set text [read $f]
@@ -417,8 +417,8 @@ check guard_increasing {
     }
     set ok
 } 1
-check settle_guard_band {largest_gap $settle_guard 2.5e-6 2.95e-6} 1e-9 1e-13
-check settle_guard_after {expr {[lindex $settle_guard end] < 2.96e-6}} 1
+check settle_guard_band {largest_gap $settle_guard 1.5e-6 1.95e-6} 1e-9 1e-13
+check settle_guard_after {expr {[lindex $settle_guard end] < 1.96e-6}} 1
 set sim_guard [guard_times $stim/sim.spice]
 check sim_guard_edge {largest_gap $sim_guard 12.0e-6 12.03e-6} 1e-9 1e-13
 check sim_guard_between {largest_gap $sim_guard 12.04e-6 12.49e-6} 0.45e-6 1e-13
@@ -430,7 +430,7 @@ check stimulus_names {
 } 12
 check stimulus_bad_bench {lindex [run_script $root [file join $root scripts stimulus.tcl] bogus $scratch] 0} 1
 
-# the settle sources in ngspice: fifth clock rise is the first listed edge, D9 rises 125 ns earlier
+# the settle sources in ngspice: third clock rise is the first listed edge, D9 rises 125 ns earlier
 set deck [file join $scratch stimulus_check.sp]
 write_file $deck "* stimulus check
 .param vddd=1.2
@@ -439,13 +439,13 @@ rclock stim_clk 0 1meg
 rdata stim_d9 0 1meg
 rreset stim_rst_n 0 1meg
 .tran 0.5n {tstop}
-.meas tran clock_edge when v(stim_clk)=0.6 rise=5
+.meas tran clock_edge when v(stim_clk)=0.6 rise=3
 .meas tran data_edge when v(stim_d9)=0.6 rise=1
 .meas tran reset_edge when v(stim_rst_n)=0.6 rise=1
 .end
 "
 set log [exec ngspice -b $deck 2>@1]
-foreach {name expected} {clock_edge 2.5e-6 data_edge 2.375e-6 reset_edge 100e-9} {
+foreach {name expected} {clock_edge 1.5e-6 data_edge 1.375e-6 reset_edge 100e-9} {
     check stimulus_ngspice_$name {figure $log $name} $expected 1e-12
 }
 
@@ -461,14 +461,14 @@ set env(SIGNOFF_DIR) $scratch
 set rows {}
 for {set i 0} {$i <= 9000} {incr i} {
     set t [expr {$i * 0.5e-9}]
-    set v [expr {$t <= 2.5e-6 ? 0.0 : 10e-3 * (1 - exp(-($t - 2.5e-6) / 30e-9))}]
+    set v [expr {$t <= 1.5e-6 ? 0.0 : 10e-3 * (1 - exp(-($t - 1.5e-6) / 30e-9))}]
     lappend rows [list $t $v]
 }
 write_dat $scratch/settle.dat {time vdiff} $rows
 check settle_post {figure [lindex [run_post settle] 1] t_settle_ns} [expr {30 * log(10 / 0.24)}] 0.01
 
 # sim: a staircase, 1 mV LSB, +0.3 LSB at code 496 and -0.2 LSB at code 32
-set updates [lrepeat 4 512]
+set updates [lrepeat 1 512]
 foreach update [measure::read_codes $stim/sim.codes] {
     lappend updates [lindex $update 1]
 }
@@ -631,6 +631,13 @@ check_error sfdr_bin_outside {measure::spectrum_sfdr_db [measure::power_spectrum
 check_error sfdr_garbled {measure::spectrum_sfdr_db [measure::power_spectrum [lreplace [tone 64 {3 5} {1 0.1}] 4 4 x]] 3} *
 check_error sfdr_no_spur {measure::spectrum_sfdr_db [measure::power_spectrum [tone 64 {3} {0}]] 3} {*no signal*}
 
+# Held output: a spur near DC keeps its size while the tone at 0.475 of the rate drops 3.5 dB
+check sfdr_held {measure::spectrum_sfdr_db [measure::held_spectrum [measure::power_spectrum [tone 4096 {1945 7} {1 1e-3}]]] 1945} 56.50 0.01
+check held_amplitude {measure::bin_amplitude [tone 32 {15} {1}] 15 1} 0.675791 1e-5
+check average_amplitude {measure::bin_amplitude [tone 32 {15 2} {1 0.25}] 2} 0.25 1e-9
+check folded_second {measure::folded_bin 15 2 32} 2
+check folded_third {measure::folded_bin 15 3 32} 13
+
 # Update means and latch openings
 check window_mean_ramp {measure::window_means {0 10} {0 10} {{2 4}}} 3.0 1e-12
 check window_means_two {measure::window_means {0 1 2 3} {0 4 4 0} {{0 1} {1 2}}} {2.0 4.0}
@@ -643,6 +650,9 @@ check fit_exact {measure::least_squares {{1 0} {0 1} {1 1}} {2 -3 -1}} {2.0 -3.0
 check fit_residual {measure::least_squares {{1} {1}} {1 3}} {2.0}
 check_error fit_short {measure::least_squares {{1 2}} {1}} {*equations*}
 check_error fit_singular {measure::least_squares {{1 2} {2 4} {3 6}} {1 2 3}} {*do not fix*}
+check condition_orthogonal {measure::condition_number {{1 0} {0 1}}} 1.0 1e-9
+check condition_skewed {measure::condition_number {{1 0} {0 1} {1 1}}} 1.7320508 1e-6
+check_error condition_zero_column {measure::condition_number {{1 0} {2 0}}} {*column 1 is zero*}
 
 # INL against INL: a bump of 0.3 LSB at code 100, in either record
 set straight {}
