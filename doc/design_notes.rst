@@ -225,6 +225,50 @@ in source stepping at slow_res_low while KLU failed some CI samples where Sparse
 full scale of the search comes from one sweep, an operating point at code 0 and then the static
 circuit's three make-before-break points to code 1023.
 
+Output coupling
+---------------
+
+The outputs leave each unary cell on Metal2 row buses (OUTP at 13.3 um, OUTN at 9.5 um in the
+cell) and rise on Metal3 column tracks. The group's cascode bus VC runs 0.78 um above the OUTP
+bus, so it coupled about 8 fF to OUTP and under 0.7 fF to OUTN, and a step of the output moved
+every group's VC together. A VDDA shield, 0.2 um of Metal2, now runs between the two buses in
+every row, tied to the VDDA tracks of the dummy columns, where no output bus runs. The column
+tracks were in the order VDDA, OUTP, OUTN, then the switch pairs, so the SP
+line of the row-0 and row-4 cells ran beside OUTN along the array. They are now OUTP, OUTN, VDDA,
+then the switch pairs, so VDDA lies between the outputs and every switch track.
+
+benches/coupling.tcl reads the extracted core's capacitors and prints two figures:
+bias_coupling_ff, the largest abs(C(net, OUTP) - C(net, OUTN)) over the sixteen VG and VC nets,
+and switch_coupling_ff, the largest abs((C(SP, OUTP) - C(SN, OUTP)) - (C(SP, OUTN) - C(SN, OUTN)))
+over the 63 unary pairs and four binary bits (signoff sim signoff/hunt_octal.toml coupling
+--corner tt, commit 5b6e95e):
+
+=================================  ==================  ==================  =========
+Figure                             Before              Now                 Limit
+=================================  ==================  ==================  =========
+bias_coupling_ff                   8.06 fF (VC00)      2.92 fF (VG31)      1 fF
+VC nets, largest                   8.06 fF             under 0.1 fF
+switch_coupling_ff                 9.23 fF (SP39)      7.15 fF (BP3)       1 fF
+Unary pairs, largest               9.23 fF             1.17 fF
+=================================  ==================  ==================  =========
+
+Two causes remain. Every VG net couples 2.1 to 2.9 fF more to OUTN than to OUTP. A VDDA plate on
+Metal1 over the top edge of the source's right gate, the nearest VG poly below the OUTN bus, took
+only 0.13 fF off, so it was dropped and the path is not yet found. The switch pairs couple
+differentially by their layout: each cell's SP stub runs beside the OUTP bus and its SN stub
+beside OUTN (0.5 to 1.2 fF), and in the binary block each bit's stubs run beside the output stubs
+of its units, 7.15 fF for bit 3, which waits for the binary block's move into the ring. The
+three rows stay in signoff/pending with these figures.
+
+The kick bench prints dv_casc_vdda_mv beside dv_casc_mv, the same peak taken on VC against VDDA
+(row kick_vdda, 0.5 mV). At tt it gave 0.534 mV, with dv_casc_mv at 1.396 mV against 1.36 mV
+before the shield (scripts/run_bench.tcl kick tt 27 1.2, commit 5b6e95e with the transistor
+logic). No planted layout fault guards bias_coupling_ff yet, because the row does not pass
+without one.
+
+The VDDA feed (one corner pin, a Metal5 column to each bias cell) and the binary block below the
+ring are as before, so the VDDA drop calculation and the area figure are not yet redone.
+
 Full scale and supply
 ---------------------
 
@@ -360,18 +404,24 @@ transient fixture and the linearity bench carry it. With it, signoff sim signoff
 linearity (all thirty samples, commit 753b9f1) gave INL 0.14 to 0.29, 0.16 to 0.33 and 0.13 to
 0.27 LSB and DNL 0.09 to 0.18, 0.10 to 0.21 and 0.08 to 0.16 LSB at tt, slow and fast. The slow
 sim deck of that run, rerun with the option added, still stopped with "timestep too small" at
-node vdda, at 12.0 us with 10 TOhm and at 13.0 us with 1 TOhm, against 4.0 us without a shunt,
-so the converts row at slow is not mended yet.
+node vdda, at 12.0 us with 10 TOhm and at 13.0 us with 1 TOhm, against 4.0 us without a shunt.
+Each stop came just after a capturing edge (12.0103 us in the 10 TOhm run), where the latch
+clock's first stage ramps its 0.1 pF slowly into an inverter. The sim deck now carries
+breakpoints every nanosecond for 30 ns after every capturing edge, from the same kind of guard
+source as the settle deck. With it the slow deck ran to its end, max_error_lsb 0.0835 LSB, and
+tt and fast gave 0.0673 and 0.0514 LSB, the tt figure as before the guard (scripts/run_bench.tcl
+sim at each corner with benches/sim_post.tcl, transistor logic, commit 7f3b846). The guard cost
+the slow run about a quarter more CPU time, 17.1 CPU-minutes against about 13.7 to the same
+point without it.
 
 The settle bench caps the time step at 1 ns for 450 ns after the 511 to 512 edge, with
 breakpoints of a source that drives only its own resistor, so that the band crossing is not
 interpolated across a long step. Its deck ends with the update of the step, whose last 100 ns
 give the settled level (a second update at 512 was dropped: 71.94 ns at tt with and without it,
-signoff sim ... settle --corner tt). The power bench runs 11 updates of a sine of 5 cycles
-(909 kHz), which is coherent, so its average needs no window. The power row asks for a sine near
-0.95 MHz: at 909 kHz the mean code step of an update, which sets the logic's and the latches'
-switching, is 0.7 % smaller than at 950 kHz (it goes as sin(pi f / 2 MHz)), and the power came
-out 97.88 uW against 97.94 uW with the 17-update window at 941 kHz.
+signoff sim ... settle --corner tt). The power bench runs 32 updates of a sine of 15 cycles
+(937.5 kHz), which is coherent, so its average needs no window, and the same run serves the
+model_dynamic row (Model against the whole DAC). It gave 98.37 uW (scripts/run_bench.tcl power tt
+27 1.2, commit 795dd11), against 98.4 uW for the earlier 11 updates of 5 cycles (909 kHz).
 
 The power bench alone gives the logic the routed design's wire loads. It includes
 build/logic/dac_logic_loads.spice, one capacitor per net of the synthesised netlist, which
@@ -392,17 +442,12 @@ simulated. With the loads the power at tt went from 98.38 to 99.11 uW, all of it
 (8.38 to 9.11 uW), while VDDA stayed at 90.00 uW (signoff sim ... power --corner tt at commits
 91eb699 and effcfde, 499 and 506 CPU-seconds).
 
-The kick bench runs the
-signoff sim ... settle --corner tt). The power bench runs 32 updates of a sine of 15 cycles
-(937.5 kHz), which is coherent, so its average needs no window, and the same run serves the
-model_dynamic row (Model against the whole DAC). It gave 98.37 uW (scripts/run_bench.tcl power tt
-27 1.2, commit 795dd11), against 98.4 uW for the earlier 11 updates of 5 cycles (909 kHz). The kick bench runs the
-two groups that keep a run of 32 cells (Switching order): 128 to 640 and back for g10, a bridge
+The kick bench runs the two groups that keep a run of 32 cells (Switching order): 128 to 640 and back for g10, a bridge
 step to 368, then 368 to 880 and back for g01, seven updates with the lead-in. The bridge step
 switches cells of g01 and is not judged.
 
 Each deck starts with a lead-in of updates that no figure reads. Reset loads 512, so the sim
-and power decks, whose lead-in code is 512, need only one update before the first listed one,
+deck, whose lead-in code is 512, needs only one update before the first listed one,
 and the settle and kick decks need two, one to step from 512 to their first code (511 and 128)
 and one to settle there. The lead-in was four updates in every deck. Cutting it moved no
 figure by more than 0.005 % (scripts/run_bench.tcl BENCH tt 27 1.2 with its post script on
@@ -418,6 +463,10 @@ kick            2            1.3624 mV       1.36234 mV      -0.004 %
 settle          2            68.541 ns       68.5387 ns      -0.003 %
 power           1            98.3756 uW      98.3757 uW      +0.0001 %
 ==============  ===========  ==============  ==============  ==========
+
+The power deck still has four updates of lead-in at 512, because its run also serves the
+model_dynamic row, whose agreement was measured with four (the row in the table was measured on
+the earlier 11-update sine).
 
 No listed update was dropped, so every code step that a row names is still in its deck. The
 tail after the last update stays a full period, because the settle and power figures read
@@ -829,6 +878,10 @@ Transient stops with OSDI models
   9. Data edges alone then stopped runs (sim at tt at 3.375 us, at fast at 4.375 us). Every
      stimulus edge now has three inner breakpoints, which cap the step while the buffers switch.
      The sim bench at tt then ran to its end. The other benches are not yet rerun this way.
+  10. With the switches resized and both bias-cell capacitors on VC, the slow sim deck stopped
+      again 10 ns after capturing edges (4.0 us without a shunt, 12.0 us with 10 TOhm). One
+      nanosecond breakpoints for 30 ns after each capturing edge carried it to its end
+      (Transient benches).
 
 Full scale 16 % high before trim
   The first trim run found the untrimmed full scale 15.9 % high at trim code 16, because the

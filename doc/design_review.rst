@@ -375,3 +375,75 @@ the covering run exists but the figure is not met or not yet judged.
      - sfdr, sfdr_stretch, sfdr_typical; tests/measure_test.tcl (sfdr_held)
      - Built. sfdr_db 70.4 to 75.1 dB over the ten tt samples, 75.0 dB for the nominal part,
        68.4 to 72.1 dB on two samples each at slow and fast (design notes, Model figures).
+   * - S16
+     - With the switches resized and both bias-cell capacitors on VC, the clean-clone run at
+       51052eb stopped the slow sim deck with "timestep too small" (4.0 us), and the 10 TOhm
+       shunt only moved the stop to 12.0 us, so converts at slow, met at 0b1cd10, was missed.
+     - serious
+     - Breakpoints every nanosecond for 30 ns after each capturing edge in the sim deck, where
+       the latch clock's first stage switches (design notes, Transient benches).
+     - converts (every corner); tests/measure_test.tcl (sim_guard_edge, sim_guard_between)
+     - Built. 0.0835 LSB at slow, 0.0673 at tt as before the guard, 0.0514 at fast
+       (scripts/run_bench.tcl sim, commit 7f3b846).
+   * - S17
+     - CI took about 200 CPU-minutes at a6915e7 and 433.6 at 51052eb, more than a 2-core
+       machine can be relied on to finish within its 120 minutes.
+     - serious
+     - The logic as the synthesised netlist in d_cosim in the sim, kick and settle decks, and
+       lead-ins of one or two updates in place of four (design notes, Transient benches).
+     - the bench-by-bench table in the design notes, Simulation cost
+     - Open. sim, kick and settle at tt went from 953, 296 and 223 to 390, 125 and 97
+       CPU-seconds, but the refitted model and the longer power run (rows M1 to M3) add about as
+       much, and linearity and the model still hold most of the time; ci_time stays in
+       signoff/pending.
+   * - S18
+     - The datasheet labelled model rows "met on the schematic" without saying that the model's
+       parameters come from the extracted core, gave "tt" as the corner of the flow rows, called
+       a stretch row "not listed" while signoff/pending listed it under another key, and plotted
+       only the best spectrum.
+     - minor
+     - scripts/datasheet.tcl words each status by the figure's source, names the flow rows'
+       corners, finds a pending row under any key that names the row, plots the typical
+       spectrum and the worst sample's, and puts model_agrees and model_dynamic beside both.
+     - make datasheet
+     - Built.
+   * - S19
+     - VDDA reaches the cells through thin Metal2 rows and Metal3 columns fed from one corner,
+       and each bias cell through its own Metal5 column, so the left groups' cells sit 161 to
+       210 uV below their bias cells (-0.15 to -0.21 %), a systematic INL that no simulation
+       sees.
+     - serious
+     - Not yet built: a VDDA grid on the upper metals with pins on two sides, and each bias
+       cell's replica fed from its own block's rail.
+     - a hand calculation in the design notes (not yet made)
+     - Open.
+   * - S20
+     - The OUTP bus ran 0.78 um beside every group's VC bus, so each VC coupled 7.7 to 8.5 fF
+       to OUTP and under 0.7 fF to OUTN, and an output step moved all eight cascodes together.
+       The kick row reads VC against ground, where the VDDA dip hides this.
+     - serious
+     - A VDDA shield on Metal2 between the VC and OUTP buses in every row (design notes, Output
+       coupling). Project rows kick_vdda (VC against VDDA, 0.5 mV) and bias_coupling_ff (1 fF).
+     - kick_vdda (every corner); bias_coupling_ff (benches/coupling.tcl)
+     - Open. The VC nets are under 0.1 fF, but every VG couples 2.1 to 2.9 fF more to OUTN
+       than to OUTP (2.92 fF worst), and kick_vdda is 0.534 mV at tt; both rows are in
+       signoff/pending. No planted layout fault yet, since the row does not pass.
+   * - S21
+     - The Metal3 tracks ran VDDA, OUTP, OUTN, then the switch pairs, so the SP line of the
+       row-0 and row-4 cells ran beside OUTN: 11.0 fF for one cell against 0.1 to 0.7 fF
+       elsewhere.
+     - moderate
+     - Tracks in the order OUTP, OUTN, VDDA, then the switch pairs. Project row
+       switch_coupling_ff (1 fF).
+     - switch_coupling_ff (benches/coupling.tcl)
+     - Open. The worst unary pair fell from 9.23 to 1.17 fF, and the binary bit 3 stands at
+       7.15 fF, its stubs beside the output stubs of the binary block (row S22).
+   * - S22
+     - The binary units grow 57 um below the dummy ring with no dummies beside them, stacked by
+       bit with no common centroid, all on group 30's VG, and 10,607 um2 of the core is an
+       empty band below the ring.
+     - serious
+     - Not yet built: the units in a row of their own inside the ring with dummies at both ends,
+       each bit about a common centroid, and the band removed.
+     - core_area; inl, dnl
+     - Open.
