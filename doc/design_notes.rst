@@ -1141,3 +1141,34 @@ CPU-minutes come off a run of .ci/run. signoff sim at commit a99407c gave the sa
 points and iterations as the run_bench rows, in 390 s for sim and 97 s for settle. The slow and fast runs at commit e696ea3 (settle, 125
 and 120 s) cost about what the tt run did.
 
+
+The run of .ci/run on a clean clone at commit 361fe5f (empty HOME, 8 cores, nothing else
+running) took 40.3 minutes and 223.5 CPU-minutes. Its runs, timed from their folders as above,
+and the transient decks' own rusage at tt, slow and fast:
+
+============  ===================  ============  =============================  ===================
+Bench         Runs                 All runs      Accepted points                Newton iterations
+============  ===================  ============  =============================  ===================
+sim           tt, slow, fast       29.3 min      12419, 12210, 12439            50644, 55932, 50376
+kick          tt, slow, fast       8.1 min       2883, 2858, 2956               12703, 13177, 12944
+settle        tt, slow, fast       6.2 min       3182, 3136, 3191               9933, 9479, 9569
+power         tt (36 updates)      25.1 min      17084                          80707
+linearity     30 samples           46.9 min
+trim          30 samples           8.7 min
+model         31 runs              92.1 min
+flow          one run              1.0 min
+headroom,     five runs            0.7 min
+fs_supply
+logic,        one run each         under 0.1 min
+coupling
+============  ===================  ============  =============================  ===================
+
+The sim deck is longer than at a6915e7 by its edge guard (breakpoints for 30 ns after every
+capturing edge, about 5 % more accepted points than the run_bench rows above without it), and
+costs 9.2 to 10.2 minutes a corner against 14.1 with the transistor logic. The model's refit
+(Model) made each model run about 3 minutes, twice the 1.5 before, and the power run serves
+model_dynamic with 36 updates. The arithmetic for 150: the model's 92 minutes would have to
+fall to about 30, which needs a dynamic run on a core of one or two groups rather than the
+whole extracted core, and the static sweep of each model sample repeats the linearity
+bench's sweep of the same sample (47 minutes). Neither was attempted in this run, so ci_time
+stays in signoff/pending at 223.5 CPU-minutes.

@@ -7,7 +7,7 @@ they could show. A second reading of the plan and the specification added two ca
 below). A review of the first landing (its netlists traced, its benches rerun at three corners
 and one mismatch sample taken apart) added L1 to L9, and a review of the first signed-off
 landing (netlists and layout read, benches rerun, mismatch samples that CI does not use, the
-model refitted outside the project) added S1 to S15. The S rows are listed as each is built. A review of the real-number model (its dynamic fit taken apart, binary steps run through the
+model refitted outside the project) added S1 to S22. The S rows are listed as each is taken up. A review of the real-number model (its dynamic fit taken apart, binary steps run through the
 real logic) added M1 to M4. The table keeps each finding, the change it
 caused, the test or run that covers it and where that stands in the current design. "Open" means
 the covering run exists but the figure is not met or not yet judged.

@@ -171,7 +171,9 @@ proc read_table {path} {
         error "$path: unexpected header \"[lindex $lines 0]\""
     }
     foreach line [lrange $lines 2 end] {
-        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        # a bar inside a cell is written \|
+        set line [string map [list \\| \x01] $line]
+        set cells [lmap cell [split [string trim $line |] |] {string trim [string map [list \x01 |] $cell]}]
         if {[llength $cells] < 6} {
             error "$path: unreadable line \"$line\""
         }
@@ -833,7 +835,8 @@ if {[catch {
         lappend plots "The sign-off run has no power figure at tt, so there is no power plot."
     } else {
         set total [dict get $figures power.p_uw tt value]
-        set log [measure::read_text [file join [point_folder $main power tt] run.log]]
+        # the power bench is a command, so its figures are in command.log
+        set log [measure::read_text [file join [point_folder $main power tt] command.log]]
         if {[regexp -line {^p_vdda_uw\s*=\s*(\S+)} $log -> vdda] && [regexp -line {^p_vddd_uw\s*=\s*(\S+)} $log -> vddd]} {
             set png [plot_power [list VDDA $vdda VDDD $vddd total $total] [row_limit power max] [dict get $figures power.p_uw tt tag]]
             set note "Power at tt by supply (VDDA and VDDD) and in total."
