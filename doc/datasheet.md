@@ -63,7 +63,7 @@ These rows were not measured or not met in the runs above, or are still listed i
 | Row | Status in the run | signoff/pending |
 |---|---|---|
 | headroom_bias | missed | 7.2 mV at fast against 50 (77.8 and 62.4 mV at tt and slow), set by the bias cell's replica cascode, whose Vsd and the replica source's add up to VDDA - VG; three recorded attempts (VC diode 0.6 to 0.9 um, a wider or shorter replica cascode, the VC diode swept on the final design) balance the two at about 43 mV each only with the slow corner's headroom row at about 20 mV; a level shift would take the VG sink's headroom at slow; see the design notes, Headroom |
-| kick_vdda | missed | 0.534 mV at tt against 0.5 (scripts/run_bench.tcl kick tt 27 1.2 on the core with the VDDA shield and the reordered tracks; slow and fast not yet run with the new figure); the VC buses are shielded from OUTP now, but every group's VG still couples about 2.9 fF more to OUTN than to OUTP (bias_coupling_ff), which moves the sources' gates with the output; one attempt so far (see the design notes, Output coupling) |
+| kick_vdda | missed | 0.583 mV at fast and 0.535 mV at tt against 0.5 (0.467 mV at slow) in the clean-clone run at 361fe5f; the VC buses are shielded from OUTP now, but every group's VG still couples 2.1 to 2.9 fF more to OUTN than to OUTP (bias_coupling_ff), which moves the sources' gates with the output; one attempt so far (see the design notes, Output coupling) |
 | bias_coupling_ff | missed | 2.92 fF (VG31; every VG 2.1 to 2.9 fF more to OUTN than to OUTP) against 1; the VC nets fell from 8.06 to under 0.1 fF with the VDDA shield between the cascode and OUTP buses; a VDDA plate over the right gate's top edge took only 0.13 fF off, so the cause in the cell is not yet found; one attempt of three |
 | switch_coupling_ff | missed | 7.15 fF (binary bit 3) against 1; the unary pairs give 0.52 to 1.17 fF, because each cell's SP stub runs beside the OUTP bus and its SN stub beside OUTN; the worst unary cell fell from 9.23 fF to 1.17 fF once VDDA took the track between the outputs and the switch tracks; the binary bits' stubs run beside the output stubs in the binary block, which is still to be redrawn inside the ring |
 
@@ -72,7 +72,7 @@ Other open items, as signoff/pending lists them:
 | Item | signoff/pending |
 |---|---|
 | crossings_run | make crossings ran headroom, trim and settle at the seven crossings; settling and the trim hold at every one; the headroom row (50 mV at code 1023, trim 31) misses at the fast and hot crossings, set by the binary unit's switch: 15.2 mV at ff 85 C 1.08 V, 13.3 mV at ff 85 C 1.32 V and -11.0 mV at ff 85 C 1.08 V with high sheet resistance, where the search picks codes 16, 4 and 4, not 31; headroom_bias gives 7.2 to 9.9 mV at the same three crossings; see the design notes, Crossings |
-| ci_time | .ci/run on a clean clone at 51052eb took 61.4 minutes and 433.6 CPU-minutes on 8 cores (linearity alone 109 CPU-minutes, about 210 s a sample against 65 to 176 s at a6915e7), against 176.6 to 224.4 CPU-minutes for the benches of a6915e7 in earlier runs; the benches are not yet cut to the 150 asked, see the design notes |
+| ci_time | .ci/run on a clean clone at 361fe5f took 40.3 minutes and 223.5 CPU-minutes on 8 cores, against 433.6 at 51052eb; the logic in d_cosim and shorter lead-ins cut sim, kick and settle, but the refitted model (about 3 CPU-minutes a run, 31 runs) and the 36-update power run add back about as much; the model (92 CPU-minutes) and linearity (47) hold most of it, so the 150 asked and the 180 cap are not yet reached; see the design notes, Simulation cost |
 
 ## Figures
 
