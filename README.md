@@ -58,42 +58,43 @@ retiming latches.
 
 ## Results
 
-Transistor figures come from one run of `.ci/run` on a clean clone at commit 51052eb (`signoff
-run signoff/hunt_octal.toml`), with the drawn dac_core extracted by Magic (capacitance only) and
-compacted by scripts/compact_netlist.tcl, and the other blocks as schematics. Model figures come
-from the model bench in the same run, ten samples at each corner. That run ended SIGNOFF FAIL:
-the sim bench stopped with "timestep too small" at slow (4.0 us of 15 us), and the first
-operating point of the static sweep went singular at slow, sample 7. The committed benches carry
-a 10 TOhm shunt on every node (about 0.0002 % of full scale) for these. The INL and DNL rows
-below come from `signoff sim signoff/hunt_octal.toml linearity` with the shunt at commit
-753b9f1, all thirty samples. Every row not met stands in `signoff/pending` with its reason.
+Every figure below comes from one run of `.ci/run` on a clean clone at commit 361fe5f (`signoff
+run signoff/hunt_octal.toml` and `signoff/dac_core.toml`), which ended SIGNOFF OPEN for
+hunt_octal and SIGNOFF PASS for dac_core. Transistor figures use the drawn dac_core extracted by
+Magic (capacitance only) and compacted by scripts/compact_netlist.tcl, and the other blocks as
+schematics. The sim, kick and settle benches run the logic in d_cosim, the power bench as the
+kit's transistors with the routed design's wire loads. Model figures come from the model bench,
+ten samples at each corner, its parameters fitted on the extracted core. Every row not met
+stands in `signoff/pending` with its reason.
 
 | Figure | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| Settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | 0.067 at tt, 0.051 at fast; slow stops (12.0 us with the shunt, see the design notes), not met | extracted core | sim bench |
+| Settled error of the whole DAC, ramp and steps (`max_error_lsb`) | 0.5 LSB | 0.038, 0.050, 0.024 at tt, slow, fast | extracted core | sim bench |
 | INL, all 1024 codes, ten samples a corner (`inl_lsb`) | 1.0 LSB | 0.14 to 0.29 (tt), 0.16 to 0.33 (slow), 0.13 to 0.27 (fast) | extracted core | linearity bench |
 | DNL, same samples (`dnl_lsb`) | 0.5 LSB | 0.09 to 0.18 (tt), 0.10 to 0.21 (slow), 0.08 to 0.16 (fast) | extracted core | linearity bench |
-| Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 67.5, 72.9, 64.7 ns at tt, slow, fast | extracted core | settle bench |
-| Peak move of a watched group's VC, groups g10 and g01 (`dv_casc_mv`) | 2 mV | 1.36, 1.05, 1.55 mV at tt, slow, fast | extracted core | kick bench |
-| Power at 1.2 V, 27 C, full-scale sine (`p_uw`) | 140 uW | 98.4 uW (VDDA 90.0, VDDD 8.4), 32 updates at 937.5 kHz | extracted core | power bench, commit 795dd11 |
+| Settling from the capturing edge, 511 to 512 (`t_settle_ns`) | 400 ns | 69.3, 73.7, 65.5 ns at tt, slow, fast | extracted core | settle bench |
+| Peak move of a watched group's VC, groups g10 and g01 (`dv_casc_mv`) | 2 mV | 1.40, 1.04, 1.68 mV at tt, slow, fast | extracted core | kick bench |
+| The same against VDDA (`dv_casc_vdda_mv`, project row kick_vdda) | 0.5 mV | 0.53, 0.47, 0.58 mV at tt, slow, fast (open) | extracted core | kick bench |
+| Power at 1.2 V, 27 C, full-scale sine (`p_uw`) | 140 uW | 99.1 uW (VDDA 90.0, VDDD 9.1), 32 updates at 937.5 kHz | extracted core | power bench |
 | Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | -0.42 to +0.31 %, ten samples a corner | extracted core | trim bench |
 | Full-scale error at code 16 (`fs_error_untrimmed_pct`) | -10.1 to +13.6 % | -9.76 to +12.42 % | extracted core | trim bench |
 | Full-scale change from 1.2 V to 1.08 / 1.32 V (`fs_supply_pct`) | +/-0.5 % | -0.29 % worst, at tt | extracted core | fs_supply bench |
 | Least saturation margin of the cells and sinks at code 1023, trim 31 (`margin_mv`) | 50 mV | 66.0, 51.9, 66.6 mV at tt, slow, fast | extracted core | headroom bench |
 | Least saturation margin of the reference, distribution and bias cells (`bias_margin_mv`) | 50 mV | 77.8, 62.4, 7.2 mV at tt, slow, fast (open) | extracted core | headroom bench |
-| SFDR at 949.7 kHz on the held output (`sfdr_db`) | 60 dB (66 stretch) | 70.4 to 75.1 dB at tt (ten samples); 68.4, 70.9 at slow and 71.0, 72.1 at fast (samples 1 and 2) | model | model bench, commit 795dd11 |
-| SFDR of the nominal part at typical (`sfdr_db`, project row) | 60 dB | 75.0 dB | model | model bench, commit 795dd11 |
-| Model INL against the transistors' (`inl_gap_lsb`) | 0.2 LSB | at most 0.012 LSB at tt | model | model bench, commit 795dd11 |
-| Model against the whole DAC, second and third harmonics on the held output, 937.5 kHz (`dynamic_harmonic_lsb`, project row model_dynamic) | 0.1 LSB | 0.056 LSB | model and extracted core | power bench, commit 795dd11 |
+| SFDR at 949.7 kHz on the held output (`sfdr_db`) | 60 dB (66 stretch) | 72.3 to 75.7 (tt), 69.1 to 77.0 (slow), 72.1 to 74.3 dB (fast) | model | model bench |
+| SFDR of the nominal part at typical (`sfdr_db`, project row) | 60 dB | 75.7 dB | model | model bench |
+| Model INL against the transistors' (`inl_gap_lsb`) | 0.2 LSB | at most 0.012 LSB at tt | model | model bench |
+| Model against the whole DAC, second and third harmonics on the held output, 937.5 kHz (`dynamic_harmonic_lsb`, project row model_dynamic) | 0.1 LSB | 0.035 LSB | model and extracted core | power bench |
+| Output coupling of the bias nets (`bias_coupling_ff`, project row) | 1 fF | 2.92 fF (open) | extracted core | coupling bench |
+| Differential output coupling of the switch pairs (`switch_coupling_ff`, project row) | 1 fF | 7.15 fF (open) | extracted core | coupling bench |
 | Logic outputs against the code (`mismatches`), unknown outputs after reset (`unknown_outputs`) | 0, 0 | 0, 0 | synthesised netlist | logic bench |
 | Routed logic: violations, worst setup and hold slack with 5 % derate | 0, 0 ns, 0 ns | 0, 13.42 ns, 1.81 ns | routed | flow bench |
 | Current path of the core at code 16 (`path_gain`) | 0.994 to 1.037 | 1.030, 1.032, 0.999 | extracted core | `signoff run signoff/dac_core.toml` |
 | Core area | 62,500 um2 | 60,086 um2 | layout | same run, DRC and LVS clean |
 
 The SFDR figures are taken on the held output, each update held for the period (design notes,
-SFDR). The rows marked with commit 795dd11 come from `signoff sim signoff/hunt_octal.toml model
---corner tt`, `signoff sim signoff/hunt_octal.toml power --corner tt` and `scripts/run_bench.tcl`
-at slow and fast, not from a run of `.ci/run`.
+SFDR). That run of `.ci/run` took 40.3 minutes and 223.5 CPU-minutes on 8 cores (design notes,
+Simulation cost).
 
 The datasheet (doc/datasheet.md, written by `make datasheet`) collects every figure with its run.
 
@@ -113,7 +114,7 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) collects every fig
 | `make flow` | the kit's stock OpenROAD flow on dac_logic, timed at the slow and fast corners, with the logic bench and reset test on the routed netlist |
 | `make loads` | the routed logic's wire loads for the power bench and the routed netlist as SPICE (part of `make all`, which runs the flow when its results are older than its sources) |
 | `make latch-window` | the latch clock's opening and closing delays at tt, slow and fast, for the constraints in flow/dac_logic.sdc |
-| `tclsh scripts/switching_order.tcl` | searches the unary switching order again (fixed seed and count) and writes the wiring table and the model's include; `-figures FILE` scores a table |
+| `tclsh scripts/switching_order.tcl` | searches the unary switching order again (fixed seed and count) and writes the wiring table (and model/switching_order.svh, which the refitted model no longer reads); `-figures FILE` scores a table |
 | `tclsh scripts/run_bench.tcl bench_aids tt 27 1.2` | full scale of the static circuit with each solver option of the transient benches against none |
 | `make datasheet` | doc/datasheet.md and its plots from the latest sign-off run |
 
