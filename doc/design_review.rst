@@ -384,7 +384,8 @@ the covering run exists but the figure is not met or not yet judged.
        the latch clock's first stage switches (design notes, Transient benches).
      - converts (every corner); tests/measure_test.tcl (sim_guard_edge, sim_guard_between)
      - Built. 0.0835 LSB at slow, 0.0673 at tt as before the guard, 0.0514 at fast
-       (scripts/run_bench.tcl sim, commit 7f3b846).
+       (scripts/run_bench.tcl sim, commit 7f3b846); 0.038, 0.050 and 0.024 LSB in the
+       clean-clone run at 361fe5f, with d_cosim and the output shield.
    * - S17
      - CI took about 200 CPU-minutes at a6915e7 and 433.6 at 51052eb, more than a 2-core
        machine can be relied on to finish within its 120 minutes.
@@ -394,7 +395,8 @@ the covering run exists but the figure is not met or not yet judged.
      - the bench-by-bench table in the design notes, Simulation cost
      - Open. sim, kick and settle at tt went from 953, 296 and 223 to 390, 125 and 97
        CPU-seconds, but the refitted model and the longer power run (rows M1 to M3) add about as
-       much, and linearity and the model still hold most of the time; ci_time stays in
+       much, and linearity and the model still hold most of the time. The clean-clone run at
+       361fe5f took 223.5 CPU-minutes against 433.6 at 51052eb; ci_time stays in
        signoff/pending.
    * - S18
      - The datasheet labelled model rows "met on the schematic" without saying that the model's
@@ -426,8 +428,8 @@ the covering run exists but the figure is not met or not yet judged.
        coupling). Project rows kick_vdda (VC against VDDA, 0.5 mV) and bias_coupling_ff (1 fF).
      - kick_vdda (every corner); bias_coupling_ff (benches/coupling.tcl)
      - Open. The VC nets are under 0.1 fF, but every VG couples 2.1 to 2.9 fF more to OUTN
-       than to OUTP (2.92 fF worst), and kick_vdda is 0.534 mV at tt; both rows are in
-       signoff/pending. No planted layout fault yet, since the row does not pass.
+       than to OUTP (2.92 fF worst), and kick_vdda is 0.53, 0.47 and 0.58 mV at tt, slow and
+       fast (clean-clone run at 361fe5f); both rows are in signoff/pending. No planted layout fault yet, since the row does not pass.
    * - S21
      - The Metal3 tracks ran VDDA, OUTP, OUTN, then the switch pairs, so the SP line of the
        row-0 and row-4 cells ran beside OUTN: 11.0 fF for one cell against 0.1 to 0.7 fF
