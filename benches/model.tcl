@@ -44,6 +44,16 @@ proc run_ngspice {folder deck} {
     return $text
 }
 
+# the run folder, header and netlist that signoff hands a command bench
+proc command_inputs {} {
+    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    if {$folder eq "" || ![file isdirectory $folder]} {
+        error "SIGNOFF_DIR is not set or is not a folder"
+    }
+    return [list [file normalize $folder] [measure::environment_file SIGNOFF_HEADER] \
+        [measure::environment_file SIGNOFF_NETLIST]]
+}
+
 # name = value lines printed by ngspice
 proc printed {text name} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
@@ -522,13 +532,7 @@ proc model_parameters {folder header netlist full} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
-        if {$folder eq "" || ![file isdirectory $folder]} {
-            error "SIGNOFF_DIR is not set or is not a folder"
-        }
-        set folder [file normalize $folder]
-        set header [measure::environment_file SIGNOFF_HEADER]
-        set netlist [measure::environment_file SIGNOFF_NETLIST]
+        lassign [command_inputs] folder header netlist
 
         # The model's INL is compared with the transistors' where model_agrees judges it, on the
         # mismatch samples at typical, and in any run outside signoff (no SIGNOFF_CORNER). The

@@ -31,43 +31,15 @@ proc power_deck {folder header netlist} {
     close $f
 }
 
-# Mean of each listed update from one latch opening to the next; the last ends with the record
-proc update_means {times vdiff clock updates} {
-    global period
-    set high [tcl::mathfunc::max {*}$clock]
-    set openings [measure::rising_crossings $times $clock [expr {$high / 2}]]
-    set windows {}
-    foreach update $updates {
-        set capture [lindex $update 0]
-        set start {}
-        set end {}
-        foreach t $openings {
-            if {$start eq "" && $t > $capture} {
-                set start $t
-            } elseif {$start ne "" && $end eq "" && $t > $capture + $period / 2} {
-                set end $t
-            }
-        }
-        if {$start eq ""} {
-            error "power.dat: no latch opening after the capture at $capture s"
-        }
-        if {$end eq ""} {
-            set end [lindex $times end]
-        }
-        lappend windows [list $start $end]
-    }
-    return [measure::window_means $times $vdiff $windows]
-}
-
 # Second and third harmonics of the held output, folded, and the largest update difference, in
 # LSB, from the whole DAC's run in folder and the model's fit there
 proc dynamic_figures {folder figures} {
-    global root
+    global root period
     set codes_file [file join $root build stim power.codes]
     set updates [measure::read_codes $codes_file]
     set data [measure::read_wrdata [file join $folder power.dat]]
-    set transistor [update_means [measure::scale $data] [measure::column $data vdiff] \
-        [measure::column $data clock] $updates]
+    set transistor [measure::update_means [measure::scale $data] [measure::column $data vdiff] \
+        [measure::column $data clock] $updates $period]
 
     set listed [file join $folder model_listed.dat]
     measure::model_testbench $root $folder model_power \
@@ -113,13 +85,7 @@ proc dynamic_figures {folder figures} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
-        if {$folder eq "" || ![file isdirectory $folder]} {
-            error "SIGNOFF_DIR is not set or is not a folder"
-        }
-        set folder [file normalize $folder]
-        set header [measure::environment_file SIGNOFF_HEADER]
-        set netlist [measure::environment_file SIGNOFF_NETLIST]
+        lassign [command_inputs] folder header netlist
 
         power_deck $folder $header $netlist
         set text [run_ngspice $folder power_run.sp]

@@ -788,6 +788,34 @@ proc measure::spectrum_sfdr_db {power signal_bin} {
 }
 
 # Mean of the record over each window {start end}, trapezoidal
+# Mean of each listed update {capture ...} from the first latch opening after its capture to the
+# next one at least half a period later; the last update ends with the record
+proc measure::update_means {times vdiff clock updates period} {
+    set high [tcl::mathfunc::max {*}$clock]
+    set openings [rising_crossings $times $clock [expr {$high / 2}]]
+    set windows {}
+    foreach update $updates {
+        set capture [lindex $update 0]
+        set start {}
+        set end {}
+        foreach t $openings {
+            if {$start eq "" && $t > $capture} {
+                set start $t
+            } elseif {$start ne "" && $end eq "" && $t > $capture + $period / 2} {
+                set end $t
+            }
+        }
+        if {$start eq ""} {
+            error "power.dat: no latch opening after the capture at $capture s"
+        }
+        if {$end eq ""} {
+            set end [lindex $times end]
+        }
+        lappend windows [list $start $end]
+    }
+    return [window_means $times $vdiff $windows]
+}
+
 proc measure::window_means {times values windows} {
     set means {}
     foreach window $windows {
@@ -831,6 +859,24 @@ proc measure::rising_crossings {times values level} {
     return $found
 }
 
+# Products of every pair of columns of rows (the Gram matrix)
+proc measure::gram {rows} {
+    set n [llength [lindex $rows 0]]
+    set products {}
+    for {set i 0} {$i < $n} {incr i} {
+        set line {}
+        for {set j 0} {$j < $n} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        lappend products $line
+    }
+    return $products
+}
+
 # Least-squares solution of rows x = targets, by the normal equations and Gaussian elimination
 proc measure::least_squares {rows targets} {
     set m [llength $rows]
@@ -844,15 +890,9 @@ proc measure::least_squares {rows targets} {
 
     # normal equations, augmented
     set a {}
+    set gram [gram $rows]
     for {set i 0} {$i < $n} {incr i} {
-        set line {}
-        for {set j 0} {$j < $n} {incr j} {
-            set sum 0.0
-            foreach row $rows {
-                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
-            }
-            lappend line $sum
-        }
+        set line [lindex $gram $i]
         set sum 0.0
         foreach row $rows target $targets {
             set sum [expr {$sum + [lindex $row $i] * $target}]
@@ -1007,30 +1047,24 @@ proc measure::symmetric_eigenvalues {matrix} {
 # Condition number of rows x, its columns scaled to unit length
 proc measure::condition_number {rows} {
     set n [llength [lindex $rows 0]]
+    set products [gram $rows]
     set norms {}
     for {set j 0} {$j < $n} {incr j} {
-        set sum 0.0
-        foreach row $rows {
-            set sum [expr {$sum + [lindex $row $j] ** 2}]
-        }
+        set sum [lindex $products $j $j]
         if {$sum <= 0} {
             error "condition_number: column $j is zero"
         }
         lappend norms [expr {sqrt($sum)}]
     }
-    set gram {}
+    set scaled {}
     for {set i 0} {$i < $n} {incr i} {
         set line {}
         for {set j 0} {$j < $n} {incr j} {
-            set sum 0.0
-            foreach row $rows {
-                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
-            }
-            lappend line [expr {$sum / ([lindex $norms $i] * [lindex $norms $j])}]
+            lappend line [expr {[lindex $products $i $j] / ([lindex $norms $i] * [lindex $norms $j])}]
         }
-        lappend gram $line
+        lappend scaled $line
     }
-    set values [symmetric_eigenvalues $gram]
+    set values [symmetric_eigenvalues $scaled]
     set smallest [lindex $values 0]
     if {$smallest <= 0} {
         return Inf

@@ -20,30 +20,7 @@ if {[catch {
     set times [measure::scale $data]
     set vdiff [measure::column $data vdiff]
     set clock [measure::column $data clock]
-    set high [tcl::mathfunc::max {*}$clock]
-    set openings [measure::rising_crossings $times $clock [expr {$high / 2}]]
-    set windows {}
-    foreach update $updates {
-        set capture [lindex $update 0]
-        set start {}
-        set end {}
-        foreach t $openings {
-            if {$start eq "" && $t > $capture} {
-                set start $t
-            } elseif {$start ne "" && $end eq "" && $t > $capture + $period / 2} {
-                set end $t
-            }
-        }
-        if {$end eq ""} {
-            # the last update ends at the end of the record
-            set end [lindex $times end]
-        }
-        if {$start eq ""} {
-            error "power.dat: no latch opening after the capture at $capture s"
-        }
-        lappend windows [list $start $end]
-    }
-    set transistor [measure::window_means $times $vdiff $windows]
+    set transistor [measure::update_means $times $vdiff $clock $updates $period]
 
     # model: the same codes after the same warm-up
     set listed [file join $model_run model_listed.dat]
