@@ -341,10 +341,11 @@ Output edges, 0 to 100 %      0.178 ns rise, 0.143 ns fall (0.275 and 0.233 ns a
 The delay is dfrbpq_1 and a21o_1 and the edges are a21o_1 into a latch and its 20 fF of wire
 (20 to 80 % divided by 0.6), from the kit's typical, slow and fast Liberty, chosen by VDDD.
 The Liberty corners sit at 25, 125 and -40 C, so the slow and fast values are only near our
--40 and 85 C corners. The latches retime every output about 15 ns after the edge, so neither
-number reaches a figure directly. The logic draws no current from VDDD in these decks, so its
-supply bounce and its share of the substrate are missing there, while the latches, the latch
-clock and the decoupling still load VDDD.
+-40 and 85 C corners. The latches retime every output 15.4 to 17.0 ns after the edge at the
+three corners (Logic through the stock flow), so neither number reaches a figure directly. The
+logic draws no current from VDDD in these decks, so its supply bounce and its share of the
+substrate are missing there, while the latches, the latch clock and the decoupling still load
+VDDD.
 
 Three things about d_cosim had to be found by running it:
 
@@ -1159,7 +1160,7 @@ model         31 runs              92.1 min
 flow          one run              1.0 min
 headroom,     five runs            0.7 min
 fs_supply
-logic,        one run each         under 0.1 min
+logic,        one run each         < 0.1 min
 coupling
 ============  ===================  ============  =============================  ===================
 

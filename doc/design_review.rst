@@ -7,10 +7,11 @@ they could show. A second reading of the plan and the specification added two ca
 below). A review of the first landing (its netlists traced, its benches rerun at three corners
 and one mismatch sample taken apart) added L1 to L9, and a review of the first signed-off
 landing (netlists and layout read, benches rerun, mismatch samples that CI does not use, the
-model refitted outside the project) added S1 to S22. The S rows are listed as each is taken up. A review of the real-number model (its dynamic fit taken apart, binary steps run through the
-real logic) added M1 to M4. The table keeps each finding, the change it
-caused, the test or run that covers it and where that stands in the current design. "Open" means
-the covering run exists but the figure is not met or not yet judged.
+model refitted outside the project) added S1 to S22. The S rows are listed as each is taken up.
+A review of the real-number model (its dynamic fit taken apart, binary steps run through the
+real logic) added M1 to M4, and a reading of the README added D1. The table keeps each finding,
+the change it caused, the test or run that covers it and where that stands in the current
+design. "Open" means the covering run exists but the figure is not met or not yet judged.
 
 .. list-table::
    :header-rows: 1
@@ -449,3 +450,11 @@ the covering run exists but the figure is not met or not yet judged.
        each bit about a common centroid, and the band removed.
      - core_area; inl, dnl
      - Open.
+   * - D1
+     - The README left out that the trim residual holds only where the search ran, that the
+       figures assume supplies fed through 2 Ohm, and that cells switch 15.4 to 17.0 ns after
+       the edge, not 15.
+     - minor
+     - Stated in the README's Ports, Results and Commands.
+     - the README
+     - Built.

@@ -44,17 +44,19 @@ The top subcircuit is `hunt_octal`, with its ports in this order.
 
 | Port | Direction | Function |
 |---|---|---|
-| VDDA, VSSA | supply | analog supply: trim mirror, bias, array, loads |
-| VDDD, VSSD | supply | logic, latch clock and retiming latches, same voltage as VDDA |
+| VDDA, VSSA | supply | analog supply: trim mirror, bias, array, loads. The figures hold with it fed through at most 2 Ohm, as in every transient bench |
+| VDDD, VSSD | supply | logic, latch clock and retiming latches, same voltage as VDDA. The figures hold with it fed through at most 2 Ohm, as in every transient bench |
 | IREF | input | 1 uA reference, sunk from this pin (it sits one PMOS Vsg below VDDA) |
-| TRIM4 .. TRIM0 | input | static full-scale trim, code 16 nominal, 0.75 % of IREF a step |
+| TRIM4 .. TRIM0 | input | static full-scale trim, code 16 nominal, 0.75 % of IREF a step. The residual after a search holds at the temperature and supply where the search ran. A code searched at 27 C and 1.2 V and then held can leave +/-1.5 % at the slow corner's -40 C and 1.08 V |
 | RST_N | input | asynchronous reset, active low, loads mid-scale (512) |
 | CLK | input | 2 MHz update clock, 50 % duty |
 | D9 .. D0 | input | code, captured on the rising edge of CLK |
 | OUTP, OUTN | output | differential current outputs into the on-chip loads |
 
-Every cell switches about 15 ns after the capturing edge of CLK, when the delayed clock opens the
-retiming latches.
+Every cell switches when the delayed clock opens the retiming latches, 15.4 to 17.0 ns after the
+capturing edge of CLK at the three corners (make latch-window at commit 3287ead; design notes,
+Logic through the stock flow), and later at low supply and high temperature, which that run does
+not cover.
 
 ## Results
 
@@ -76,7 +78,7 @@ stands in `signoff/pending` with its reason.
 | Peak move of a watched group's VC, groups g10 and g01 (`dv_casc_mv`) | 2 mV | 1.40, 1.04, 1.68 mV at tt, slow, fast | extracted core | kick bench |
 | The same against VDDA (`dv_casc_vdda_mv`, project row kick_vdda) | 0.5 mV | 0.53, 0.47, 0.58 mV at tt, slow, fast (open) | extracted core | kick bench |
 | Power at 1.2 V, 27 C, full-scale sine (`p_uw`) | 140 uW | 99.1 uW (VDDA 90.0, VDDD 9.1), 32 updates at 937.5 kHz | extracted core | power bench |
-| Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | -0.42 to +0.31 %, ten samples a corner | extracted core | trim bench |
+| Full-scale error after the trim search (`fs_error_pct`) | +/-1.5 % | -0.42 to +0.31 %, ten samples a corner, each searched at its own corner, the only temperature and supply where its residual holds (Ports, TRIM4 .. TRIM0) | extracted core | trim bench |
 | Full-scale error at code 16 (`fs_error_untrimmed_pct`) | -10.1 to +13.6 % | -9.76 to +12.42 % | extracted core | trim bench |
 | Full-scale change from 1.2 V to 1.08 / 1.32 V (`fs_supply_pct`) | +/-0.5 % | -0.29 % worst, at tt | extracted core | fs_supply bench |
 | Least saturation margin of the cells and sinks at code 1023, trim 31 (`margin_mv`) | 50 mV | 66.0, 51.9, 66.6 mV at tt, slow, fast | extracted core | headroom bench |
@@ -106,7 +108,7 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) collects every fig
 | `make sim CORNER=ss TEMP=-40` | the whole DAC for 105 updates at any corner (default tt, 27 C, 1.2 V): all 64 multiples of 16 through the logic, a ramp across 511 to 512, codes 0 and 1023 and a mid-scale step; prints `max_error_lsb` |
 | `make mc SEED=7` | the static sweep of all 1024 codes on one mismatch sample at any corner, on the extracted core (or `CORE=schematic`); prints INL, DNL and the spreads of the unary cells, groups and bits |
 | `make core` | draws dac_core, runs DRC, LVS and extraction through signoff, then INL and settling on the extracted netlist |
-| `make trim CORNER=fs TEMP=85` | the production trim search at any corner, including the kit's mixed ones; prints the code and the residual error |
+| `make trim CORNER=fs TEMP=85` | the production trim search at any corner, including the kit's mixed ones: successive approximation over the five bits, ending on the nearer of the found code and the next; prints the code and the residual error, which holds at that temperature and supply |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (outside CI); writes build/crossings/table.txt |
 | `make sfdr` | the real-number model at any corner (add `SEED=N` for a mismatch sample); prints SFDR and the INL gap and writes the spectrum |
 | `make model-check` | the model's update averages against the power bench's transistor run at typical; prints the largest difference in LSB |
