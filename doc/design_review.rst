@@ -456,5 +456,5 @@ design. "Open" means the covering run exists but the figure is not met or not ye
        the edge, not 15.
      - minor
      - Stated in the README's Ports, Results and Commands.
-     - the README
+     - the latch-window run at 3287ead (switching time); no test reads the README
      - Built.

@@ -54,8 +54,8 @@ The top subcircuit is `hunt_octal`, with its ports in this order.
 | OUTP, OUTN | output | differential current outputs into the on-chip loads |
 
 Every cell switches when the delayed clock opens the retiming latches, 15.4 to 17.0 ns after the
-capturing edge of CLK at the three corners (make latch-window at commit 3287ead; design notes,
-Logic through the stock flow), and later at low supply and high temperature, which that run does
+capturing edge of CLK at the three corners (make latch-window at commit 3287ead, the schematic
+latch clock and latches; design notes, Logic through the stock flow), and later at low supply and high temperature, which that run does
 not cover.
 
 ## Results
